@@ -1,0 +1,323 @@
+import datetime
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import netlist, placer, primitives, rings, router
+from .template import ROOT
+
+STAMP = datetime.datetime(2026, 1, 1)
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    subckt: object
+    spec: dict
+    placement: object
+    routing: object
+    shapes: object
+    width: float
+    ports: list
+    reach: float
+
+
+def read_source(name, cells_dir=None):
+    cells_dir = Path(cells_dir or ROOT / "cells")
+    cdl = cells_dir / f"{name}.cdl"
+    source = cells_dir / f"{name}.toml"
+    if not source.exists():
+        raise CellError(f"{source}: no cell source")
+    with open(source, "rb") as handle:
+        spec = tomllib.load(handle)
+    subckt = netlist.read_cell(cdl, name)
+    ports = spec.get("cell", {}).get("ports")
+    if ports is None:
+        raise CellError(f"{source}: no [cell] ports")
+    if list(ports) != list(subckt.ports):
+        raise CellError(f"{name}: ports in {cdl.name} ({' '.join(subckt.ports)}) differ from {source.name} ({' '.join(ports)})")
+    return subckt, spec
+
+
+def build(name, template, cells_dir=None):
+    subckt, spec = read_source(name, cells_dir)
+    st = template.stack
+    try:
+        placement = placer.place(subckt, spec, template)
+    except placer.PlaceError as error:
+        raise CellError(str(error)) from None
+    width = placement.width
+    xs = placement.xs
+    shapes = primitives.Shapes(template)
+    taps, tap_contacts = _rings(shapes, template, width, placement)
+
+    pins = []
+    for side, row in placement.rows.items():
+        chains = {}
+        for i, slot in enumerate(row):
+            if slot.kind in ("sd", "gate"):
+                chains.setdefault(slot.chain, []).append(i)
+        for chain, members in chains.items():
+            w = row[members[0]].width
+            activ = (st.nmos_activ[0], st.nmos_activ[0] + w) if side == "n" else (st.pmos_activ[1] - w, st.pmos_activ[1])
+            half = template.columns["sd_half"]
+            shapes.add("Activ", xs[members[0]] - half, activ[0], xs[members[-1]] + half, activ[1])
+            for i in members:
+                slot = row[i]
+                if slot.kind == "gate":
+                    poly = st.ngate_poly if side == "n" else st.pgate_poly
+                    cont = st.ngate_cont if side == "n" else st.pgate_cont
+                    lo, hi = primitives.gate(shapes, xs[i], slot.length, activ, poly, cont, slot.net)
+                    pins.append(router.Pin(i, side, slot.net, lo, hi, "gate"))
+                elif slot.contacted:
+                    lo, hi = primitives.source_drain(shapes, xs[i], activ[0], activ[1], slot.net)
+                    if slot.net == "VSS" and side == "n":
+                        lo = 0.0
+                    elif slot.net == "VDD" and side == "p":
+                        hi = template.height
+                    elif slot.net in ("VDD", "VSS"):
+                        raise CellError(f"{name}: {slot.net} on a {side.upper()}MOS diffusion")
+                    pins.append(router.Pin(i, side, slot.net, lo, hi, "sd"))
+
+    try:
+        routing = router.Router(template, xs, pins).route()
+    except router.RouteError as error:
+        raise CellError(f"{name}: {error}") from None
+    _draw_routes(shapes, template, xs, routing)
+    _draw_pmos_psd(shapes, template, width, placement)
+    ports = _pins(shapes, template, width, subckt, routing, xs)
+
+    shapes.add("prBoundary", 0, 0, width, template.height)
+    limit = template.data["ring"]["contact_reach"]
+    measured = rings.reach(taps, tap_contacts)
+    if measured > limit + 1e-9:
+        raise CellError(f"{name}: ring Activ lies {measured:.2f} um from a contact, past the reach of {limit} um; add a rib")
+    return Cell(name, subckt, spec, placement, routing, shapes, width, ports, measured)
+
+
+def _rings(shapes, template, width, placement):
+    r = template.rule
+    st = template.stack
+    half = r("Act.a") / 2
+    taps = []
+    contacts = []
+
+    def strip(x0, y0, x1, y1, kind):
+        primitives.tap_strip(shapes, x0, y0, x1, y1, kind)
+        taps.append(shapes.rects["Activ"][-1])
+
+    # ptap1 ring around the NMOS region, ntap1 ring around the PMOS region
+    strip(-half, st.ptap_outer[0], width + half, st.ptap_outer[1], "p")
+    strip(-half, st.ptap_inner[0], width + half, st.ptap_inner[1], "p")
+    for x in (0.0, width):
+        strip(x - half, st.ptap_outer[0], x + half, st.ptap_inner[1], "p")
+    psd_half = r("pSD.a") / 2
+    shapes.add("pSD", -psd_half, st.ptap_outer_psd[0], width + psd_half, st.ptap_outer_psd[1])
+    shapes.add("pSD", -psd_half, st.ptap_inner_psd[0], width + psd_half, st.ptap_inner_psd[1])
+    for x in (0.0, width):
+        shapes.add("pSD", x - psd_half, st.ptap_outer_psd[0], x + psd_half, st.ptap_inner_psd[1])
+    strip(-half, st.ntap_outer[0], width + half, st.ntap_outer[1], "n")
+    strip(-half, st.ntap_inner[0], width + half, st.ntap_inner[1], "n")
+    for x in (0.0, width):
+        strip(x - half, st.ntap_inner[0], x + half, st.ntap_outer[1], "n")
+    grow = r("NW.e")
+    shapes.add("NWell", -half - grow, st.nwell_bottom, width + half + grow, st.nwell_top)
+
+    # rails
+    rail = template.rail_width / 2
+    shapes.add("Metal1", 0, -rail, width, rail, "VSS")
+    shapes.add("Metal1", 0, template.height - rail, width, template.height + rail, "VDD")
+
+    # ribs
+    ribs = [placement.xs[i] for i, slot in enumerate(placement.rows["n"]) if slot.kind == "rib"]
+    rib_half = template.data["ring"]["rib_activ"] / 2
+    cont = r("Cnt.a")
+    pitch = cont + r("Cnt.b")
+    for x in ribs:
+        strip(x - rib_half, st.ptap_outer[0], x + rib_half, st.ptap_inner[1], "p")
+        strip(x - rib_half, st.ntap_inner[0], x + rib_half, st.ntap_outer[1], "n")
+        top = st.ptap_inner[1] - r("Cnt.c") - cont / 2
+        y = pitch
+        last = None
+        while y <= top + 1e-9:
+            primitives.contact(shapes, x, y)
+            contacts.append(shapes.rects["Cont"][-1])
+            last = y
+            y = template.snap(y + pitch)
+        shapes.add("Metal1", x - cont / 2, 0, x + cont / 2, last + cont / 2 + r("M1.c1"), "VSS")
+        bottom = st.ntap_inner[0] + r("Cnt.c") + cont / 2
+        y = template.snap(template.height - pitch)
+        while y >= bottom - 1e-9:
+            primitives.contact(shapes, x, y)
+            contacts.append(shapes.rects["Cont"][-1])
+            last = y
+            y = template.snap(y - pitch)
+        shapes.add("Metal1", x - cont / 2, last - cont / 2 - r("M1.c1"), x + cont / 2, template.height, "VDD")
+
+    # contacts under the rails, clear of the ribs
+    step = template.data["ring"]["contact_pitch"]
+    x = step / 2
+    while x < width - 1e-9:
+        if all(abs(x - rib) >= cont + r("Cnt.b") - 1e-9 for rib in ribs):
+            for y in (0.0, template.height):
+                primitives.contact(shapes, x, y)
+                contacts.append(shapes.rects["Cont"][-1])
+        x = template.snap(x + step)
+    return taps, contacts
+
+
+def _draw_pmos_psd(shapes, template, width, placement):
+    r = template.rule
+    st = template.stack
+    edge = template.columns["pmos_psd"]
+    rib_half = template.data["ring"]["rib_activ"] / 2
+    spans = []
+    left = edge
+    for x, slot in zip(placement.xs, placement.rows["p"]):
+        if slot.kind == "rib":
+            spans.append((left, x - rib_half - r("pSD.d1")))
+            left = x + rib_half + r("pSD.d1")
+    spans.append((left, width - edge))
+    for x0, x1 in spans:
+        shapes.add("pSD", x0, st.pmos_psd[0], x1, st.pmos_psd[1])
+
+
+def _draw_routes(shapes, template, xs, routing):
+    r = template.rule
+    lane = r("M1.a") / 2
+    min_length = r("M1.d") / r("M1.a")
+    for (column, side), (net, lo, hi) in sorted(routing.lanes.items()):
+        if hi - lo < min_length:
+            if side == "n":
+                lo = hi - min_length
+            else:
+                hi = lo + min_length
+        shapes.add("Metal1", xs[column] - lane, lo, xs[column] + lane, hi, net)
+
+    spans = {}
+    for seg in routing.segments:
+        lo, hi, space = routing_extent(template, xs, seg)
+        spans.setdefault((seg.track, seg.net), []).append([lo, hi, space])
+    for (track, net), found in sorted(spans.items(), key=lambda item: (item[0][0].layer, item[0][0].y, item[0][1])):
+        found.sort()
+        merged = [found[0]]
+        for lo, hi, space in found[1:]:
+            if lo < merged[-1][1] + space:
+                merged[-1][1] = max(merged[-1][1], hi)
+            else:
+                merged.append([lo, hi, space])
+        for lo, hi, _ in merged:
+            if track.layer == "metal2":
+                half = r("M2.a") / 2
+                shapes.add("Metal2", lo, track.y - half, hi, track.y + half, net)
+            else:
+                half = r("Cnt.a") / 2 + r("Cnt.d")
+                shapes.add("GatPoly", lo, track.y - half, hi, track.y + half)
+    for column, net, track in routing.landings:
+        if track.layer == "metal2":
+            primitives.via1(shapes, xs[column], track.y, net)
+        else:
+            primitives.contact(shapes, xs[column], track.y)
+
+
+def routing_extent(template, xs, seg):
+    r = template.rule
+    if seg.track.layer == "poly":
+        end = r("Cnt.a") / 2 + r("Cnt.d")
+        return xs[seg.left] - end, xs[seg.right] + end, r("Gat.b")
+    end = r("V1.a") / 2 + r("M2.c1")
+    lo, hi = xs[seg.left] - end, xs[seg.right] + end
+    need = r("M2.d") / r("M2.a")
+    if hi - lo < need:
+        grow = (need - (hi - lo)) / 2
+        lo, hi = lo - grow, hi + grow
+    return lo, hi, r("M2.b")
+
+
+def _spacing(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    if dx > 0 and dy > 0:
+        return (dx * dx + dy * dy) ** 0.5
+    return max(dx, dy)
+
+
+def _pins(shapes, template, width, subckt, routing, xs):
+    """Make sure each signal port covers a Metal1 track centre and a Metal2 track, adding a
+    short Metal1 tab where none of its lanes does. Returns the port names."""
+    r = template.rule
+    ys = template.pin_tracks_y()
+    m2 = template.metal2_tracks_x(width)
+    edge = template.columns["m1_edge"]
+    half = r("M1.a") / 2
+    for port in subckt.ports:
+        if port in ("VDD", "VSS"):
+            continue
+        own = [box for box, net in shapes.nets.get("Metal1", []) if net == port]
+        if not own:
+            raise CellError(f"{subckt.name}: port {port} has no Metal1")
+        if any(_covers(box, x, y) for box in own for x in m2 for y in ys):
+            continue
+        others = [box for box, net in shapes.nets.get("Metal1", []) if net != port]
+        done = False
+        for y in ys:
+            for box in own:
+                if not (box[1] <= y - half + 1e-9 and y + half <= box[3] + 1e-9) or box[2] - box[0] > 0.3:
+                    continue
+                centre = (box[0] + box[2]) / 2
+                for x in sorted(m2, key=lambda v: abs(v - centre)):
+                    if abs(x - centre) > 0.3:
+                        continue
+                    tab = (min(centre, x - half), y - half, max(centre, x + half), y + half)
+                    if tab[0] < edge or tab[2] > width - edge:
+                        continue
+                    if all(_spacing(tab, other) >= r("M1.b") - 1e-9 for other in others):
+                        shapes.add("Metal1", *tab, port)
+                        done = True
+                        break
+                if done:
+                    break
+            if done:
+                break
+        if not done:
+            raise CellError(f"{subckt.name}: no room for a pin tab on {port}")
+    return list(subckt.ports)
+
+
+def _covers(box, x, y):
+    return box[0] <= x + 1e-9 and x <= box[2] + 1e-9 and box[1] <= y + 1e-9 and y <= box[3] + 1e-9
+
+
+def write_gds(cell, template, path):
+    library = gdstk.Library("PLAID", unit=1e-6, precision=1e-9)
+    top = library.new_cell(cell.name)
+    layers = template.layers
+    for layer in sorted(cell.shapes.rects):
+        number, datatype = layers[layer]
+        for box in cell.shapes.rects[layer]:
+            top.add(gdstk.rectangle((box[0], box[1]), (box[2], box[3]), layer=number, datatype=datatype))
+    pin_layer, pin_type = layers["Metal1_pin"]
+    text_layer, text_type = layers["Metal1_text"]
+    for port in cell.ports:
+        boxes = [box for box, net in cell.shapes.nets.get("Metal1", []) if net == port]
+        for box in boxes:
+            top.add(gdstk.rectangle((box[0], box[1]), (box[2], box[3]), layer=pin_layer, datatype=pin_type))
+        anchor = _label_point(boxes, port, template)
+        top.add(gdstk.Label(port, anchor, layer=text_layer, texttype=text_type))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path), timestamp=STAMP)
+
+
+def _label_point(boxes, port, template):
+    if port in ("VDD", "VSS"):
+        box = max(boxes, key=lambda b: b[2] - b[0])
+    else:
+        box = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
+    return (template.snap((box[0] + box[2]) / 2), template.snap((box[1] + box[3]) / 2))

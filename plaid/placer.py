@@ -1,0 +1,194 @@
+import itertools
+from dataclasses import dataclass
+
+from .netlist import Device
+
+RAILS = {"n": "VSS", "p": "VDD"}
+
+
+class PlaceError(Exception):
+    pass
+
+
+@dataclass
+class Slot:
+    kind: str  # sd, gate, gap, rib
+    net: str = ""
+    device: str = ""
+    width: float = 0.0  # Activ width of the chain the slot belongs to
+    length: float = 0.0  # gate length
+    contacted: bool = False
+    chain: int = -1
+
+
+@dataclass
+class Placement:
+    rows: dict  # "n" and "p": list of Slot, equal lengths
+    xs: list  # x of every slot column
+    width: float
+    sites: int
+
+
+def _fingers(device):
+    """Split a multi-finger device into single-finger devices with alternating orientation."""
+    if device.fingers == 1:
+        return [device]
+    parts = []
+    for k in range(device.fingers):
+        drain, source = (device.drain, device.source) if k % 2 == 0 else (device.source, device.drain)
+        parts.append(
+            Device(f"{device.name}.{k}", drain, device.gate, source, device.bulk, device.kind, device.finger_w, device.l)
+        )
+    return parts
+
+
+def _breaks(order):
+    """Diffusion breaks of a device order with the best orientation of each device, and the orientation."""
+    best = None
+    first = order[0]
+    for start in ((first.source, first.drain), (first.drain, first.source)):
+        sides = [start]
+        breaks = 0
+        for device in order[1:]:
+            right = sides[-1][1]
+            prev = order[len(sides) - 1]
+            same_size = abs(device.w - prev.w) < 1e-9 or abs(device.finger_w - prev.finger_w) < 1e-9
+            if device.source == right and same_size:
+                sides.append((device.source, device.drain))
+            elif device.drain == right and same_size:
+                sides.append((device.drain, device.source))
+            else:
+                breaks += 1
+                sides.append(_open_side(device, order, len(sides)))
+        if best is None or breaks < best[0]:
+            best = (breaks, sides)
+    return best
+
+
+def _open_side(device, order, index):
+    """Orientation for a device after a break: face the next device where possible."""
+    if index + 1 < len(order):
+        nxt = order[index + 1]
+        if device.source in (nxt.source, nxt.drain):
+            return (device.drain, device.source)
+    return (device.source, device.drain)
+
+
+def order_chain(devices, search):
+    """Order devices of one group along an Euler path. The hint order wins ties."""
+    devices = [f for d in devices for f in _fingers(d)]
+    if not search or len(devices) > 8:
+        breaks, sides = _breaks(devices)
+        return devices, sides
+    best = None
+    for count, perm in enumerate(itertools.permutations(devices)):
+        if count >= 50000:
+            break
+        breaks, sides = _breaks(list(perm))
+        if best is None or breaks < best[0]:
+            best = (breaks, list(perm), sides)
+            if breaks == 0:
+                break
+    return best[1], best[2]
+
+
+def _row_slots(devices, sides, chain_base):
+    slots = []
+    chain = chain_base
+    for index, (device, (left, right)) in enumerate(zip(devices, sides)):
+        if index == 0 or slots[-1].net != left or abs(slots[-1].width - device.finger_w) > 1e-9:
+            if index:
+                slots.append(Slot("gap"))
+                chain += 1
+            slots.append(Slot("sd", net=left, width=device.finger_w, chain=chain))
+        slots.append(Slot("gate", net=device.gate, device=device.name, width=device.finger_w, length=device.l, chain=chain))
+        slots.append(Slot("sd", net=right, width=device.finger_w, chain=chain))
+    return slots, chain + 1
+
+
+def place(subckt, spec, template):
+    by_name = {d.name: d for d in subckt.devices}
+    used = set()
+    rows = {"n": [], "p": []}
+    chain = 0
+    groups = spec.get("group", [])
+    if not groups:
+        raise PlaceError(f"{subckt.name}: the cell source has no [[group]]")
+    for index, group in enumerate(groups):
+        if group.get("rib"):
+            for side in rows:
+                rows[side] += [Slot("gap"), Slot("rib"), Slot("gap")]
+            continue
+        seqs = {}
+        for side in ("n", "p"):
+            names = group.get(side, [])
+            devices = []
+            for name in names:
+                if name not in by_name:
+                    raise PlaceError(f"{subckt.name}: group {index + 1} names {name}, which is not in the schematic")
+                if name in used:
+                    raise PlaceError(f"{subckt.name}: {name} is placed twice")
+                if by_name[name].kind != side:
+                    raise PlaceError(f"{subckt.name}: {name} is not an {side.upper()}MOS device")
+                used.add(name)
+                devices.append(by_name[name])
+            if devices:
+                ordered, sides = order_chain(devices, group.get("order") == "euler")
+                seqs[side], chain = _row_slots(ordered, sides, chain)
+            else:
+                seqs[side] = []
+        length = max(len(s) for s in seqs.values())
+        for side in ("n", "p"):
+            seq = seqs[side] + [Slot("gap") for _ in range(length - len(seqs[side]))]
+            if rows[side] and rows[side][-1].kind != "gap" and seq and seq[0].kind != "gap":
+                rows[side].append(Slot("gap"))
+            rows[side] += seq
+        # keep both rows the same length after the break
+        size = max(len(rows["n"]), len(rows["p"]))
+        for side in rows:
+            rows[side] += [Slot("gap") for _ in range(size - len(rows[side]))]
+    missing = set(by_name) - used
+    if missing:
+        raise PlaceError(f"{subckt.name}: devices not placed: {', '.join(sorted(missing))}")
+
+    _mark_contacts(rows, subckt)
+    xs, width, sites = _columns(rows, template)
+    return Placement(rows=rows, xs=xs, width=width, sites=sites)
+
+
+def _mark_contacts(rows, subckt):
+    """A shared diffusion needs no contact when it is a series node between its two neighbours only."""
+    terminals = {}
+    for d in subckt.devices:
+        for net in (d.drain, d.source):
+            terminals[net] = terminals.get(net, 0) + d.fingers
+        terminals[d.gate] = terminals.get(d.gate, 0) + 100
+    ports = set(subckt.ports)
+    for side, row in rows.items():
+        for i, slot in enumerate(row):
+            if slot.kind != "sd":
+                continue
+            inner = 0 < i < len(row) - 1 and row[i - 1].kind == "gate" and row[i + 1].kind == "gate"
+            series = inner and terminals.get(slot.net, 0) == 2 and slot.net not in ports
+            slot.contacted = not series
+
+
+def _columns(rows, template):
+    r = template.rule
+    pitch = template.pitch
+    count = len(rows["n"])
+    xs = [0.0]
+    for i in range(1, count):
+        need = pitch
+        for row in rows.values():
+            a, b = row[i - 1], row[i]
+            for gate, other in ((a, b), (b, a)):
+                if gate.kind == "gate" and other.kind == "sd":
+                    need = max(need, gate.length / 2 + r("Cnt.f") + r("Cnt.a") / 2)
+        xs.append(template.snap(xs[-1] + need))
+    margin = template.columns["sd_margin"]
+    span = xs[-1] - xs[0]
+    sites = int(-(-(span + 2 * margin - 1e-9) // template.site_width))
+    width = template.snap(sites * template.site_width)
+    offset = template.snap((width - span) / 2)
+    return [template.snap(x + offset) for x in xs], width, sites
