@@ -26,6 +26,7 @@ class Cell:
     width: float
     ports: list
     reach: float
+    anchors: dict
 
 
 def read_source(name, cells_dir=None):
@@ -91,14 +92,14 @@ def build(name, template, cells_dir=None):
         raise CellError(f"{name}: {error}") from None
     _draw_routes(shapes, template, xs, routing)
     _draw_pmos_psd(shapes, template, width, placement)
-    ports = _pins(shapes, template, width, subckt, routing, xs)
+    anchors = _pins(shapes, template, width, subckt, routing, xs)
 
     shapes.add("prBoundary", 0, 0, width, template.height)
     limit = template.data["ring"]["contact_reach"]
     measured = rings.reach(taps, tap_contacts)
     if measured > limit + 1e-9:
         raise CellError(f"{name}: ring Activ lies {measured:.2f} um from a contact, past the reach of {limit} um; add a rib")
-    return Cell(name, subckt, spec, placement, routing, shapes, width, ports, measured)
+    return Cell(name, subckt, spec, placement, routing, shapes, width, list(subckt.ports), measured, anchors)
 
 
 def _rings(shapes, template, width, placement):
@@ -256,13 +257,16 @@ def _pins(shapes, template, width, subckt, routing, xs):
     m2 = template.metal2_tracks_x(width)
     edge = template.columns["m1_edge"]
     half = r("M1.a") / 2
+    anchors = {}
     for port in subckt.ports:
         if port in ("VDD", "VSS"):
             continue
         own = [box for box, net in shapes.nets.get("Metal1", []) if net == port]
         if not own:
             raise CellError(f"{subckt.name}: port {port} has no Metal1")
-        if any(_covers(box, x, y) for box in own for x in m2 for y in ys):
+        crossing = next(((x, y) for y in ys for box in own for x in m2 if _covers(box, x, y)), None)
+        if crossing:
+            anchors[port] = crossing
             continue
         others = [box for box, net in shapes.nets.get("Metal1", []) if net != port]
         done = False
@@ -279,6 +283,7 @@ def _pins(shapes, template, width, subckt, routing, xs):
                         continue
                     if all(_spacing(tab, other) >= r("M1.b") - 1e-9 for other in others):
                         shapes.add("Metal1", *tab, port)
+                        anchors[port] = (x, y)
                         done = True
                         break
                 if done:
@@ -287,7 +292,7 @@ def _pins(shapes, template, width, subckt, routing, xs):
                 break
         if not done:
             raise CellError(f"{subckt.name}: no room for a pin tab on {port}")
-    return list(subckt.ports)
+    return anchors
 
 
 def _covers(box, x, y):
@@ -308,16 +313,13 @@ def write_gds(cell, template, path):
         boxes = [box for box, net in cell.shapes.nets.get("Metal1", []) if net == port]
         for box in boxes:
             top.add(gdstk.rectangle((box[0], box[1]), (box[2], box[3]), layer=pin_layer, datatype=pin_type))
-        anchor = _label_point(boxes, port, template)
+        anchor = cell.anchors.get(port) or _label_point(boxes, template)
         top.add(gdstk.Label(port, anchor, layer=text_layer, texttype=text_type))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path), timestamp=STAMP)
 
 
-def _label_point(boxes, port, template):
-    if port in ("VDD", "VSS"):
-        box = max(boxes, key=lambda b: b[2] - b[0])
-    else:
-        box = max(boxes, key=lambda b: (b[3] - b[1]) * (b[2] - b[0]))
+def _label_point(boxes, template):
+    box = max(boxes, key=lambda b: b[2] - b[0])
     return (template.snap((box[0] + box[2]) / 2), template.snap((box[1] + box[3]) / 2))

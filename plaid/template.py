@@ -78,11 +78,11 @@ class Template:
         chain.append("Cnt.c")
         n_bottom = step(ptap_outer_psd[1], r("pSD.j"), "pSD.j")
         n_top = step(n_bottom, dev["wn_max"], "wn_max")
-        ncont_bottom = step(n_top, r("Cnt.e"), "Cnt.e")
+        # the gate contact clears Activ by Cnt.e, and its poly pad by Gat.d
+        chain += ["Cnt.e", "Gat.d", "Cnt.d"]
+        ncont_bottom = self.snap(n_top + max(r("Cnt.e"), r("Gat.d") + r("Cnt.d")))
         ncont_top = self.snap(ncont_bottom + r("Cnt.a"))
         npoly = (self.snap(ncont_bottom - r("Cnt.d")), step(ncont_top, r("Cnt.d"), "Cnt.d"))
-        if npoly[0] - n_top < r("Gat.d") - 1e-9:
-            raise TemplateError(f"NMOS gate pad lies {npoly[0] - n_top:.3f} um from Activ, under Gat.d")
         ptap_in_bottom = step(npoly[1], r("Gat.d"), "Gat.d")
         ptap_in_top = step(ptap_in_bottom, r("Act.a"), "Act.a")
         psd_in_bottom = self.snap(ptap_in_bottom - r("pSD.c1"))
@@ -93,12 +93,12 @@ class Template:
         # top half, from the channel up to the VDD edge
         ntap_in = (channel_top, step(channel_top, r("Act.a"), "Act.a"))
         pmos_psd_bottom = step(ntap_in[1], r("pSD.d1"), "pSD.d1")
-        pcont_bottom = step(ntap_in[1], r("Gat.d") + r("Cnt.d"), "Gat.d")
+        chain += ["Gat.d", "Cnt.d"]
+        pcont_bottom = self.snap(ntap_in[1] + r("Gat.d") + r("Cnt.d"))
         pcont_top = self.snap(pcont_bottom + r("Cnt.a"))
         ppoly = (self.snap(pcont_bottom - r("Cnt.d")), self.snap(pcont_top + r("Cnt.d")))
-        if pcont_bottom - pmos_psd_bottom < r("pSD.i") - r("Cnt.e") - r("Cnt.a") - 1e-9:
-            raise TemplateError("PMOS pSD does not reach pSD.i below the gate")
-        p_bottom = step(pcont_top, r("Cnt.e"), "Cnt.e")
+        chain += ["Cnt.e", "Gat.d"]
+        p_bottom = self.snap(pcont_top + max(r("Cnt.e"), r("Cnt.d") + r("Gat.d")))
         p_top = step(p_bottom, dev["wp_max"], "wp_max")
         if p_bottom - pmos_psd_bottom < r("pSD.i") - 1e-9:
             raise TemplateError(f"PMOS pSD encloses the gate by {p_bottom - pmos_psd_bottom:.3f} um, under pSD.i")

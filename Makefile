@@ -1,0 +1,37 @@
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+SIGNOFF ?= signoff
+CONFIG = signoff/plaid.toml
+CELLS = $(shell grep -v '^\#' cells/LIBRARY)
+SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
+
+.PHONY: all cells extract views test pytest signoff clean
+
+all: cells extract
+
+cells: build/lef/plaid.lef
+
+build/lef/plaid.lef: $(SOURCES)
+	$(PYTHON) -m plaid
+
+extract: cells
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+# copy the rebuilt views over the committed ones, after a change to the generator or a cell
+views: cells
+	cp build/lef/plaid.lef lef/plaid.lef
+	cp build/cdl/plaid.cdl cdl/plaid.cdl
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: cells
+	$(SIGNOFF) run $(CONFIG)
+
+test: all
+	$(PYTHON) -m pytest -q
+	$(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@grep -v '^\#' signoff/pending | grep -v '^$$'
+
+clean:
+	rm -rf build

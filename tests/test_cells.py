@@ -1,0 +1,161 @@
+import filecmp
+
+import klayout.db as db
+import pytest
+
+from plaid import rings
+from plaid.__main__ import library_cells, main
+
+from layout import Layout
+
+CELLS = library_cells()
+
+
+def read(built, name):
+    out, _ = built
+    return Layout(out / "gds" / f"{name}.gds", name)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_signal_pins_cover_tracks(built, tech, name):
+    cell = built[1][name]
+    gds = read(built, name)
+    pins = gds.region("Metal1_pin").merged()
+    xs = tech.metal2_tracks_x(cell.width)
+    ys = tech.pin_tracks_y()
+    labels = gds.labels()
+    for port in cell.ports:
+        assert port in labels, f"{name}: no label {port}"
+        if port in ("VDD", "VSS"):
+            continue
+        x, y = labels[port]
+        probe = db.Region(db.Box(round(x / gds.dbu) - 1, round(y / gds.dbu) - 1, round(x / gds.dbu) + 1, round(y / gds.dbu) + 1))
+        shape = pins.interacting(probe)
+        assert shape.count() == 1, f"{name}: label {port} is not on one pin shape"
+        covered = [
+            (tx, ty)
+            for tx in xs
+            for ty in ys
+            if shape.interacting(db.Region(db.Box(round(tx / gds.dbu), round(ty / gds.dbu), round(tx / gds.dbu) + 1, round(ty / gds.dbu) + 1))).count()
+        ]
+        assert covered, f"{name}: pin {port} covers no Metal1 track centre on a Metal2 track"
+
+
+def tap_activ(gds):
+    activ = gds.region("Activ")
+    return activ.not_interacting(gds.region("GatPoly"))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rings_closed_around_devices(built, name):
+    gds = read(built, name)
+    activ = gds.region("Activ")
+    devices = activ.interacting(gds.region("GatPoly"))
+    taps = tap_activ(gds).merged()
+    hulls = db.Region([db.Polygon(p.bbox()) for p in taps.each()])
+    assert devices.count() > 0
+    for device in devices.each():
+        one = db.Region(device)
+        assert one.inside(hulls).count() == 1, f"{name}: device Activ {device} lies outside the rings"
+        assert one.interacting(taps).count() == 0, f"{name}: device Activ {device} touches a ring"
+    # every device sits in a hole of the rings: the ring polygons have holes
+    assert sum(p.holes() for p in taps.each()) >= 2
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ptap_psd_at_least_psd_a(built, tech, name):
+    gds = read(built, name)
+    psd = gds.region("pSD").merged()
+    ptap = tap_activ(gds).not_inside(gds.region("NWell")).and_(psd)
+    assert ptap.count() > 0
+    width = round(tech.rule("pSD.a") / gds.dbu)
+    assert psd.width_check(width).count() == 0, f"{name}: pSD narrower than pSD.a"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ring_contact_reach(built, tech, name):
+    gds = read(built, name)
+    taps = tap_activ(gds)
+    contacts = gds.region("Cont").inside(taps.merged())
+    measured = rings.reach(gds.boxes(taps), gds.boxes(contacts))
+    assert measured <= tech.data["ring"]["contact_reach"]
+
+
+def test_reach_just_past_limit_fails():
+    contact = [(0.0, 0.0, 0.16, 0.15)]
+    inside = rings.reach([(0.0, 0.0, 5.14, 0.15)], contact)
+    past = rings.reach([(0.0, 0.0, 5.18, 0.15)], contact)
+    assert inside == pytest.approx(4.98, abs=0.021)
+    assert past > 5.0
+
+
+def test_reach_follows_the_activ():
+    # an L-shaped strip: the far end is 3 um along and 2 um up from the contact
+    strips = [(0.0, 0.0, 3.15, 0.15), (3.0, 0.0, 3.15, 2.15)]
+    measured = rings.reach(strips, [(0.0, 0.0, 0.16, 0.15)])
+    assert measured == pytest.approx(3.15 - 0.16 + 2.15 - 0.15, abs=0.05)
+
+
+def test_reach_with_no_contact_is_infinite():
+    assert rings.reach([(0.0, 0.0, 1.0, 0.15)], []) == float("inf")
+
+
+def test_reach_without_activ_fails():
+    with pytest.raises(ValueError):
+        rings.reach([], [])
+
+
+def test_cell_without_ribs_is_refused(tmp_path, capsys):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    root = __import__("pathlib").Path(__file__).resolve().parent
+    (cells / "C2R.cdl").write_text((root.parent / "cells" / "C2R.cdl").read_text())
+    (cells / "C2R.toml").write_text((root / "cases" / "norib" / "C2R.toml").read_text())
+    out = tmp_path / "out"
+    assert main(["C2R", "--cells-dir", str(cells), "--out", str(out)]) == 1
+    assert "past the reach" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_builds_are_byte_equal(built, tmp_path):
+    out, _ = built
+    again = tmp_path / "again"
+    assert main(["--out", str(again)]) == 0
+    for name in CELLS:
+        assert (out / "gds" / f"{name}.gds").read_bytes() == (again / "gds" / f"{name}.gds").read_bytes()
+    assert filecmp.cmp(out / "lef" / "plaid.lef", again / "lef" / "plaid.lef", shallow=False)
+    assert filecmp.cmp(out / "cdl" / "plaid.cdl", again / "cdl" / "plaid.cdl", shallow=False)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("missing", "no such schematic"),
+        ("garbled", "a MOS line needs"),
+        ("ports", "differ from"),
+    ],
+)
+def test_bad_source_writes_no_view(tmp_path, capsys, case, message):
+    root = __import__("pathlib").Path(__file__).resolve().parent
+    out = tmp_path / "out"
+    assert main(["INV_X1", "--cells-dir", str(root / "cases" / case), "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_state_pairs_in_opposite_halves(built, tech):
+    cell = built[1]["C2R"]
+    placement = cell.placement
+    ribs = [x for x, slot in zip(placement.xs, placement.rows["n"]) if slot.kind == "rib"]
+    gds = read(built, "C2R")
+    contacts = gds.region("Cont")
+    for first, second in cell.spec["cell"]["state_pairs"]:
+        for side in ("n", "p"):
+            xa = [x for x, s in zip(placement.xs, placement.rows[side]) if s.kind == "sd" and s.net == first]
+            xb = [x for x, s in zip(placement.xs, placement.rows[side]) if s.kind == "sd" and s.net == second]
+            assert xa and xb
+            between = [r for r in ribs if max(xa) < r < min(xb) or max(xb) < r < min(xa)]
+            assert between, f"no rib between the {side} drains of {first} and {second}"
+            rib = between[0]
+            probe = db.Region(db.Box(round((rib - 0.1) / gds.dbu), 0, round((rib + 0.1) / gds.dbu), round(tech.height / gds.dbu)))
+            assert contacts.inside(probe).count() >= 4, "the rib between the halves has no contacts"

@@ -1,0 +1,59 @@
+import pytest
+
+from plaid import template
+from plaid.template import TemplateError
+
+
+def test_stack_closes_at_row_height(tech):
+    st = tech.stack
+    assert tech.height == 5.04
+    assert st.ptap_outer == pytest.approx((-0.15, 0.15))
+    assert st.nmos_activ == pytest.approx((0.48, 1.22))
+    assert st.ngate_cont == pytest.approx((1.36, 1.52))
+    assert st.ptap_inner == pytest.approx((1.66, 1.81))
+    assert st.ptap_inner_psd == pytest.approx((1.63, 1.94))
+    assert st.channel == pytest.approx((1.81, 2.85))
+    assert st.ntap_inner == pytest.approx((2.85, 3.00))
+    assert st.pgate_cont == pytest.approx((3.14, 3.30))
+    assert st.pmos_activ == pytest.approx((3.44, 4.56))
+    assert st.pmos_psd[1] == pytest.approx(4.86)
+    assert (st.ntap_outer[0] + st.ntap_outer[1]) / 2 == pytest.approx(5.04)
+
+
+def test_ptap_sides_carry_psd_a(tech):
+    low, high = tech.stack.ptap_inner_psd
+    assert high - low >= tech.rule("pSD.a") - 1e-9
+    low, high = tech.stack.ptap_outer_psd
+    assert high - low >= tech.rule("pSD.a") - 1e-9
+
+
+@pytest.mark.parametrize("rule", ["pSD.j", "Cnt.e", "Cnt.d", "Gat.d", "Act.a", "pSD.d1", "pSD.i", "Cnt.c"])
+def test_rule_just_past_closing_is_refused(rule, tech):
+    value = tech.rule(rule) + 0.005
+    with pytest.raises(TemplateError, match=rule.replace(".", r"\.")):
+        template.load(overrides={f"kit:{rule}": value})
+
+
+def test_device_width_just_past_closing_is_refused():
+    with pytest.raises(TemplateError, match="wn_max"):
+        template.load(overrides={"devices:wn_max": 0.745})
+
+
+def test_nwell_edge_checked_both_ways(tech):
+    with pytest.raises(TemplateError, match=r"NW\.f"):
+        template.load(overrides={"stack:nwell_edge": 2.045})
+    with pytest.raises(TemplateError, match=r"NW\.e"):
+        template.load(overrides={"stack:nwell_edge": 2.615})
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(TemplateError, match="no template"):
+        template.load(tmp_path / "none.toml")
+
+
+def test_missing_rule_fails(tmp_path):
+    text = (template.TEMPLATE).read_text().replace('"Cnt.e" = 0.14\n', "")
+    path = tmp_path / "template.toml"
+    path.write_text(text)
+    with pytest.raises(TemplateError, match=r"no kit rule Cnt\.e"):
+        template.load(path)

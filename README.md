@@ -1,0 +1,55 @@
+# PLAID
+
+PLAID is a standard-cell library for self-timed datapaths on IHP SG13G2 at 1.2 V. Its cells
+are hardened against single-event transients: every C-element keeps its state in four
+interlocked nodes that its output does not feed, and every cell sits on a 5.04 um row with a
+ptap1 guard ring around its NMOS devices and an ntap1 guard ring around its PMOS devices. Only
+sg13_lv_nmos and sg13_lv_pmos are used.
+
+Cells are generated in Python with gdstk from their schematics (cells/NAME.cdl) and placement
+sources (cells/NAME.toml), on the row template in tech/template.toml.
+
+## Cells
+
+| cell | function |
+|---|---|
+| INV_X1 | Y = !A |
+| C2R | Muller C-element: Y rises when A = B = 1, falls when A = B = 0, else holds; RESET_B = 0 forces Y = 0 |
+
+The open items of every release are listed in signoff/pending.
+
+## Building
+
+The project needs the tools of this machine's image: ngspice, Magic, Netgen, KLayout and the
+sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. Python packages come from
+pyproject.toml:
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+
+Two commands then build and test the library:
+
+    make          # cells, LEF, CDL and extracted netlists, in build/
+    make test     # make, then pytest and signoff run signoff/plaid.toml, and the open list
+
+`make views` copies the rebuilt LEF and CDL over the committed ones in lef/ and cdl/.
+`bash .ci/run` does all of the above from a clean clone, as CI does.
+
+## Sign-off
+
+`signoff run signoff/plaid.toml` is the sign-off of the library. It runs the kit's DRC and LVS
+on every cell, checks abutment, LEF, originality and the rebuilt views, and compares the
+specification's limits (signoff/plaid.limits.toml, locked) and the open list with their
+locked copies. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
+
+## Layout
+
+| path | holds |
+|---|---|
+| tech/template.toml | the row template and the kit rule values the stack is derived from |
+| plaid/ | the generator: template, primitives, netlist, placer, router, assemble, lef |
+| cells/ | NAME.cdl and NAME.toml of each cell, and LIBRARY, the list of cells |
+| lef/plaid.lef, cdl/plaid.cdl | generated views, committed and compared with the rebuilt ones |
+| signoff/ | plaid.toml, the locked plaid.limits.toml, and pending |
+| tests/ | pytest; tests/cases holds the inputs written for the tests |
+| doc/ | design_review.rst |
