@@ -39,15 +39,19 @@ MN1 S1 S2 VSS VSS sg13_lv_nmos w=740n l=130n
 MP3 S3 S2 VDD VDD sg13_lv_pmos w=300n l=130n
 MN3 S3 S0 VSS VSS sg13_lv_nmos w=740n l=130n
 
-* guard stage, two parallel stacks each side
+* guard stage, three parallel stacks each side
 MPGA0 Y S0 gpa VDD sg13_lv_pmos w=1.12u l=130n
 MPGA2 gpa S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
 MPGB0 Y S0 gpb VDD sg13_lv_pmos w=1.12u l=130n
 MPGB2 gpb S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
+MPGC0 Y S0 gpc VDD sg13_lv_pmos w=1.12u l=130n
+MPGC2 gpc S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
 MNGA0 Y S0 gna VSS sg13_lv_nmos w=740n l=130n
 MNGA2 gna S2 VSS VSS sg13_lv_nmos w=740n l=130n
 MNGB0 Y S0 gnb VSS sg13_lv_nmos w=740n l=130n
 MNGB2 gnb S2 VSS VSS sg13_lv_nmos w=740n l=130n
+MNGC0 Y S0 gnc VSS sg13_lv_nmos w=740n l=130n
+MNGC2 gnc S2 VSS VSS sg13_lv_nmos w=740n l=130n
 
 * weak keeper on Y
 MPK YK Y VDD VDD sg13_lv_pmos w=300n l=130n

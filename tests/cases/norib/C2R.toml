@@ -13,8 +13,8 @@ n = ["MN1"]
 p = ["MP1"]
 
 [[group]]
-n = ["MNGA2", "MNGA0", "MNGB0", "MNGB2"]
-p = ["MPGA2", "MPGA0", "MPGB0", "MPGB2"]
+n = ["MNGA2", "MNGA0", "MNGB0", "MNGB2", "MNGC2", "MNGC0"]
+p = ["MPGA2", "MPGA0", "MPGB0", "MPGB2", "MPGC2", "MPGC0"]
 
 [[group]]
 n = ["MNK", "MNKF"]

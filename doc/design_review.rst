@@ -1,0 +1,227 @@
+Design review
+=============
+
+This is the list of every finding against the PLAID plan, with its state in the
+repository. R1 to R9 are the findings of the first review of the plan (three reviewers,
+schematic-level runs and the kit's full DRC on planned rings, before any layout). L1 onward
+were found while the cells were built. C1 to C6 are the cases of the second review of the
+plan, which was made by reading only.
+
+A finding is closed when the test or run named in its row passes in CI. An open finding
+has its item on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - R1
+     - high
+     - Y fed both majority gates of the first C2R. A discharge of Y in hold flipped the
+       cell near 65 fC, and the study never struck Y.
+     - C2R holds its state in S0 to S3. Y is driven from S0 and S2 through the guard stage
+       and feeds nothing but its own keeper inverter, whose output YK drives only Y.
+     - ``tests/test_c2r_schematic.py`` holds the schematic to this, and signoff lvs holds
+       the layout to the schematic. The strike on Y (qcrit_c2r, c2r_output_flip) is open
+       until the hardening bench is written.
+   * - R2
+     - high
+     - Uncontacted inner ring sides failed LU.d from 18 sites in the kit's maximal deck.
+     - The generator measures, along the tap Activ, the distance from every point of the
+       rings and ribs to a contact, and refuses to draw a cell past 5.0 um. C2R has three
+       contacted ribs, with a VSS and a VDD strap each, and its farthest ring point lies
+       4.74 um from a contact.
+     - signoff drc (the maximal deck with LU.a to LU.d1) and abutment pass on INV_X1 and
+       C2R. ``test_ring_contact_reach`` measures every generated cell from its GDS,
+       ``test_reach_just_past_limit_fails`` holds the measure at 4.98 and 5.02 um, and
+       ``test_cell_without_ribs_is_refused`` builds C2R without ribs. The routed row is
+       open.
+   * - R3
+     - high
+     - Characterisation of release 2 and 3 cells did not fit a 60-minute CI on two cores,
+       and OMP_NUM_THREADS did not hold ngspice to one thread.
+     - Budget by count per cell, table sizes by cell, one transient per rise and fall
+       pair, ``set num_threads=1``.
+     - Open: the characteriser is not built (plaid:liberty, plaid:arcs).
+   * - R4
+     - medium
+     - A cut keeper changed delay by 3 % and nothing caught it.
+     - Locked row c2r_keeper_hold, and the planted keeper cut as a patch to
+       cells/C2R.cdl.
+     - Open: the hold bench and the fault are not written
+       (plaid:spec:c2r_keeper_hold, release1:fault:c2r_keeper_cut).
+   * - R5
+     - medium
+     - Strike polarity by logic level charged an n+-only net, which no particle can do.
+     - Polarity from the extracted diffusions; no failure reported as a lower bound.
+     - Open: the hardening study is not built (release1:study:qcrit_per_node).
+   * - R6
+     - medium
+     - The inner ptap1 side's pSD was 0.21 um wide, under pSD.a.
+     - tech/template.toml derives the inner pSD as 1.63 to 1.94 um, and the vertical
+       sides' pSD is 0.31 um wide, centred on the cell edge. INV_X1 is 4 sites.
+     - signoff drc on both cells; ``test_ptap_sides_carry_psd_a`` on the stack and
+       ``test_ptap_psd_at_least_psd_a`` on every generated GDS.
+   * - R7
+     - medium
+     - The textbook Muller ring is dead after reset.
+     - The row's ring is C1 = C(!Y3, !Y2), C2 = C(Y1, !Y3), C3 = C(Y2, Y1).
+     - Open: the routed row and its gate-level test are not built.
+   * - R8
+     - medium
+     - C2R's Liberty lacked the rise arc on the release of reset.
+     - RESET_B gets a clear arc and a positive-unate rise arc with ``when`` A and B.
+     - Open: no Liberty yet. See also C6, which overturns the plan's claim that C2R needs
+       no recovery or removal check.
+   * - R9
+     - medium
+     - The locked limits hold release 2 rows, so a release 1 cannot pass ``--release``.
+     - Releases are milestones, and signoff/pending holds every unbuilt part.
+     - signoff/pending; no change.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - L1
+     - medium
+     - With the PMOS pSD drawn 0.03 um inside the ntap1 vertical sides (pSD.d1), two
+       abutted cells had PMOS pSD 0.21 um apart, under pSD.b. signoff abutment reported
+       it on the first run of INV_X1 and C2R.
+     - The PMOS pSD stops half of pSD.b from each cell edge. PMOS diffusions keep
+       pSD.c and PMOS gates pSD.i from it, which sets the same 0.485 um edge margin as the
+       NMOS side.
+     - signoff abutment passes (every pair and flip of INV_X1 and C2R).
+   * - L2
+     - low
+     - The plan puts ribs in cells wider than 16 sites. With contacts on the outer ring
+       sides only, the 5.0 um reach of the template is passed from 13 sites (ntap1 ring,
+       5.24 um; 16 sites give 5.96 um, which is where the kit's 6.0 um bites).
+     - The generator decides by the measured reach, not by a site count, and refuses a
+       cell that needs a rib it does not have. A cell source places its ribs.
+     - ``test_cell_without_ribs_is_refused``; the figures come from rings.reach on plain
+       rings of 8 to 16 sites.
+   * - L3
+     - medium
+     - The plan routes inside a cell on GatPoly and Metal1 trunks in the channel, with
+       Metal2 only where that fails. Every gate and every contacted diffusion needs its
+       own vertical Metal1 lane through the channel, so a Metal1 trunk would cross the
+       lanes, and the channel holds two poly tracks.
+     - The router puts trunks on the two poly tracks first and then on Metal2 tracks 2 to
+       10, which are OBS in the LEF. Nets dogleg at their own pin columns. INV_X1 uses no
+       Metal2, and C2R uses Metal2 for 25 of its 33 trunk segments. C2R does not route on the
+       two poly tracks alone, nor with Metal2 held to the four tracks over the channel.
+     - Open: whether C2R routes in a block with its Metal2 OBS is shown by the routed row
+       (plaid:routed).
+   * - L4
+     - low
+     - C2R is 53 sites wide (25.44 um, 128.2 um2); the first review had estimated about 20
+       sites. The column pitch is 0.40 um, set by a Via1 landing beside a lane (V1.c and
+       M1.b), and every gate takes two columns so that series nodes leave a free column
+       for the other row's lanes. Three ribs take nine more columns, and the third guard
+       stack of C3 four more.
+     - None yet. No limit applies to C2R's area, and the state-pair spacing gains from the
+       width.
+     - signoff lvs reports C2R.area_um2.
+   * - L5
+     - low
+     - The guard stage of the plan has two series devices of double width each side.
+       Drawn as two fingers, the inner node of the pair would need a wire across the
+       stack.
+     - The schematic has parallel stacks each side (MPGA0 and MPGA2, MPGB0 and MPGB2, and
+       so on), whose inner nodes are uncontacted shared diffusion. C3 below set their
+       number to three.
+     - signoff lvs on C2R.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Each case
+was run here in the shortest simulation that shows it, on the netlist that ``signoff
+extract`` writes, with the decks in benches/review2 (their README says how they are run).
+The figures are from those runs, made on the C2R of the row it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - C1
+     - high
+     - C3, C2P and DRCD2 have no reset, so in a handshake stage held at A = 1, P = 0 (or
+       one operand valid) during reset, a C-element keeps its power-up value, which may
+       be 1: a token that was never sent.
+     - Every C-element and every adder cell that holds state gets RESET_B, built as in
+       C2R, and is benched from a stored 1 with its inputs in a hold state.
+     - Not built yet: the rule stands in the reasons of release2:cell:C3, C2P and DRCD2
+       on signoff/pending.
+   * - C2
+     - high
+     - No row limits the critical charge of the adder cells, so DRFA_DCVS or DRFA_MARTIN
+       could be built with single-node keepers that a few fC flip.
+     - The hardening study runs on the adder cells in spacer, partly valid and valid
+       states, and their internal nets are held to 100 fC in the project's own rows.
+     - Not built yet: the rule stands in the reasons of the release3:cell rows.
+   * - C3
+     - high
+     - A strike on Y of one C2R that drives A of a second C2R holding 1 with B = 0: the
+       glitch on Y writes 0 into the second cell, which then holds it. With two guard
+       stacks per side and no wire load, the second cell stored 0 from 107 fC at tt,
+       between 80 and 90 fC at ss and between 140 and 150 fC at ff
+       (case3_output_strike.sp).
+     - A third guard stack per side. The second cell now keeps its 1 up to 140 fC and
+       stores 0 at 200 fC at tt, keeps it at 120 fC and loses it at 130 fC at ss, and keeps
+       it at 200 fC and loses it at 300 fC at ff. The output_flip figure of the hardening
+       bench must count a flip of a second C2R that Y drives, in its hold state.
+     - Open until the hardening bench is written; the rule stands in the reason of
+       plaid:spec:c2r_output_flip. Case 3 deck at tt, ss and ff.
+   * - C4
+     - medium
+     - A strike lifts S0 in hold (Y = 1), S3's NMOS beats its PMOS, and S0 = 1 with S3 = 0
+       could hold each other while S1 and S2 float and only the keeper holds Y.
+     - Sizes in which NMOS wins every contention: odd nodes 0.74 um NMOS against 0.30 um
+       PMOS, even nodes three series 0.74 um NMOS against two series 0.60 um PMOS. All 72
+       runs of the case 4 deck (eight half-flipped starts and strikes of 100 and 1000 fC on
+       S0 or S2, at tt, ss and ff) came back within 10 % of the rails in 1.6 ns.
+     - Fixed. The project's own row c2r_half_flip (bench half_flip_c2r) counts nodes not
+       back within 10 % of their rail 5 ns after each half-flipped start, at every
+       corner, and must be 0. Two skewed variants (odd PMOS 1.12 um against NMOS 0.30 um,
+       and odd NMOS 0.30/0.50 um) also came back, so no planted fault yet shows the row
+       failing.
+   * - C5
+     - medium
+     - After reset every C-element output is 0, so all three latch stages of the release 3
+       adder ring hold the spacer and the ring never starts.
+     - One stage of the adder ring starts with a valid code, from a C2R variant that
+       resets to 1 or from a C2R with inverted data, acknowledge and output.
+     - Not built yet: the rule stands in the reasons of the release3:block rows.
+   * - C6
+     - medium
+     - The plan says that C2R needs no recovery or removal check. From RESET_B = 0 with
+       A = B = 1, the final Y depends on the order of RESET_B rising and A falling: at tt
+       (B = 1, 20 ps edges, 5 fF) Y ends at 1 when A falls more than 270.7 ps after RESET_B
+       starts to rise, else at 0, and for gaps of 200 to 270 ps Y makes a runt pulse of
+       0.36 to 1.17 V before it returns to 0 (case6_reset_release.sp). Every final state
+       was clean.
+     - Liberty and the Verilog models carry recovery and removal of RESET_B rising against
+       A falling with B = 1 and B falling with A = 1, set where Y is free of runt pulses.
+     - Not built yet: the rule stands in the reasons of plaid:liberty and plaid:arcs.
