@@ -188,7 +188,8 @@ The figures are from those runs, made on the C2R of the row it names.
        stacks per side and no wire load, the second cell stored 0 from 107 fC at tt,
        between 80 and 90 fC at ss and between 140 and 150 fC at ff
        (case3_output_strike.sp).
-     - A third guard stack per side. The second cell now keeps its 1 up to 140 fC and
+     - A third guard stack per side, which also makes Y about 1.5 times as strong as
+       INV_X1 by the first review's stack figures. The second cell now keeps its 1 up to 140 fC and
        stores 0 at 200 fC at tt, keeps it at 120 fC and loses it at 130 fC at ss, and keeps
        it at 200 fC and loses it at 300 fC at ff. The output_flip figure of the hardening
        bench must count a flip of a second C2R that Y drives, in its hold state.
@@ -200,8 +201,9 @@ The figures are from those runs, made on the C2R of the row it names.
        could hold each other while S1 and S2 float and only the keeper holds Y.
      - Sizes in which NMOS wins every contention: odd nodes 0.74 um NMOS against 0.30 um
        PMOS, even nodes three series 0.74 um NMOS against two series 0.60 um PMOS. All 72
-       runs of the case 4 deck (eight half-flipped starts and strikes of 100 and 1000 fC on
-       S0 or S2, at tt, ss and ff) came back within 10 % of the rails in 1.6 ns.
+       runs of the case 4 deck on the three-stack C2R (eight half-flipped starts and
+       strikes of 100 and 1000 fC on S0 or S2, at tt, ss and ff) came back within 10 % of
+       the rails, the slowest 1.68 ns after its start (ss).
      - Fixed. The project's own row c2r_half_flip (bench half_flip_c2r) counts nodes not
        back within 10 % of their rail 5 ns after each half-flipped start, at every
        corner, and must be 0. Two skewed variants (odd PMOS 1.12 um against NMOS 0.30 um,
@@ -217,11 +219,12 @@ The figures are from those runs, made on the C2R of the row it names.
    * - C6
      - medium
      - The plan says that C2R needs no recovery or removal check. From RESET_B = 0 with
-       A = B = 1, the final Y depends on the order of RESET_B rising and A falling: at tt
-       (B = 1, 20 ps edges, 5 fF) Y ends at 1 when A falls more than 270.7 ps after RESET_B
-       starts to rise, else at 0, and for gaps of 200 to 270 ps Y makes a runt pulse of
-       0.36 to 1.17 V before it returns to 0 (case6_reset_release.sp). Every final state
-       was clean.
+       A = B = 1, the final Y depends on the order of RESET_B rising and A falling. On the
+       three-stack C2R at tt (B = 1, 20 ps edges, 5 fF) Y ends at 1 when A falls 320 ps or
+       more after RESET_B starts to rise and at 0 for 310 ps or less, and for gaps of 200
+       to 310 ps Y makes a runt pulse of 0.25 to 1.20 V before it returns to 0
+       (case6_reset_release.sp, with the gaps above 300 ps run in 10 ps steps). Every
+       final state was clean. On the two-stack C2R the boundary lay at 270.7 ps.
      - Liberty and the Verilog models carry recovery and removal of RESET_B rising against
        A falling with B = 1 and B falling with A = 1, set where Y is free of runt pulses.
      - Not built yet: the rule stands in the reasons of plaid:liberty and plaid:arcs.
