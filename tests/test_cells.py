@@ -46,20 +46,52 @@ def tap_activ(gds):
     return activ.not_interacting(gds.region("GatPoly"))
 
 
+def enclosed(gds, taps, devices):
+    """Devices of the region that do not lie inside a hole of a tap polygon."""
+    holes = db.Region()
+    for polygon in taps.merged().each():
+        for k in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(k))))
+    return devices.not_inside(holes)
+
+
+def ring_regions(gds):
+    activ = gds.region("Activ")
+    gates = gds.region("GatPoly")
+    nwell = gds.region("NWell")
+    taps = activ.not_interacting(gates)
+    devices = activ.interacting(gates)
+    ptap = taps.outside(nwell)
+    ntap = taps.inside(nwell)
+    return ptap, ntap, devices.outside(nwell), devices.inside(nwell)
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_rings_closed_around_devices(built, name):
     gds = read(built, name)
-    activ = gds.region("Activ")
-    devices = activ.interacting(gds.region("GatPoly"))
-    taps = tap_activ(gds).merged()
-    hulls = db.Region([db.Polygon(p.bbox()) for p in taps.each()])
-    assert devices.count() > 0
-    for device in devices.each():
-        one = db.Region(device)
-        assert one.inside(hulls).count() == 1, f"{name}: device Activ {device} lies outside the rings"
-        assert one.interacting(taps).count() == 0, f"{name}: device Activ {device} touches a ring"
-    # every device sits in a hole of the rings: the ring polygons have holes
-    assert sum(p.holes() for p in taps.each()) >= 2
+    ptap, ntap, nmos, pmos = ring_regions(gds)
+    assert nmos.count() > 0 and pmos.count() > 0
+    assert enclosed(gds, ptap, nmos).count() == 0, f"{name}: NMOS Activ outside a closed ptap1 ring"
+    assert enclosed(gds, ntap, pmos).count() == 0, f"{name}: PMOS Activ outside a closed ntap1 ring"
+
+
+@pytest.mark.parametrize(
+    "cut, ring",
+    [
+        ((-0.1, 0.2, 0.1, 1.6), "p"),  # left ptap1 side
+        ((-0.1, 3.1, 0.1, 4.8), "n"),  # left ntap1 side
+        ((2.0, 1.6, 3.0, 1.9), "p"),  # 1 um of the inner ptap1 side
+        ((2.0, 2.8, 3.0, 3.1), "n"),  # 1 um of the inner ntap1 side
+    ],
+)
+def test_ring_cut_is_found(built, cut, ring):
+    gds = read(built, "C2R")
+    ptap, ntap, nmos, pmos = ring_regions(gds)
+    box = db.Region(db.Box(*(round(v / gds.dbu) for v in cut)))
+    if ring == "p":
+        assert enclosed(gds, ptap - box, nmos).count() > 0
+    else:
+        assert enclosed(gds, ntap - box, pmos).count() > 0
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -1,0 +1,28 @@
+def conducts(devices, values, start, rail, kind):
+    """True if start reaches rail through devices of kind (n or p) that are on for these gate values."""
+    on = [d for d in devices if d.kind == kind and values[d.gate] == (1 if kind == "n" else 0)]
+    seen = {start}
+    frontier = [start]
+    while frontier:
+        net = frontier.pop()
+        if net == rail:
+            return True
+        for d in on:
+            for a, b in ((d.drain, d.source), (d.source, d.drain)):
+                if a == net and b not in seen:
+                    seen.add(b)
+                    frontier.append(b)
+    return False
+
+
+def drive(devices, values, node):
+    """1, 0, None (floating) or 'x' (both networks on) for a node under these gate values."""
+    up = conducts(devices, values, node, "VDD", "p")
+    down = conducts(devices, values, node, "VSS", "n")
+    if up and down:
+        return "x"
+    if up:
+        return 1
+    if down:
+        return 0
+    return None
