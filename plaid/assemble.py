@@ -46,11 +46,52 @@ def read_source(name, cells_dir=None):
     return subckt, spec
 
 
+class Unroutable(Exception):
+    pass
+
+
 def build(name, template, cells_dir=None):
     subckt, spec = read_source(name, cells_dir)
+    budget = template.data["router"]["pin_attempts"]
+    tracks = template.data["pins"]["access_tracks"]
+    choices = {}
+    picked = {}
+    order = []
+    # a pin with no Via1 site gets one of its columns moved onto a Metal2 track, with Metal2
+    # kept clear there; the candidates are tried in turn while the channel still routes
+    for _ in range(budget):
+        snap = {port: choices[port][picked[port]] for port in order}
+        try:
+            cell, missing = _attempt(name, subckt, spec, template, snap)
+        except Unroutable as error:
+            if not order:
+                raise CellError(f"{name}: {error}") from None
+            port = order[-1]
+            picked[port] += 1
+            if picked[port] >= len(choices[port]):
+                raise CellError(f"{name}: no Metal2 track for a Via1 site on {port} leaves the channel routable") from None
+            continue
+        if not missing:
+            return cell
+        new = sorted(missing - set(order))
+        if not new:
+            break
+        rows = cell.placement.rows
+        for port in new:
+            choices[port] = [(column, k) for column in placer.pin_columns(rows, port) for k in tracks]
+            if not choices[port]:
+                raise CellError(f"{name}: port {port} has no column shared by both rows to place on a Metal2 track")
+            picked[port] = 0
+            order.append(port)
+    else:
+        raise CellError(f"{name}: no pin placement found within {budget} attempts")
+    raise CellError(f"{name}: no legal Via1 site on a Metal2 track for {', '.join(sorted(missing))}")
+
+
+def _attempt(name, subckt, spec, template, snap):
     st = template.stack
     try:
-        placement = placer.place(subckt, spec, template)
+        placement = placer.place(subckt, spec, template, {port: column for port, (column, _) in snap.items()})
     except placer.PlaceError as error:
         raise CellError(str(error)) from None
     width = placement.width
@@ -86,20 +127,30 @@ def build(name, template, cells_dir=None):
                         raise CellError(f"{name}: {slot.net} on a {side.upper()}MOS diffusion")
                     pins.append(router.Pin(i, side, slot.net, lo, hi, "sd"))
 
+    reserved = [r for port, (column, k) in sorted(snap.items()) for r in _reserve(template, xs, column, k)]
     try:
-        routing = router.Router(template, xs, pins).route()
+        routing = router.Router(template, xs, pins, limit=template.data["router"]["steps"], reserved=reserved).route()
     except router.RouteError as error:
-        raise CellError(f"{name}: {error}") from None
+        raise Unroutable(str(error)) from None
     _draw_routes(shapes, template, xs, routing)
     _draw_pmos_psd(shapes, template, width, placement)
-    anchors = _pins(shapes, template, width, subckt, routing, xs)
+    anchors, missing = _pins(shapes, template, width, subckt)
 
     shapes.add("prBoundary", 0, 0, width, template.height)
     limit = template.data["ring"]["contact_reach"]
     measured = rings.reach(taps, tap_contacts)
     if measured > limit + 1e-9:
         raise CellError(f"{name}: ring Activ lies {measured:.2f} um from a contact, past the reach of {limit} um; add a rib")
-    return Cell(name, subckt, spec, placement, routing, shapes, width, list(subckt.ports), measured, anchors)
+    cell = Cell(name, subckt, spec, placement, routing, shapes, width, list(subckt.ports), measured, anchors)
+    return cell, missing
+
+
+def _reserve(template, xs, column, k):
+    """Keep all Metal2 clear of a Via1 site on a snapped pin column, on track k and the two beside it."""
+    r = template.rule
+    half = r("V1.a") / 2 + r("M2.c1")
+    x = xs[column]
+    return [("", router.Track("metal2", template.snap(template.track_pitch * j)), x - half, x + half) for j in (k - 1, k, k + 1)]
 
 
 def _rings(shapes, template, width, placement):
@@ -249,50 +300,74 @@ def _spacing(a, b):
     return max(dx, dy)
 
 
-def _pins(shapes, template, width, subckt, routing, xs):
-    """Make sure each signal port covers a Metal1 track centre and a Metal2 track, adding a
-    short Metal1 tab where none of its lanes does. Returns the port names."""
+def _pins(shapes, template, width, subckt):
+    """Find, for each signal port, a Via1 site on a Metal2 track that a block router can use:
+    its Metal1 pad (Via1_YX) overlaps the port's Metal1 and keeps M1.b from everything else,
+    and its Metal2 landing keeps M2.b from all Metal2 of the cell. A pad that the port's Metal1 does
+    not already cover is drawn as a tab. Returns the sites and the ports that have none."""
     r = template.rule
     ys = template.pin_tracks_y()
     m2 = template.metal2_tracks_x(width)
     edge = template.columns["m1_edge"]
+    via = r("V1.a") / 2
+    pad_x = via + r("V1.c")
+    pad_y = via + r("V1.c1")
+    m2_pad = via + r("M2.c1")
     half = r("M1.a") / 2
     anchors = {}
+    missing = set()
     for port in subckt.ports:
         if port in ("VDD", "VSS"):
             continue
-        own = [box for box, net in shapes.nets.get("Metal1", []) if net == port]
+        metal1 = shapes.nets.get("Metal1", [])
+        own = [box for box, net in metal1 if net == port]
         if not own:
             raise CellError(f"{subckt.name}: port {port} has no Metal1")
-        crossing = next(((x, y) for y in ys for box in own for x in m2 if _covers(box, x, y)), None)
-        if crossing:
-            anchors[port] = crossing
-            continue
-        others = [box for box, net in shapes.nets.get("Metal1", []) if net != port]
-        done = False
+        others = [box for box, net in metal1 if net != port]
+        metal2 = shapes.nets.get("Metal2", [])
+        sites = []
         for y in ys:
-            for box in own:
-                if not (box[1] <= y - half + 1e-9 and y + half <= box[3] + 1e-9) or box[2] - box[0] > 0.3:
+            for x in m2:
+                pad = (x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+                if not any(_spacing(pad, box) == 0 for box in own):
+                    pad = _bridge(pad, own, y, half)
+                if pad is None or pad[0] < edge or pad[2] > width - edge:
                     continue
-                centre = (box[0] + box[2]) / 2
-                for x in sorted(m2, key=lambda v: abs(v - centre)):
-                    if abs(x - centre) > 0.3:
-                        continue
-                    tab = (min(centre, x - half), y - half, max(centre, x + half), y + half)
-                    if tab[0] < edge or tab[2] > width - edge:
-                        continue
-                    if all(_spacing(tab, other) >= r("M1.b") - 1e-9 for other in others):
-                        shapes.add("Metal1", *tab, port)
-                        anchors[port] = (x, y)
-                        done = True
-                        break
-                if done:
-                    break
-            if done:
-                break
-        if not done:
-            raise CellError(f"{subckt.name}: no room for a pin tab on {port}")
-    return anchors
+                if any(_spacing(pad, box) < r("M1.b") - 1e-9 for box in others):
+                    continue
+                if any(0 < _spacing(pad, box) < r("M1.b") - 1e-9 for box in own):
+                    continue
+                landing = (x - m2_pad, y - m2_pad, x + m2_pad, y + m2_pad)
+                # the port's own Metal2 counts too, because the LEF gives all Metal2 as OBS
+                if any(_spacing(landing, box) < r("M2.b") - 1e-9 for box, _ in metal2):
+                    continue
+                covered = any(_covers(box, x, y) for box in own)
+                sites.append((not covered, abs(y - template.height / 2), x, y, pad))
+        if not sites:
+            missing.add(port)
+            continue
+        needs_tab, _, x, y, pad = min(sites)
+        if needs_tab:
+            shapes.add("Metal1", *pad, port)
+        anchors[port] = (x, y)
+    return anchors, missing
+
+
+def _bridge(pad, own, y, half):
+    """The pad widened sideways to reach the nearest lane of its port that spans its height."""
+    best = None
+    for box in own:
+        if box[1] > y - half or box[3] < y + half:
+            continue
+        if box[2] < pad[0]:
+            grown = (box[2], pad[1], pad[2], pad[3])
+        elif box[0] > pad[2]:
+            grown = (pad[0], pad[1], box[0], pad[3])
+        else:
+            continue
+        if grown[2] - grown[0] <= 0.6 and (best is None or grown[2] - grown[0] < best[2] - best[0]):
+            best = grown
+    return best
 
 
 def _covers(box, x, y):

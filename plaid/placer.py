@@ -27,6 +27,7 @@ class Placement:
     xs: list  # x of every slot column
     width: float
     sites: int
+    snapped: dict  # port -> column placed on a Metal2 track
 
 
 def _fingers(device):
@@ -106,7 +107,7 @@ def _row_slots(devices, sides, chain_base):
     return slots, chain + 1
 
 
-def place(subckt, spec, template):
+def place(subckt, spec, template, snap=None):
     by_name = {d.name: d for d in subckt.devices}
     used = set()
     rows = {"n": [], "p": []}
@@ -152,8 +153,21 @@ def place(subckt, spec, template):
         raise PlaceError(f"{subckt.name}: devices not placed: {', '.join(sorted(missing))}")
 
     _mark_contacts(rows, subckt)
-    xs, width, sites = _columns(rows, template)
-    return Placement(rows=rows, xs=xs, width=width, sites=sites)
+    snap = dict(snap or {})
+    for port, column in snap.items():
+        if column not in pin_columns(rows, port):
+            raise PlaceError(f"{subckt.name}: column {column} is not shared by both rows on {port}")
+    xs, width, sites = _columns(rows, template, set(snap.values()))
+    return Placement(rows=rows, xs=xs, width=width, sites=sites, snapped=snap)
+
+
+def pin_columns(rows, net):
+    """Columns where both rows carry the net, gate columns first."""
+    shared = []
+    for i, (n, p) in enumerate(zip(rows["n"], rows["p"])):
+        if n.net == net and p.net == net and n.kind == p.kind and (n.kind == "gate" or (n.contacted and p.contacted)):
+            shared.append((n.kind != "gate", i))
+    return [i for _, i in sorted(shared)]
 
 
 def _mark_contacts(rows, subckt):
@@ -173,11 +187,14 @@ def _mark_contacts(rows, subckt):
             slot.contacted = not series
 
 
-def _columns(rows, template):
+def _columns(rows, template, snap):
     r = template.rule
     pitch = template.pitch
     count = len(rows["n"])
-    xs = [0.0]
+    margin = template.columns["sd_margin"]
+    track_pitch = template.data["pins"]["metal2_pitch"]
+    track_offset = template.data["pins"]["metal2_offset"]
+    xs = [margin]
     for i in range(1, count):
         need = pitch
         for row in rows.values():
@@ -185,10 +202,16 @@ def _columns(rows, template):
             for gate, other in ((a, b), (b, a)):
                 if gate.kind == "gate" and other.kind == "sd":
                     need = max(need, gate.length / 2 + r("Cnt.f") + r("Cnt.a") / 2)
-        xs.append(template.snap(xs[-1] + need))
-    margin = template.columns["sd_margin"]
+        x = template.snap(xs[-1] + need)
+        if i in snap:
+            steps = -(-(x - track_offset - 1e-9) // track_pitch)
+            x = template.snap(track_offset + steps * track_pitch)
+        xs.append(x)
     span = xs[-1] - xs[0]
-    sites = int(-(-(span + 2 * margin - 1e-9) // template.site_width))
+    sites = int(-(-(xs[-1] + margin - 1e-9) // template.site_width))
     width = template.snap(sites * template.site_width)
-    offset = template.snap((width - span) / 2)
+    if snap:
+        return xs, width, sites
+    # with nothing snapped, centre the columns in the cell
+    offset = template.snap((width - span) / 2 - xs[0])
     return [template.snap(x + offset) for x in xs], width, sites

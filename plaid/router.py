@@ -44,8 +44,9 @@ class Router:
     in the channel or on Metal2. A net is cut into one trunk segment between each pair of
     neighbouring pin columns, so a net can dogleg at any of its own pins."""
 
-    def __init__(self, template, xs, pins, limit=200000):
+    def __init__(self, template, xs, pins, limit=200000, reserved=()):
         self.t = template
+        self.reserved = list(reserved)
         self.xs = xs
         self.pins = pins
         self.limit = limit
@@ -138,6 +139,8 @@ class Router:
         segs = self.segments()
         assigned = {}
         occupancy = {}
+        for net, track, lo, hi in self.reserved:
+            occupancy.setdefault(track, []).append((net, lo, hi))
         steps = [0]
 
         def order(seg):

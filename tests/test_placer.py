@@ -79,3 +79,93 @@ def test_series_node_is_not_contacted(tech):
     assert not [s for s in slots if s.net == "s0n" and s.contacted]
     assert all(s.contacted for s in slots if s.net in ("S0", "Y", "VDD", "VSS"))
     assert len(placement.rows["n"]) == len(placement.rows["p"]) == len(placement.xs)
+
+
+def c2r_source():
+    import tomllib
+
+    cell = netlist.read_cell(ROOT / "cells" / "C2R.cdl", "C2R")
+    with open(ROOT / "cells" / "C2R.toml", "rb") as handle:
+        return cell, tomllib.load(handle)
+
+
+def test_snapped_columns_land_on_metal2_tracks(tech):
+    cell, spec = c2r_source()
+    rows = placer.place(cell, spec, tech).rows
+    snap = {"A": placer.pin_columns(rows, "A")[0], "Y": placer.pin_columns(rows, "Y")[0]}
+    placement = placer.place(cell, spec, tech, snap)
+    pins = tech.data["pins"]
+    for port, column in placement.snapped.items():
+        x = placement.xs[column]
+        steps = (x - pins["metal2_offset"]) / pins["metal2_pitch"]
+        assert abs(steps - round(steps)) < 1e-6
+        assert placement.rows["n"][column].net == placement.rows["p"][column].net == port
+    for a, b in zip(placement.xs, placement.xs[1:]):
+        assert b - a >= tech.pitch - 1e-9
+
+
+def test_gate_columns_come_first(tech):
+    cell, spec = c2r_source()
+    rows = placer.place(cell, spec, tech).rows
+    kinds = [rows["n"][i].kind for i in placer.pin_columns(rows, "Y")]
+    assert kinds == sorted(kinds, key=lambda kind: kind != "gate") and "gate" in kinds and "sd" in kinds
+
+
+def test_column_not_shared_cannot_snap(tech):
+    cell, spec = c2r_source()
+    rows = placer.place(cell, spec, tech).rows
+    assert placer.pin_columns(rows, "s0r") == []
+    with pytest.raises(PlaceError, match="not shared"):
+        placer.place(cell, spec, tech, {"s0r": 2})
+
+
+def test_snapped_pins_keep_their_sites(tech):
+    from plaid import assemble
+
+    cell, spec = c2r_source()
+    rows = placer.place(cell, spec, tech).rows
+    snap = {"A": (placer.pin_columns(rows, "A")[0], 5), "Y": (placer.pin_columns(rows, "Y")[1], 6)}
+    built, missing = assemble._attempt("C2R", cell, spec, tech, snap)
+    assert not missing
+    metal2 = [box for box, _ in built.shapes.nets["Metal2"]]
+    for port, (column, k) in snap.items():
+        x, y = built.placement.xs[column], tech.track_pitch * k
+        assert not [b for b in metal2 if b[0] < x + 0.355 and b[2] > x - 0.355 and b[1] < y + 0.355 and b[3] > y - 0.355]
+
+
+def test_unroutable_candidate_moves_to_the_next(tech, monkeypatch):
+    from plaid import assemble
+
+    seen = []
+    real = assemble._attempt
+
+    def fake(name, subckt, spec, template, snap):
+        seen.append(dict(snap))
+        cell, missing = real(name, subckt, spec, template, snap)
+        if not snap:
+            return cell, {"Y"}
+        if snap["Y"][0] == placer.pin_columns(cell.placement.rows, "Y")[0]:
+            raise assemble.Unroutable("planted")
+        return cell, set()
+
+    monkeypatch.setattr(assemble, "_attempt", fake)
+    built = assemble.build("C2R", tech)
+    columns = placer.pin_columns(built.placement.rows, "Y")
+    assert [s.get("Y", (None,))[0] for s in seen] == [None, columns[0], columns[0], columns[0], columns[0], columns[1]]
+    assert built.placement.snapped == {"Y": columns[1]}
+
+
+def test_pin_search_gives_up_after_its_budget(tech, monkeypatch):
+    from plaid import assemble
+
+    real = assemble._attempt
+
+    def fake(name, subckt, spec, template, snap):
+        cell, missing = real(name, subckt, spec, template, snap)
+        if not snap:
+            return cell, {"Y"}
+        raise assemble.Unroutable("planted")
+
+    monkeypatch.setattr(assemble, "_attempt", fake)
+    with pytest.raises(assemble.CellError, match="pin placement found within|leaves the channel routable"):
+        assemble.build("C2R", tech)
