@@ -10,6 +10,30 @@ def _rect(box):
     return "RECT " + " ".join(_fmt(v) for v in box) + " ;"
 
 
+def antenna(cell, net, template):
+    """Gate area of the devices that the net drives, and the area of its contacted diffusions, in um2."""
+    gate = sum(d.w * d.l for d in cell.subckt.devices if d.gate == net)
+    diffusion = 0.0
+    xs = cell.placement.xs
+    for row in cell.placement.rows.values():
+        for i, slot in enumerate(row):
+            if slot.kind != "sd" or slot.net != net or not slot.contacted:
+                continue
+            end = template.columns["sd_half"]
+            left = _edge(row, xs, i, -1, end)
+            right = _edge(row, xs, i, 1, end)
+            diffusion += (right - left) * slot.width
+    return round(gate, 6), round(diffusion, 6)
+
+
+def _edge(row, xs, i, step, end):
+    """Where the diffusion of slot i ends on one side: a gate edge or the end of the Activ."""
+    j = i + step
+    if 0 <= j < len(row) and row[j].kind == "gate":
+        return xs[j] - step * row[j].length / 2
+    return xs[i] + step * end
+
+
 def header(template):
     site = template.data["site"]
     return [
@@ -48,6 +72,11 @@ def macro(cell, template):
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+            gate, diffusion = antenna(cell, port, template)
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"    ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;"]
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        {_rect(box)}" for box, net in sorted(metal1) if net == port]
         lines += ["    END", f"  END {port}"]
