@@ -37,7 +37,7 @@ First review
      - The generator measures, along the tap Activ, the distance from every point of the
        rings and ribs to a contact, and refuses to draw a cell past 5.0 um. C2R has three
        contacted ribs, with a VSS and a VDD strap each, and its farthest ring point lies
-       4.74 um from a contact.
+       at most 4.32 um from a contact.
      - signoff drc (the maximal deck with LU.a to LU.d1) and abutment pass on INV_X1 and
        C2R. ``test_ring_contact_reach`` measures every generated cell from its GDS,
        ``test_reach_just_past_limit_fails`` holds the measure at 4.98 and 5.02 um, and
@@ -110,12 +110,15 @@ Found while building
    * - L2
      - low
      - The plan puts ribs in cells wider than 16 sites. With contacts on the outer ring
-       sides only, the 5.0 um reach of the template is passed from 13 sites (ntap1 ring,
-       5.24 um; 16 sites give 5.96 um, which is where the kit's 6.0 um bites).
+       sides only, the 5.0 um reach of the template is passed from 12 sites (ntap1 ring,
+       5.005 um at 12 sites, 5.245 um at 13 and 5.96 um at 16, which is where the kit's
+       6.0 um bites).
      - The generator decides by the measured reach, not by a site count, and refuses a
-       cell that needs a rib it does not have. A cell source places its ribs.
-     - ``test_cell_without_ribs_is_refused``; the figures come from rings.reach on plain
-       rings of 8 to 16 sites.
+       cell that needs a rib it does not have. A cell source places its ribs. The measure
+       is an upper bound within one raster step (0.02 um, in tech/template.toml).
+     - ``test_plain_ring_needs_a_rib_from_twelve_sites``,
+       ``test_cell_without_ribs_is_refused`` and ``test_reach_is_an_upper_bound``; the
+       figures come from rings.reach on plain rings at a 0.005 um step.
    * - L3
      - medium
      - The plan routes inside a cell on GatPoly and Metal1 trunks in the channel, with
@@ -147,6 +150,100 @@ Found while building
        so on), whose inner nodes are uncontacted shared diffusion. C3 below set their
        number to three.
      - signoff lvs on C2R.
+
+Review of the generator and C2R
+-------------------------------
+
+The layout architecture above (L3 to L5, the C2R sizes of C4 and the guard of C3) was
+reviewed by one reviewer who had no part in it and was given the requirements and the
+change. The reviewer ran the kit's maximal DRC on abutted and flipped arrays, OpenROAD on a
+one-C2R block and on the three-C2R ring of the routed row, and ngspice on the extracted
+C2R, and read the rest. The review found no high-severity failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - A1
+     - medium
+     - Pin access: Metal2 OBS covered y 1.16 to 3.88 across nearly all of C2R, and no
+       on-track Via1 site of pin A kept M1.b and M2.b from the obstructions. The labels
+       of A and B sat on illegal Via1 sites. OpenROAD still routed the blocks by reaching
+       A off the track grid.
+     - After routing, the generator looks for a Via1_YX site on a Metal2 track for every
+       signal pin whose Metal1 pad keeps M1.b from other Metal1 and whose Metal2 landing
+       keeps M2.b from all Metal2 of the cell, and draws a tab where the pad does not
+       reach a lane. Where none exists, it moves a column of the pin onto a Metal2 track
+       and keeps Metal2 off that site and the two tracks beside it, trying the pin's
+       shared columns and tracks 5, 6, 4 and 7 in turn. The label sits on the site.
+     - ``test_every_signal_pin_has_a_clear_on_track_via1_site`` reads lef/plaid.lef, with
+       cases just inside and just past M1.b and M2.b; ``test_snapped_pins_keep_their_sites``
+       and the pin search tests in tests/test_placer.py. Vertical Metal2 over C2R stays
+       lost (L3); the routed row is open.
+   * - A2
+     - medium
+     - With two guard stacks, C2R's rise at ss was 1.20 to 2.34 times slower than
+       INV_X1's from 300 down to 20 fF, mostly from the keeper feedback pair fighting the
+       rising edge.
+     - The third guard stack of C3: rise 0.96 and 0.79, fall 0.77 and 0.66 of INV_X1 at
+       100 and 300 fF (ss).
+     - The reviewer's run on the three-stack C2R. Arcs against INV_X1 come with Liberty
+       (plaid:arcs).
+   * - A3
+     - medium
+     - The ring test passed C2R with a ring side cut, because its ribs gave holes and the
+       bounding-box hull hid the gap.
+     - Every NMOS Activ must lie in a hole of the ptap1 region and every PMOS Activ in a
+       hole of the ntap1 region.
+     - ``test_rings_closed_around_devices``, and ``test_ring_cut_is_found`` with four
+       planted cuts.
+   * - A4
+     - medium
+     - Nothing checked C2R's function: the gate of MN0F moved from S1 to S2 passed every
+       test and LVS, and held a half-flipped state in ngspice.
+     - A switch-level check of every pull network of C2R against the planned terms, over
+       all values of the inputs, S0 to S3, Y and YK.
+     - ``test_every_pull_network_is_the_planned_term`` and
+       ``test_mutated_feedback_gate_is_found``. The transistor-level function check is
+       signoff's logic check, open until the Verilog models exist (plaid:logic).
+   * - A5
+     - low
+     - S1 and S3 rise through 0.30 um PMOS and lag Y by about 250 ps at ss. An input
+       withdrawn 6 ps after Y crosses VDD/2 dips Y to 0.49 V at ss. The fastest loop tried
+       (Y through INV_X1 to B) withdraws 218 ps after and shows no dip.
+     - None yet. Liberty must carry a minimum time from Y to an input withdrawal, or MP1
+       and MP3 grow with the contention checks run again.
+     - Open, in the reason of plaid:arcs.
+   * - A6
+     - low
+     - S1, S2 and S3 run 16 to 17 um on Metal2 under the block's Metal3 tracks, so block
+       nets can couple into the storage nodes, which the study of the cell alone does not
+       see. Not simulated.
+     - None yet.
+     - Open, in the reason of release1:study:qcrit_per_node.
+   * - A7
+     - low
+     - The reach raster rounded the 12-site plain ring (5.005 um) to 5.00 um and passed it.
+     - See L2: the measure is an upper bound.
+     - ``test_plain_ring_needs_a_rib_from_twelve_sites``.
+   * - A8
+     - low
+     - A rib-only cell builds at 4 sites, but the plan makes TAP one site.
+     - None yet; TAP is not built.
+     - Open, in the reason of release1:cell:TAP.
+   * - A9
+     - low
+     - The LEF had no antenna areas, so a router could not see the gates on a pin.
+     - ANTENNAGATEAREA (the W L sum of the gates a pin drives) and ANTENNADIFFAREA (its
+       contacted diffusion) for every signal pin.
+     - ``test_gate_area_is_the_sum_of_the_driven_gates`` and
+       ``test_inverter_diffusion_area_by_hand``; INV_X1's A gives 0.2418 um2, the kit
+       inverter's figure.
 
 Second review
 -------------

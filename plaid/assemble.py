@@ -138,7 +138,7 @@ def _attempt(name, subckt, spec, template, snap):
 
     shapes.add("prBoundary", 0, 0, width, template.height)
     limit = template.data["ring"]["contact_reach"]
-    measured = rings.reach(taps, tap_contacts)
+    measured = rings.reach(taps, tap_contacts, template.data["ring"]["reach_step"])
     if measured > limit + 1e-9:
         raise CellError(f"{name}: ring Activ lies {measured:.2f} um from a contact, past the reach of {limit} um; add a rib")
     cell = Cell(name, subckt, spec, placement, routing, shapes, width, list(subckt.ports), measured, anchors)

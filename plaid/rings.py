@@ -3,7 +3,9 @@ import numpy as np
 
 def reach(taps, contacts, resolution=0.02):
     """Longest distance in um from any point of the tap Activ to a contact on it, measured
-    along the Activ (4-connected steps over a raster). Unreachable Activ gives infinity."""
+    along the Activ (4-connected steps over a raster). The raster moves each edge by up to
+    half a step, so one step is added and the figure is an upper bound. Unreachable Activ
+    gives infinity."""
     if not taps:
         raise ValueError("no tap Activ to measure")
     x0 = min(b[0] for b in taps)
@@ -45,4 +47,4 @@ def reach(taps, contacts, resolution=0.02):
             steps += 1
     if (activ & ~reached).any():
         return float("inf")
-    return steps * resolution
+    return round((steps + 1) * resolution, 6)

@@ -113,12 +113,20 @@ def test_ring_contact_reach(built, tech, name):
     assert measured <= tech.data["ring"]["contact_reach"]
 
 
-def test_reach_just_past_limit_fails():
+def test_reach_just_past_limit_fails(tech):
+    step = tech.data["ring"]["reach_step"]
     contact = [(0.0, 0.0, 0.16, 0.15)]
-    inside = rings.reach([(0.0, 0.0, 5.14, 0.15)], contact)
-    past = rings.reach([(0.0, 0.0, 5.18, 0.15)], contact)
-    assert inside == pytest.approx(4.98, abs=0.021)
+    inside = rings.reach([(0.0, 0.0, 5.14, 0.15)], contact, step)
+    past = rings.reach([(0.0, 0.0, 5.165, 0.15)], contact, step)
+    assert 4.98 <= inside <= 5.0
     assert past > 5.0
+
+
+def test_reach_is_an_upper_bound(tech):
+    step = tech.data["ring"]["reach_step"]
+    for length in (1.0, 2.345, 4.99, 5.005):
+        measured = rings.reach([(0.0, 0.0, length, 0.15)], [(0.0, 0.0, 0.16, 0.15)], step)
+        assert length - 0.16 <= measured <= length - 0.16 + 2 * step
 
 
 def test_reach_follows_the_activ():
@@ -126,6 +134,19 @@ def test_reach_follows_the_activ():
     strips = [(0.0, 0.0, 3.15, 0.15), (3.0, 0.0, 3.15, 2.15)]
     measured = rings.reach(strips, [(0.0, 0.0, 0.16, 0.15)])
     assert measured == pytest.approx(3.15 - 0.16 + 2.15 - 0.15, abs=0.05)
+
+
+def test_plain_ring_needs_a_rib_from_twelve_sites(tech):
+    st = tech.stack
+    step = tech.data["ring"]["reach_step"]
+    for sites, passes in ((11, True), (12, False)):
+        width = sites * tech.site_width
+        half = tech.rule("Act.a") / 2
+        outer, inner, y = st.ntap_outer, st.ntap_inner, tech.height
+        taps = [(-half, outer[0], width + half, outer[1]), (-half, inner[0], width + half, inner[1]),
+                (-half, inner[0], half, outer[1]), (width - half, inner[0], width + half, outer[1])]
+        contacts = [(x - 0.08, y - 0.08, x + 0.08, y + 0.08) for x in [0.24 + 0.48 * j for j in range(sites)]]
+        assert (rings.reach(taps, contacts, step) <= tech.data["ring"]["contact_reach"]) == passes, sites
 
 
 def test_reach_with_no_contact_is_infinite():
