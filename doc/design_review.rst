@@ -209,8 +209,11 @@ C2R, and read the rest. The review found no high-severity failure.
      - A switch-level check of every pull network of C2R against the planned terms, over
        all values of the inputs, S0 to S3, Y and YK.
      - ``test_every_pull_network_is_the_planned_term`` and
-       ``test_mutated_feedback_gate_is_found``. The transistor-level function check is
-       signoff's logic check, open until the Verilog models exist (plaid:logic).
+       ``test_mutated_feedback_gate_is_found``; the project's own row c2r_function (bench
+       function_c2r, 21 steps through reset and every input change, Y and S0 to S3 checked
+       at the end of each, at every corner), which the planted fault c2r_feedback_gate
+       must fail. signoff's logic check holds the cell to its Verilog once that exists
+       (plaid:logic).
    * - A5
      - low
      - S1 and S3 rise through 0.30 um PMOS and lag Y by about 250 ps at ss. An input

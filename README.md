@@ -50,6 +50,7 @@ everything that failed is on signoff/pending.
 | plaid/ | the generator: template, primitives, netlist, placer, router, assemble, lef |
 | cells/ | NAME.cdl and NAME.toml of each cell, and LIBRARY, the list of cells |
 | lef/plaid.lef, cdl/plaid.cdl | generated views, committed and compared with the rebuilt ones |
+| benches/ | ngspice decks of the project's own spec rows; benches/review2 holds the runs of the second review |
 | signoff/ | plaid.toml, the locked plaid.limits.toml, and pending |
-| tests/ | pytest; tests/cases holds the inputs written for the tests |
+| tests/ | pytest; tests/cases holds the inputs written for the tests, tests/faults the planted faults |
 | doc/ | design_review.rst |
