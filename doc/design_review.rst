@@ -126,7 +126,9 @@ Found while building
        own vertical Metal1 lane through the channel, so a Metal1 trunk would cross the
        lanes, and the channel holds two poly tracks.
      - The router puts trunks on the two poly tracks first and then on Metal2 tracks 2 to
-       10, which are OBS in the LEF. Nets dogleg at their own pin columns. INV_X1 uses no
+       10, which are OBS in the LEF. Nets dogleg at their own pin columns only, so a
+       vertical constraint cycle with no pin of either net between its two columns does
+       not route, and the cell source must order the devices otherwise. INV_X1 uses no
        Metal2, and C2R uses Metal2 for 25 of its 33 trunk segments. C2R does not route on the
        two poly tracks alone, nor with Metal2 held to the four tracks over the channel.
      - Open: whether C2R routes in a block with its Metal2 OBS is shown by the routed row
