@@ -115,10 +115,10 @@ def _attempt(name, subckt, spec, template, snap):
                 if slot.kind == "gate":
                     poly = st.ngate_poly if side == "n" else st.pgate_poly
                     cont = st.ngate_cont if side == "n" else st.pgate_cont
-                    lo, hi = primitives.gate(shapes, xs[i], slot.length, activ, poly, cont, slot.net)
+                    lo, hi = primitives.gate(shapes, xs[i], slot.length, activ, poly, cont)
                     pins.append(router.Pin(i, side, slot.net, lo, hi, "gate"))
                 elif slot.contacted:
-                    lo, hi = primitives.source_drain(shapes, xs[i], activ[0], activ[1], slot.net)
+                    lo, hi = primitives.source_drain(shapes, xs[i], activ[0], activ[1])
                     if slot.net == "VSS" and side == "n":
                         lo = 0.0
                     elif slot.net == "VDD" and side == "p":
@@ -254,7 +254,7 @@ def _draw_routes(shapes, template, xs, routing):
 
     spans = {}
     for seg in routing.segments:
-        lo, hi, space = routing_extent(template, xs, seg)
+        lo, hi, space = router.trunk_extent(template, xs, seg.left, seg.right, seg.track)
         spans.setdefault((seg.track, seg.net), []).append([lo, hi, space])
     for (track, net), found in sorted(spans.items(), key=lambda item: (item[0][0].layer, item[0][0].y, item[0][1])):
         found.sort()
@@ -276,20 +276,6 @@ def _draw_routes(shapes, template, xs, routing):
             primitives.via1(shapes, xs[column], track.y, net)
         else:
             primitives.contact(shapes, xs[column], track.y)
-
-
-def routing_extent(template, xs, seg):
-    r = template.rule
-    if seg.track.layer == "poly":
-        end = r("Cnt.a") / 2 + r("Cnt.d")
-        return xs[seg.left] - end, xs[seg.right] + end, r("Gat.b")
-    end = r("V1.a") / 2 + r("M2.c1")
-    lo, hi = xs[seg.left] - end, xs[seg.right] + end
-    need = r("M2.d") / r("M2.a")
-    if hi - lo < need:
-        grow = (need - (hi - lo)) / 2
-        lo, hi = lo - grow, hi + grow
-    return lo, hi, r("M2.b")
 
 
 def _spacing(a, b):

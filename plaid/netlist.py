@@ -34,12 +34,6 @@ class Subckt:
     devices: list = field(default_factory=list)
     pininfo: dict = field(default_factory=dict)
 
-    def nets(self):
-        names = set()
-        for d in self.devices:
-            names.update((d.drain, d.gate, d.source))
-        return names
-
 
 def length(text, where):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([unmp]?)", text.strip().lower())

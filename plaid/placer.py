@@ -3,9 +3,6 @@ from dataclasses import dataclass
 
 from .netlist import Device
 
-RAILS = {"n": "VSS", "p": "VDD"}
-
-
 class PlaceError(Exception):
     pass
 

@@ -36,7 +36,7 @@ def contacts_along(lo, hi, size, space, enclosure):
     return [first + k * step for k in range(count)]
 
 
-def contact(shapes, x, y, net=None):
+def contact(shapes, x, y):
     half = shapes.template.rule("Cnt.a") / 2
     shapes.add("Cont", x - half, y - half, x + half, y + half)
 
@@ -50,7 +50,7 @@ def via1(shapes, x, y, net):
     shapes.add("Metal1", x - side, y - cap, x + side, y + cap, net)
 
 
-def source_drain(shapes, x, lo, hi, net):
+def source_drain(shapes, x, lo, hi):
     """Contacts down a source/drain diffusion from lo to hi, with their Metal1 strap. Returns the strap."""
     r = shapes.template.rule
     half = r("Cnt.a") / 2
@@ -60,7 +60,7 @@ def source_drain(shapes, x, lo, hi, net):
     return (ys[0] - half - r("M1.c1"), ys[-1] + half + r("M1.c1"))
 
 
-def gate(shapes, x, length, activ, pad_poly, pad_cont, net):
+def gate(shapes, x, length, activ, pad_poly, pad_cont):
     """A gate line over activ (y0, y1) joined to its contact pad. Returns the pad's Metal1 span."""
     r = shapes.template.rule
     if pad_poly[0] > activ[1]:

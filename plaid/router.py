@@ -7,6 +7,22 @@ class RouteError(Exception):
     pass
 
 
+def trunk_extent(template, xs, left, right, track):
+    """x span of a trunk between two columns, with its end landings and, on Metal2, grown
+    to the least area; and the spacing it must keep on its track."""
+    r = template.rule
+    if track.layer == "poly":
+        end = r("Cnt.a") / 2 + r("Cnt.d")
+        return xs[left] - end, xs[right] + end, r("Gat.b")
+    end = r("V1.a") / 2 + r("M2.c1")
+    lo, hi = xs[left] - end, xs[right] + end
+    need = r("M2.d") / r("M2.a")
+    if hi - lo < need:
+        grow = (need - (hi - lo)) / 2
+        lo, hi = lo - grow, hi + grow
+    return lo, hi, r("M2.b")
+
+
 @dataclass
 class Pin:
     column: int
@@ -54,11 +70,6 @@ class Router:
         self.m1_space = r("M1.b")
         self.via_land = r("V1.a") / 2 + r("V1.c1")
         self.cont_land = r("Cnt.a") / 2 + r("M1.c1")
-        self.poly_end = r("Cnt.a") / 2 + r("Cnt.d")
-        self.poly_space = r("Gat.b")
-        self.m2_end = r("V1.a") / 2 + r("M2.c1")
-        self.m2_space = r("M2.b")
-        self.m2_min_length = r("M2.d") / r("M2.a")
         stack = template.data["stack"]
         poly = [Track("poly", y) for y in stack["poly_tracks"]]
         metal2 = [Track("metal2", template.snap(template.track_pitch * k)) for k in stack["metal2_tracks"]]
@@ -76,15 +87,8 @@ class Router:
     def land(self, track):
         return self.via_land if track.layer == "metal2" else self.cont_land
 
-    def extent(self, seg_or_net, left, right, track):
-        if track.layer == "poly":
-            lo, hi = self.xs[left] - self.poly_end, self.xs[right] + self.poly_end
-            return lo, hi, self.poly_space
-        lo, hi = self.xs[left] - self.m2_end, self.xs[right] + self.m2_end
-        if hi - lo < self.m2_min_length:
-            grow = (self.m2_min_length - (hi - lo)) / 2
-            lo, hi = lo - grow, hi + grow
-        return lo, hi, self.m2_space
+    def extent(self, left, right, track):
+        return trunk_extent(self.t, self.xs, left, right, track)
 
     def segments(self):
         columns = {}
@@ -127,7 +131,7 @@ class Router:
         return high[1] - low[2] >= self.m1_space - 1e-9
 
     def track_ok(self, seg, track, occupancy):
-        lo, hi, space = self.extent(seg, seg.left, seg.right, track)
+        lo, hi, space = self.extent(seg.left, seg.right, track)
         for net, a, b in occupancy.get(track, ()):
             if net == seg.net:
                 continue
@@ -159,7 +163,7 @@ class Router:
                     continue
                 seg.track = track
                 assigned.setdefault(seg.net, []).append(seg)
-                lo, hi, _ = self.extent(seg, seg.left, seg.right, track)
+                lo, hi, _ = self.extent(seg.left, seg.right, track)
                 occupancy.setdefault(track, []).append((seg.net, lo, hi))
                 if self.column_ok(seg.left, assigned) and self.column_ok(seg.right, assigned) and solve(i + 1):
                     return True

@@ -1,5 +1,3 @@
-import re
-
 
 def macros(path):
     """Pins and obstructions of every macro in a LEF file, as rectangles by layer."""

@@ -1,4 +1,5 @@
 import filecmp
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -161,7 +162,7 @@ def test_reach_without_activ_fails():
 def test_cell_without_ribs_is_refused(tmp_path, capsys):
     cells = tmp_path / "cells"
     cells.mkdir()
-    root = __import__("pathlib").Path(__file__).resolve().parent
+    root = Path(__file__).resolve().parent
     (cells / "C2R.cdl").write_text((root.parent / "cells" / "C2R.cdl").read_text())
     (cells / "C2R.toml").write_text((root / "cases" / "norib" / "C2R.toml").read_text())
     out = tmp_path / "out"
@@ -189,7 +190,7 @@ def test_builds_are_byte_equal(built, tmp_path):
     ],
 )
 def test_bad_source_writes_no_view(tmp_path, capsys, case, message):
-    root = __import__("pathlib").Path(__file__).resolve().parent
+    root = Path(__file__).resolve().parent
     out = tmp_path / "out"
     assert main(["INV_X1", "--cells-dir", str(root / "cases" / case), "--out", str(out)]) == 1
     assert message in capsys.readouterr().err
