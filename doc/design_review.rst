@@ -4,8 +4,8 @@ Design review
 This is the list of every finding against the PLAID plan, with its state in the
 repository. R1 to R9 are the findings of the first review of the plan (three reviewers,
 schematic-level runs and the kit's full DRC on planned rings, before any layout). L1 onward
-were found while the cells were built. C1 to C6 are the cases of the second review of the
-plan, which was made by reading only.
+were found while the cells were built, and A1 to A9 by the review of the generator and C2R.
+C1 to C6 are the cases of the second review of the plan, which was made by reading only.
 
 A finding is closed when the test or run named in its row passes in CI. An open finding
 has its item on signoff/pending.
@@ -40,7 +40,8 @@ First review
        at most 4.32 um from a contact.
      - signoff drc (the maximal deck with LU.a to LU.d1) and abutment pass on INV_X1 and
        C2R. ``test_ring_contact_reach`` measures every generated cell from its GDS,
-       ``test_reach_just_past_limit_fails`` holds the measure at 4.98 and 5.02 um, and
+       ``test_reach_just_past_limit_fails`` holds the measure to strips whose far end lies
+       4.98 and 5.005 um from the contact, and
        ``test_cell_without_ribs_is_refused`` builds C2R without ribs. The routed row is
        open.
    * - R3

@@ -15,11 +15,11 @@ def antenna(cell, net, template):
     gate = sum(d.w * d.l for d in cell.subckt.devices if d.gate == net)
     diffusion = 0.0
     xs = cell.placement.xs
+    end = template.columns["sd_half"]
     for row in cell.placement.rows.values():
         for i, slot in enumerate(row):
             if slot.kind != "sd" or slot.net != net or not slot.contacted:
                 continue
-            end = template.columns["sd_half"]
             left = _edge(row, xs, i, -1, end)
             right = _edge(row, xs, i, 1, end)
             diffusion += (right - left) * slot.width

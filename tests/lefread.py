@@ -10,13 +10,16 @@ def macros(path):
             continue
         words = line.replace(";", " ").split()
         if words[0] == "MACRO":
-            cell = cells.setdefault(words[1], {"pins": {}, "obs": {}, "size": None})
+            cell = cells.setdefault(words[1], {"pins": {}, "obs": {}, "size": None, "antenna": {}})
         elif cell is None:
             continue
         elif words[0] == "SIZE":
             cell["size"] = (float(words[1]), float(words[3]))
         elif words[0] == "PIN":
-            pin = cell["pins"].setdefault(words[1], {})
+            name = words[1]
+            pin = cell["pins"].setdefault(name, {})
+        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            cell["antenna"][(name, words[0])] = float(words[1])
         elif words[0] == "OBS":
             in_obs = True
         elif words[0] == "LAYER":

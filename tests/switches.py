@@ -14,15 +14,3 @@ def conducts(devices, values, start, rail, kind):
                     frontier.append(b)
     return False
 
-
-def drive(devices, values, node):
-    """1, 0, None (floating) or 'x' (both networks on) for a node under these gate values."""
-    up = conducts(devices, values, node, "VDD", "p")
-    down = conducts(devices, values, node, "VSS", "n")
-    if up and down:
-        return "x"
-    if up:
-        return 1
-    if down:
-        return 0
-    return None

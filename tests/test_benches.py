@@ -3,17 +3,20 @@ import importlib.util
 from plaid.template import ROOT
 
 
-def test_function_deck_is_its_generators_output():
+def generator():
     spec = importlib.util.spec_from_file_location("c2r_function", ROOT / "benches" / "c2r_function.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def test_function_deck_is_its_generators_output():
+    module = generator()
     assert (ROOT / "benches" / "c2r_function.sp").read_text() == module.deck()
 
 
 def test_function_steps_follow_a_c_element_with_reset():
-    spec = importlib.util.spec_from_file_location("c2r_function", ROOT / "benches" / "c2r_function.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = generator()
     y = 0
     seen = set()
     for reset, a, b, expected in module.STEPS:

@@ -1,5 +1,9 @@
+from itertools import product
+
 from plaid import netlist
 from plaid.template import ROOT
+
+from switches import conducts
 
 STORAGE = {"S0", "S1", "S2", "S3"}
 
@@ -38,50 +42,45 @@ def test_reset_device_per_even_node():
     assert sorted((d.kind, d.drain) for d in reset) == [("n", "s0r"), ("n", "s2r"), ("p", "S0"), ("p", "S2")]
 
 
+NAMES = ["A", "B", "RESET_B", "S0", "S1", "S2", "S3", "Y", "YK"]
+PREVIOUS = {"S0": "S3", "S2": "S1"}
+FOLLOWING = {"S0": "S1", "S2": "S3"}
+
+
+def planned(v):
+    """Whether each node's pull-up and pull-down should conduct, by the plan's terms."""
+    a, b, r = v["A"], v["B"], v["RESET_B"]
+    terms = {}
+    for node in ("S0", "S2"):
+        up = (not a and not b) or (not v[PREVIOUS[node]] and (not a or not b)) or not r
+        down = r and ((a and b) or (v[FOLLOWING[node]] and (a or b)))
+        terms[node] = (bool(up), bool(down))
+    terms["S1"] = (v["S0"] == 0, v["S2"] == 1)
+    terms["S3"] = (v["S2"] == 0, v["S0"] == 1)
+    terms["Y"] = (bool((not v["S0"] and not v["S2"]) or v["YK"] == 0), bool((v["S0"] and v["S2"]) or v["YK"] == 1))
+    terms["YK"] = (v["Y"] == 0, v["Y"] == 1)
+    return terms
+
+
+def mismatches(devices):
+    """Node values and nodes whose networks differ from the planned terms, over all 2^9 values."""
+    found = []
+    for bits in product((0, 1), repeat=len(NAMES)):
+        v = dict(zip(NAMES, bits), VDD=1, VSS=0)
+        for node, (up, down) in planned(v).items():
+            if conducts(devices, v, node, "VDD", "p") != up or conducts(devices, v, node, "VSS", "n") != down:
+                found.append((node, v))
+    return found
+
+
 def test_every_pull_network_is_the_planned_term():
-    # all 2^9 values of the inputs, the storage nodes, Y and YK
-    from itertools import product
-
-    from switches import conducts
-
-    cell = c2r()
-    names = ["A", "B", "RESET_B", "S0", "S1", "S2", "S3", "Y", "YK"]
-    previous = {"S0": "S3", "S2": "S1"}
-    following = {"S0": "S1", "S2": "S3"}
-    for bits in product((0, 1), repeat=len(names)):
-        v = dict(zip(names, bits))
-        v.update(VDD=1, VSS=0)
-        a, b, r = v["A"], v["B"], v["RESET_B"]
-        for node in ("S0", "S2"):
-            up = (not a and not b) or (not v[previous[node]] and (not a or not b)) or not r
-            down = r and ((a and b) or (v[following[node]] and (a or b)))
-            assert conducts(cell.devices, v, node, "VDD", "p") == bool(up), (node, v)
-            assert conducts(cell.devices, v, node, "VSS", "n") == bool(down), (node, v)
-        for node, pgate, ngate in (("S1", "S0", "S2"), ("S3", "S2", "S0")):
-            assert conducts(cell.devices, v, node, "VDD", "p") == (v[pgate] == 0), (node, v)
-            assert conducts(cell.devices, v, node, "VSS", "n") == (v[ngate] == 1), (node, v)
-        y_up = (not v["S0"] and not v["S2"]) or v["YK"] == 0
-        y_down = (v["S0"] and v["S2"]) or v["YK"] == 1
-        assert conducts(cell.devices, v, "Y", "VDD", "p") == bool(y_up), v
-        assert conducts(cell.devices, v, "Y", "VSS", "n") == bool(y_down), v
-        assert conducts(cell.devices, v, "YK", "VDD", "p") == (v["Y"] == 0)
-        assert conducts(cell.devices, v, "YK", "VSS", "n") == (v["Y"] == 1)
+    assert mismatches(c2r().devices) == []
 
 
 def test_mutated_feedback_gate_is_found():
     # the gate of MN0F moved from S1 to S2, which the review found that nothing caught
-    from itertools import product
-
-    from switches import conducts
-
     cell = c2r()
     for d in cell.devices:
         if d.name == "MN0F":
             d.gate = "S2"
-    found = False
-    for bits in product((0, 1), repeat=7):
-        v = dict(zip(["A", "B", "RESET_B", "S0", "S1", "S2", "S3"], bits), VDD=1, VSS=0, Y=0, YK=1)
-        down = v["RESET_B"] and ((v["A"] and v["B"]) or (v["S1"] and (v["A"] or v["B"])))
-        if conducts(cell.devices, v, "S0", "VSS", "n") != bool(down):
-            found = True
-    assert found
+    assert {node for node, _ in mismatches(cell.devices)} == {"S0"}

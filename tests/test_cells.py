@@ -110,7 +110,7 @@ def test_ring_contact_reach(built, tech, name):
     gds = read(built, name)
     taps = tap_activ(gds)
     contacts = gds.region("Cont").inside(taps.merged())
-    measured = rings.reach(gds.boxes(taps), gds.boxes(contacts))
+    measured = rings.reach(gds.boxes(taps), gds.boxes(contacts), tech.data["ring"]["reach_step"])
     assert measured <= tech.data["ring"]["contact_reach"]
 
 
@@ -160,11 +160,13 @@ def test_reach_without_activ_fails():
 
 
 def test_cell_without_ribs_is_refused(tmp_path, capsys):
+    # C2R's own source with its rib groups taken out
+    root = Path(__file__).resolve().parent.parent / "cells"
     cells = tmp_path / "cells"
     cells.mkdir()
-    root = Path(__file__).resolve().parent
-    (cells / "C2R.cdl").write_text((root.parent / "cells" / "C2R.cdl").read_text())
-    (cells / "C2R.toml").write_text((root / "cases" / "norib" / "C2R.toml").read_text())
+    (cells / "C2R.cdl").write_text((root / "C2R.cdl").read_text())
+    blocks = (root / "C2R.toml").read_text().split("\n\n")
+    (cells / "C2R.toml").write_text("\n\n".join(b for b in blocks if "rib = true" not in b))
     out = tmp_path / "out"
     assert main(["C2R", "--cells-dir", str(cells), "--out", str(out)]) == 1
     assert "past the reach" in capsys.readouterr().err

@@ -78,38 +78,23 @@ def test_garbled_lef_fails(tmp_path):
         macros(path)
 
 
-def antenna_figures(path):
-    found = {}
-    cell = pin = None
-    for line in open(path):
-        words = line.replace(";", " ").split()
-        if not words:
-            continue
-        if words[0] == "MACRO":
-            cell = words[1]
-        elif words[0] == "PIN":
-            pin = words[1]
-        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
-            found[(cell, pin, words[0])] = float(words[1])
-    return found
-
-
 def test_gate_area_is_the_sum_of_the_driven_gates():
     from plaid import netlist
 
-    found = antenna_figures(LEF)
+    cells = macros(LEF)
     for name in ("INV_X1", "C2R"):
+        found = cells[name]["antenna"]
         cell = netlist.read_cell(ROOT / "cells" / f"{name}.cdl", name)
         for port in cell.ports:
             if port in ("VDD", "VSS"):
                 continue
             expected = sum(d.w * d.l for d in cell.devices if d.gate == port)
-            assert found.get((name, port, "ANTENNAGATEAREA"), 0.0) == pytest.approx(expected, abs=1e-4), (name, port)
+            assert found.get((port, "ANTENNAGATEAREA"), 0.0) == pytest.approx(expected, abs=1e-4), (name, port)
 
 
 def test_inverter_diffusion_area_by_hand():
     # Y of INV_X1: one contact column each side, from the gate edge to the Activ end
-    found = antenna_figures(LEF)
+    found = macros(LEF)["INV_X1"]["antenna"]
     length = 0.40 - 0.13 / 2 + 0.15
-    assert found[("INV_X1", "Y", "ANTENNADIFFAREA")] == pytest.approx(length * (0.74 + 1.12), abs=1e-4)
-    assert ("INV_X1", "A", "ANTENNADIFFAREA") not in found
+    assert found[("Y", "ANTENNADIFFAREA")] == pytest.approx(length * (0.74 + 1.12), abs=1e-4)
+    assert ("A", "ANTENNADIFFAREA") not in found

@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from plaid import netlist, placer
@@ -68,25 +70,18 @@ def test_bad_cell_source_fails(inverter, tech, groups, message):
         placer.place(inverter, source(groups), tech)
 
 
-def test_series_node_is_not_contacted(tech):
+def c2r_source():
     cell = netlist.read_cell(ROOT / "cells" / "C2R.cdl", "C2R")
-    import tomllib
-
     with open(ROOT / "cells" / "C2R.toml", "rb") as handle:
-        spec = tomllib.load(handle)
-    placement = placer.place(cell, spec, tech)
+        return cell, tomllib.load(handle)
+
+
+def test_series_node_is_not_contacted(tech):
+    placement = placer.place(*c2r_source(), tech)
     slots = [s for row in placement.rows.values() for s in row if s.kind == "sd"]
     assert not [s for s in slots if s.net == "s0n" and s.contacted]
     assert all(s.contacted for s in slots if s.net in ("S0", "Y", "VDD", "VSS"))
     assert len(placement.rows["n"]) == len(placement.rows["p"]) == len(placement.xs)
-
-
-def c2r_source():
-    import tomllib
-
-    cell = netlist.read_cell(ROOT / "cells" / "C2R.cdl", "C2R")
-    with open(ROOT / "cells" / "C2R.toml", "rb") as handle:
-        return cell, tomllib.load(handle)
 
 
 def test_snapped_columns_land_on_metal2_tracks(tech):
@@ -167,5 +162,6 @@ def test_pin_search_gives_up_after_its_budget(tech, monkeypatch):
         raise assemble.Unroutable("planted")
 
     monkeypatch.setattr(assemble, "_attempt", fake)
-    with pytest.raises(assemble.CellError, match="pin placement found within|leaves the channel routable"):
+    # Y has 16 candidates, so the budget of 16 attempts runs out before them
+    with pytest.raises(assemble.CellError, match="no pin placement found within 16 attempts"):
         assemble.build("C2R", tech)
