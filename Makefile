@@ -6,7 +6,7 @@ CONFIG = signoff/plaid.toml
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
 
-.PHONY: all cells extract views row test pytest signoff clean
+.PHONY: all cells extract views row hardening test pytest signoff clean
 
 all: cells extract row
 
@@ -30,6 +30,15 @@ row: cells
 	$(PYTHON) flow/tracks.py build/block/tracks.tcl
 	$(OPENROAD) -threads $(THREADS) -exit -no_init -log build/block/route.log flow/route.tcl
 	$(PYTHON) flow/merge.py
+
+# hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, and their tables
+hardening: cells
+	$(SIGNOFF) extract $(CONFIG) C2R sg13g2_dlhq_1
+	$(SIGNOFF) sim $(CONFIG) qcrit_c2r --at fall=50p,150p,300p
+	$(SIGNOFF) sim $(CONFIG) qcrit_latch --at fall=50p,150p,300p
+	$(SIGNOFF) sim $(CONFIG) hold_c2r
+	$(PYTHON) -m plaid.hardening_tables > build/hardening_figures.rst
+	cp build/hardening_figures.rst doc/hardening_figures.rst
 
 pytest:
 	$(PYTHON) -m pytest -q

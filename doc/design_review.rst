@@ -4,9 +4,10 @@ Design review
 This is the list of every finding against the PLAID plan, with its state in the
 repository. R1 to R9 are the findings of the first review of the plan (three reviewers,
 schematic-level runs and the kit's full DRC on planned rings, before any layout). L1 onward
-were found while the cells were built, A1 to A9 by the review of the generator and C2R, and
-B1 to B8 by the review of the row cells and the routed row. C1 to C6 are the cases of the
-second review of the plan, which was made by reading only.
+were found while the cells were built, A1 to A9 by the review of the generator and C2R,
+B1 to B8 by the review of the row cells and the routed row, and H1 to H4 in the hardening
+study. C1 to C6 are the cases of the second review of the plan, which was made by reading
+only.
 
 A finding is closed when the test or run named in its row passes in CI. An open finding
 has its item on signoff/pending where the locked list has a row for it, and is marked open
@@ -31,8 +32,9 @@ First review
      - C2R holds its state in S0 to S3. Y is driven from S0 and S2 through the guard stage
        and feeds nothing but its own keeper inverter, whose output YK drives only Y.
      - ``tests/test_c2r_schematic.py`` holds the schematic to this, and signoff lvs holds
-       the layout to the schematic. The strike on Y (qcrit_c2r, c2r_output_flip) is open
-       until the hardening bench is written.
+       the layout to the schematic. The bench qcrit_c2r strikes Y in all six states
+       (``test_every_state_strikes_y_and_never_a_net_its_diffusion_cannot_move``), and the
+       row c2r_output_flip holds its flip charge to 100 fC. Closed: 161 fC at tt.
    * - R2
      - high
      - Uncontacted inner ring sides failed LU.d from 18 sites in the kit's maximal deck.
@@ -58,13 +60,16 @@ First review
      - A cut keeper changed delay by 3 % and nothing caught it.
      - Locked row c2r_keeper_hold, and the planted keeper cut as a patch to
        cells/C2R.cdl.
-     - Open: the hold bench and the fault are not written
-       (plaid:spec:c2r_keeper_hold, release1:fault:c2r_keeper_cut).
+     - The row c2r_keeper_hold (bench hold_c2r, plaid/hold.py) at every corner, which the
+       fault c2r_keeper_cut fails with a droop of 49.6 % to 52.6 %. Closed; the intact
+       cell's margin is in H2.
    * - R5
      - medium
      - Strike polarity by logic level charged an n+-only net, which no particle can do.
      - Polarity from the extracted diffusions; no failure reported as a lower bound.
-     - Open: the hardening study is not built (release1:study:qcrit_per_node).
+     - ``test_polarity_follows_the_diffusions`` (a net with only n+ diffusion at 0 is not
+       struck) and ``test_search_with_no_failure_reports_the_bound``. Closed: every
+       internal net of C2R reports the 1000 fC bound, flagged by least_fc_bound.
    * - R6
      - medium
      - The inner ptap1 side's pSD was 0.21 um wide, under pSD.a.
@@ -273,8 +278,8 @@ C2R, and read the rest. The review found no high-severity failure.
      - S1, S2 and S3 run 16 to 17 um on Metal2 under the block's Metal3 tracks, so block
        nets can couple into the storage nodes, which the study of the cell alone does not
        see. Not simulated.
-     - None yet.
-     - Open, in the reason of release1:study:qcrit_per_node.
+     - None yet. The hardening study strikes the cell alone.
+     - Open, in the reason of release1:study:qcrit_per_node, which now holds only this.
    * - A7
      - low
      - The reach raster rounded the 12-site plain ring (5.005 um) to 5.00 um and passed it.
@@ -343,8 +348,10 @@ The figures are from those runs, made on the C2R of the row it names.
        stores 0 at 200 fC at tt, keeps it at 120 fC and loses it at 130 fC at ss, and keeps
        it at 200 fC and loses it at 300 fC at ff. The output_flip figure of the hardening
        bench must count a flip of a second C2R that Y drives, in its hold state.
-     - Open until the hardening bench is written; the rule stands in the reason of
-       plaid:spec:c2r_output_flip. Case 3 deck at tt, ss and ff.
+     - The hardening bench loads Y with a second C2R that stores Y, and output_flip_fc
+       counts its flip. Closed: a discharge of Y in driven1 is stored by the second cell
+       above 161 fC at tt (row c2r_output_flip, at least 100 fC). Case 3 deck at tt, ss and
+       ff.
    * - C4
      - medium
      - A strike lifts S0 in hold (Y = 1), S3's NMOS beats its PMOS, and S0 = 1 with S3 = 0
@@ -456,3 +463,56 @@ ramp HI reached 90 % within 0.22 ns and LO peaked at 71 mV before it settled.
      - route.tcl writes the database and DEF only after its checks, and ``make row``
        deletes the old results first.
      - Read in flow/route.tcl and the Makefile; no test plants a failing route.
+
+Hardening study
+---------------
+
+Found while the hardening study, the spacing measurement and the hold bench were built and
+run (doc/hardening.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - H1
+     - medium
+     - A discharge of Y in driven1 crosses VDD/2 above 99.1 fC (charge above 143 fC in the
+       states with Y = 0), under the 100 fC that every internal net holds. In a self-timed
+       datapath that glitch is a false transition, although no row limits it, because
+       c2r_output_flip counts only a stored flip (161 fC).
+     - None yet. Y's strength comes from the guard stage, whose sizing the C2R sizing study
+       reopens.
+     - Open; the figure is in the table of doc/hardening.rst (make hardening).
+   * - H2
+     - low
+     - The hold bench droops Y by 9.47 % at slow (limit 10 %) when S0 is pulled up with
+       Y = 1, because the NMOS guard devices on S0 open and the three stacks' inner nodes
+       share their charge with Y. The same edge couples Y 21 % past its own rail.
+     - None yet. Fewer guard stacks, or stacks with S2 next to Y, share less charge on an
+       upset of S0. The overshoot is reported and not held to the limit, because it moves Y
+       away from the other state.
+     - Open with 0.53 % to spare; row c2r_keeper_hold at every corner.
+   * - H3
+     - low
+     - In a probe with ngspice's EXP source on a lone 10 fF node, a 50 ps transient step
+       put 3.1 % too much charge into it (0.8 % at a 20 ps step), because the step skipped
+       the 10 ps rise.
+     - The strike is a PWL of the formula whose vertices are breakpoints, scaled to Q, and
+       every run measures the injected charge and fails beyond 1 %.
+     - ``test_pulse_points_carry_the_charge_and_peak_where_the_formula_does`` and
+       ``test_injected_charge_and_the_undriven_node_by_hand``; the check in every strike
+       run of qcrit_c2r and qcrit_latch.
+   * - H4
+     - low
+     - The first check of the fixed C2R found that a discharge of the guard stage's inner
+       NMOS node glitches Y when Y = 1. In the extracted cell that node sits at -0.2 V
+       once Y has risen, because S0 and S2 falling coupled it below VSS, so no particle
+       can discharge it and the study never strikes it. Eleven nets of C2R are never
+       struck for the same reason.
+     - None needed; the polarity rule of R5 applies.
+     - Listed with the never-struck nets in doc/hardening.rst.

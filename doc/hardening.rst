@@ -1,0 +1,221 @@
+Hardening study
+===============
+
+C2R keeps its state in four interlocked nodes, S0 to S3, and drives Y from S0 and S2
+through a guard stage that switches only when both agree. A particle strike that upsets one
+node leaves the other even node holding, so Y stays and the upset node is pulled back. The
+study measures how much charge each net of the cell takes before Y glitches or the state is
+lost, beside the same measurement on the kit latch sg13g2_dlhq_1, and measures how far apart
+the nodes of each state-holding pair are drawn. Every figure is a simulation result on the
+netlists that ``signoff extract`` writes, at typ_1p20V_25C.
+
+Strike
+------
+
+The strike is a current between the struck net and a rail, placed inside the cell's
+subcircuit:
+
+.. math::
+
+   I(t) = \frac{Q}{t_f - t_r}\left(e^{-t/t_f} - e^{-t/t_r}\right),
+   \quad t_r = 10\ \text{ps},\ t_f = 150\ \text{ps}
+
+It is also run with t_f of 50 ps and 300 ps for the tables below. The source is a PWL of
+this formula, with vertices 10 % apart in time from 1 ps to 30 t_f, scaled so that its
+integral is exactly Q. Every vertex is a breakpoint, so the 50 ps transient step does not
+blur the pulse. Each run measures the charge that went in and fails when it is more than
+1 % from Q.
+
+The direction of the strike comes from the diffusions that the extracted netlist puts on
+the net, so that no strike does what no particle can:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - net before the strike
+     - diffusion on the net
+     - strike
+   * - above VDD/2
+     - n+ drain or source
+     - discharged, current to VSS
+   * - below VDD/2
+     - p+ drain or source
+     - charged, current from VDD
+   * - any other case
+     -
+     - not struck in that state
+
+Every net with a drain or source diffusion is a candidate, the output included. Supplies
+are not struck.
+
+States and load
+---------------
+
+Each state is reached from reset by input steps 1 ns apart. The node voltages at the end of
+that run start every strike run of the state, with the inputs held at their last levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 50
+
+   * - state
+     - A, B
+     - Y
+     - reached by
+   * - hold0_a1b0
+     - 1, 0
+     - 0
+     - reset with the inputs apart
+   * - hold0_a0b1
+     - 0, 1
+     - 0
+     - reset with the inputs apart
+   * - hold1_a1b0
+     - 1, 0
+     - 1
+     - reset, A = B = 1, then B falls
+   * - hold1_a0b1
+     - 0, 1
+     - 1
+     - reset, A = B = 1, then A falls
+   * - driven0
+     - 0, 0
+     - 0
+     - reset with both inputs low
+   * - driven1
+     - 1, 1
+     - 1
+     - reset, then A = B = 1
+
+Y carries 5 fF and input A of a second C2R, whose other input is the inverse of Y. The second
+cell therefore stores the value of Y, and a glitch on Y that reaches its threshold writes the
+opposite value into it (second review of the plan, case 3). The kit latch is struck in hold
+(GATE = 0) storing 0 (store0) and 1 (store1), with D at the opposite level and 5 fF on Q. It
+has no second latch, because a latch in hold ignores D.
+
+Failure and search
+------------------
+
+A strike glitches the cell when its output crosses VDD/2 within 5 ns of the start of the
+pulse, because in a self-timed datapath a glitch is a transition. It flips the cell when,
+5 ns after the start of the pulse, any watched node is more than 10 % of VDD from its rail.
+For C2R the watched nodes are S0 to S3 and Y of both cells, so that a half-flipped cell whose
+Y still reads right counts (second review, case 4). For the latch they are qint, qint_b and Q.
+
+The charge is found by bisection on log Q between 0.1 fC and 1000 fC, to 1 %, in at most 24
+steps. The figure is the largest charge seen to pass, and the least failing charge lies
+within 1 % above it. A net that does not fail at 1000 fC gets 1000 fC with a flag, and the
+figure is a lower bound. One ngspice process per state and net runs its bisection with
+``alterparam`` and ``reset``, and the glitch and flip searches share their runs.
+
+The bench prints these figures, which the specification's rows read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - meaning
+   * - least_fc
+     - least glitch or flip charge over every state of every net but the output
+   * - least_fc_bound
+     - 1 when least_fc is the 1000 fC bound
+   * - output_flip_fc
+     - least charge on the output that flips the struck cell or the second one
+   * - strikes, runs
+     - struck state and net pairs, and transient runs
+
+Results
+-------
+
+No internal net of C2R glitches Y or loses the state at 1000 fC, at any of the three pulse
+widths, so its least internal figure is a lower bound of 1000 fC. The latch loses its state
+at 13.6 fC when qint is discharged while it stores 1 (net9 is the source of the pass device
+on qint and shares its figure). The gain of C2R over the latch is at least 73.6.
+
+Y itself is the weak point. A discharge of Y in driven1 crosses VDD/2 from 99.1 fC, which
+the datapath would take as a transition, and from 161 fC the glitch is stored by the second
+C2R, whose four nodes and Y are then out of band. The struck cell itself recovers. The
+figure falls to 132 fC for the 50 ps pulse.
+
+Eleven nets of C2R are never struck. The inner nodes of the guard stacks carry only one kind
+of diffusion and sit at the rail that diffusion cannot pull further: the NMOS inner nodes
+are at 0 V, or at -0.2 V in the states with Y = 1, where the falling S0 and S2 coupled them
+below VSS, and the PMOS inner nodes are at or near VDD. The same holds for the stack nodes
+s0m, s0q, s0r, s2m and s2r.
+
+.. include:: hardening_figures.rst
+
+The tables were written by ``make hardening`` from its own ``signoff sim`` runs. The three
+pulse widths ran at once, so their wall times are not those of one run alone. In CI, the
+rows c2r_qcrit, c2r_output_flip and latch_qcrit come from ``signoff run`` at tf = 150 ps.
+
+State-pair spacing
+------------------
+
+The spacing of a pair is the least edge-to-edge distance between a source or drain
+diffusion of one node and one of the same type of the other, over n+ and p+. It is measured
+by plaid/pairs.py from the GDS with KLayout: the cell's transistors and wiring are extracted,
+the nets are named by matching the result against the netlist from ``signoff extract``, and
+the diffusion shapes of each named net are compared. The kit latch is read from the kit's
+library GDS. The pairs are (S0, S2) and (S1, S3) in C2R and (qint, qint_b) in the latch.
+
+C2R puts each pair on opposite sides of a contacted rib, so its least spacing is 9.995 um
+(S1 to S3), against 0.795 um between the p+ drains of qint and qint_b in the latch. The
+placement gives the same C2R distances by hand: S1 spans x = 7.545 to 8.030 um and S3
+spans 18.025 to 18.510 um in both rows.
+
+Keeper hold
+-----------
+
+The weak keeper on Y holds it whenever the guard stage is open, which happens while one
+even node is upset. The hold bench (plaid/hold.py) holds Y at 0 and at 1 with the inputs
+apart (A = 1, B = 0 and A = 0, B = 1) and pulls each of S0 to S3 in turn to its other rail
+through a 100 Ohm switch for 10 ns, with a 50 ps edge, then watches 5 ns more. A 1 MOhm
+resistor pulls Y toward its other rail throughout, so that a Y that nothing holds moves
+within the run. The figure droop_pct is the largest excursion of Y toward the other rail,
+in percent of VDD, over the 16 cases. The bench fails when a pull does not bring its node
+within 10 % of the other rail, because such a case tests nothing.
+
+The worst case at every corner is S0 pulled over while Y = 1: the NMOS guard devices on S0
+open, and the inner nodes of the three NMOS stacks share their charge with Y. The droop is
+8.67 % at typ, 9.47 % at slow and 7.61 % at fast, under the 10 % of the specification with
+0.5 % to spare at slow. The same edge couples Y 20 % to 21 % past its own rail through the
+guard gates. That overshoot is reported beside the droop but is not held to the limit,
+because it moves Y away from the other state.
+
+The planted fault c2r_keeper_cut (tests/faults/c2r_keeper_cut.patch) gives the keeper's
+feedback pair a drain net of its own, so that the keeper loop is open. The generator
+rebuilds C2R from the patched schematic, and the hold bench then finds a droop of 49.6 % to
+52.6 % over the three corners (the faults check of ``signoff run``).
+
+Cross-checks
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - check
+     - by hand
+     - simulated
+   * - charge injected by a 3 fC strike into a 10 fF node, and the node's drop
+     - 3 fC, 0.300 V
+     - within 1 % (``test_injected_charge_and_the_undriven_node_by_hand``)
+   * - critical charge of an undriven 10 fF node at 1.2 V, glitch at VDD/2
+     - C VDD / 2 = 6.0 fC
+     - 5.99 fC (``test_undriven_node_critical_charge_is_c_vdd_over_two``)
+   * - the same node, flip at 10 % of VDD
+     - 1.2 fC
+     - 1.20 fC (same test)
+   * - C2R spacing of S1 and S3
+     - 9.995 um from the placement
+     - 9.995 um (pairs_c2r)
+
+Not covered
+-----------
+
+The cell is struck alone. Block nets on Metal3 that cross the storage trunks of C2R are not
+simulated as aggressors (design review A6). Strikes that reach two nodes at once, from a
+track that crosses both, are not run.

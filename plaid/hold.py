@@ -1,0 +1,145 @@
+"""Keeper hold of C2R: Y in hold while one storage node is pulled to the other rail."""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from .spice import Session, SpiceError, net_named, prepare_folder, read_subckt
+
+CELL = "C2R"
+NODES = ("S0", "S1", "S2", "S3")
+PULL_OHMS = "100"
+LOAD_OHMS = "1meg"
+START_NS = 0.2
+EDGE_NS = 0.05
+LENGTH_NS = 10.0
+AFTER_NS = 5.0
+BAND = 0.1
+
+
+def deck(subckt, header):
+    """Every storage node gets a switch to each rail, all open unless a case closes one."""
+    vdd, vss = net_named(subckt, "VDD"), net_named(subckt, "VSS")
+    stop = START_NS + LENGTH_NS
+    extra = []
+    for node in NODES:
+        net = net_named(subckt, node)
+        for rail, target in (("up", vdd), ("down", vss)):
+            control = f"{rail}_{node.lower()}"
+            extra.append(f"s{control} {net} {target} c{control} 0 disturb")
+            extra.append(f"v{control} c{control} 0 pwl(0 0 {START_NS}n 0 {START_NS + EDGE_NS}n {{{control}}} "
+                         f"{stop}n {{{control}}} {stop + EDGE_NS}n 0)")
+    parameters = " ".join(f"{rail}_{node.lower()}=0" for node in NODES for rail in ("up", "down"))
+
+    def ic(node, level):
+        return f"v(xdut.{net_named(subckt, node).lower()})={{vdd*{level}}}"
+
+    return "\n".join([
+        "C2R keeper hold with one storage node disturbed",
+        f".include {header}",
+        f".param hold=1 a_high=1 {parameters}",
+        f".model disturb sw vt=0.5 vh=0.1 ron={PULL_OHMS} roff=1t",
+        subckt.text(f"{CELL}_HELD", extra),
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "va a 0 {a_high*vdd}",
+        "vb b 0 {(1-a_high)*vdd}",
+        "vreset reset_b 0 {vdd}",
+        f"xdut a b reset_b y vdd vss {CELL}_HELD",
+        "cy y 0 5f",
+        "* a weak pull toward the other rail, which only the keeper holds off while the guard stage is open",
+        f"rpull y pull {LOAD_OHMS}",
+        "vpull pull 0 {(1-hold)*vdd}",
+        ".ic " + " ".join([ic("S0", "(1-hold)"), ic("S2", "(1-hold)"), ic("S1", "hold"), ic("S3", "hold"),
+                           "v(y)={vdd*hold}", ic("YK", "(1-hold)")]),
+        f".tran 20p {stop + AFTER_NS + 0.1}n",
+        ".end",
+    ]) + "\n"
+
+
+def cases():
+    for hold in (1, 0):
+        for a_high in (1, 0):
+            for node in NODES:
+                # S0 and S2 hold the inverse of Y, S1 and S3 hold Y
+                level = 1 - hold if node in ("S0", "S2") else hold
+                yield hold, a_high, node, "down" if level else "up"
+
+
+def excursions(hold, low, high, vdd):
+    """Percent of VDD that Y moved toward the other rail (droop) and past its own (overshoot)."""
+    rail = hold * vdd
+    if hold:
+        return (rail - low) / vdd * 100, (high - rail) / vdd * 100
+    return (high - rail) / vdd * 100, (rail - low) / vdd * 100
+
+
+def worst(results):
+    return max(results, key=lambda result: result["droop_pct"])
+
+
+def run(netlist, header, folder, vdd):
+    subckt = read_subckt(netlist, CELL)
+    folder = prepare_folder(folder)
+    (folder / "hold.sp").write_text(deck(subckt, header))
+    end = (START_NS + LENGTH_NS + AFTER_NS) * 1e-9
+    results = []
+    with Session(folder / "hold.sp", folder) as session:
+        for hold, a_high, node, rail in cases():
+            control = f"{rail}_{node.lower()}"
+            values = session.values([
+                f"alterparam hold={hold}", f"alterparam a_high={a_high}",
+                *(f"alterparam {r}_{n.lower()}=0" for n in NODES for r in ("up", "down")),
+                f"alterparam {control}=1", "reset", "run",
+                f"meas tran y_min min v(y) from=0 to={end:.6g}",
+                f"meas tran y_max max v(y) from=0 to={end:.6g}",
+                f"meas tran node_mid find v(xdut.{net_named(subckt, node).lower()}) at={(START_NS + LENGTH_NS / 2) * 1e-9:.6g}",
+            ])
+            missing = [key for key in ("y_min", "y_max", "node_mid") if key not in values]
+            if missing:
+                raise SpiceError(f"hold {hold}, {node} {rail}: no {', '.join(missing)}")
+            droop, over = excursions(hold, values["y_min"], values["y_max"], vdd)
+            moved = abs(values["node_mid"] - (1 - (rail == "down")) * vdd) <= BAND * vdd
+            results.append(dict(hold=hold, a_high=a_high, node=node, rail=rail, droop_pct=droop,
+                                overshoot_pct=over, node_moved=moved))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m plaid.hold")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+    for key in ("netlist", "header", "dir", "vdd"):
+        if getattr(args, key) is None:
+            print(f"error: no {key} (give --{key} or run under signoff)", file=sys.stderr)
+            return 1
+    try:
+        results = run(args.netlist, args.header, Path(args.dir) / "hold", float(args.vdd))
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # a disturbance that does not reach the other rail tests nothing
+    weak = [r for r in results if not r["node_moved"]]
+    if weak:
+        print("error: the pull did not move " + ", ".join(f"{r['node']} (Y at {r['hold']})" for r in weak),
+              file=sys.stderr)
+        return 1
+
+    least_held = worst(results)
+    (Path(args.dir) / "hold.json").write_text(json.dumps(dict(cases=results, worst=least_held), indent=1) + "\n")
+    print(f"droop_pct = {least_held['droop_pct']:.4g}")
+    print(f"overshoot_pct = {max(r['overshoot_pct'] for r in results):.4g}")
+    print(f"cases = {len(results)}")
+    print(f"* worst: Y held at {least_held['hold']}, A at {least_held['a_high']}, "
+          f"{least_held['node']} pulled {least_held['rail']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

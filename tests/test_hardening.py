@@ -1,0 +1,259 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from plaid import hardening, hold
+from plaid.hardening import Found, SearchError, search
+from plaid.spice import Session, SpiceError, net_named, prepare_folder, read_subckt
+
+CASES = Path(__file__).resolve().parent / "cases" / "hardening"
+NGSPICE = shutil.which("ngspice")
+
+
+def threshold(value, calls=None):
+    def fails(charge):
+        if calls is not None:
+            calls.append(charge)
+        return charge > value
+    return fails
+
+
+# search
+
+@pytest.mark.parametrize("value", [0.37, 37.2, 612.0])
+def test_search_brackets_the_threshold_to_one_percent(value):
+    found = search(threshold(value))
+    assert found.bound == ""
+    assert value / 1.01 <= found.fc <= value
+
+
+def test_search_takes_ten_steps_and_fails_one_step_short():
+    assert search(threshold(37.2), steps=10).steps == 10
+    with pytest.raises(SearchError, match="after 9 steps"):
+        search(threshold(37.2), steps=9)
+
+
+def test_search_with_no_failure_reports_the_bound():
+    calls = []
+    found = search(threshold(5000.0, calls))
+    assert found == Found(1000.0, "above", 0)
+    assert calls == [1000.0]
+
+
+def test_search_failing_at_the_floor_says_so():
+    assert search(threshold(0.05)) == Found(0.1, "below", 0)
+
+
+def test_search_starts_from_known_outcomes():
+    calls = []
+    found = search(threshold(37.2, calls), known={1000.0: True, 0.1: False, 30.0: False, 40.0: True})
+    assert 30.0 < found.fc <= 37.2
+    assert 1000.0 not in calls and 0.1 not in calls
+    assert found.steps <= 5
+
+
+# polarity
+
+@pytest.mark.parametrize("kinds, level, sense", [
+    ({"n"}, 1, "discharge"),
+    ({"n"}, 0, None),
+    ({"p"}, 0, "charge"),
+    ({"p"}, 1, None),
+    ({"n", "p"}, 1, "discharge"),
+    ({"n", "p"}, 0, "charge"),
+])
+def test_polarity_follows_the_diffusions(kinds, level, sense):
+    assert hardening.polarity(kinds, level) == sense
+
+
+# figures
+
+def strike(net, glitch, flip, state="hold1", bound=""):
+    return dict(net=net, state=state, sense="discharge", runs=1,
+                glitch=dict(fc=glitch, bound=bound, steps=0), flip=dict(fc=flip, bound=bound, steps=0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_internal_figure_in_either_order(order):
+    strikes = [strike("s0", 500.0, 800.0), strike("s1", 900.0, 300.0), strike("Y", 50.0, 120.0)][::order]
+    numbers, (chosen, kind), output = hardening.figures(dict(strikes=strikes, output="Y"))
+    assert numbers["least_fc"] == 300.0
+    assert (chosen["net"], kind) == ("s1", "flip")
+    assert numbers["output_flip_fc"] == 120.0
+    assert numbers["least_fc_bound"] == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_flip_is_the_least_over_states(order):
+    strikes = [strike("Y", 50.0, 160.0, "hold1"), strike("Y", 40.0, 210.0, "hold0"), strike("s0", 1000.0, 1000.0)]
+    numbers, _, output = hardening.figures(dict(strikes=strikes[::order], output="Y"))
+    assert numbers["output_flip_fc"] == 160.0
+    assert output["state"] == "hold1"
+
+
+def test_a_bound_is_flagged():
+    strikes = [strike("s0", 1000.0, 1000.0, bound="above"), strike("Y", 50.0, 160.0)]
+    numbers, _, _ = hardening.figures(dict(strikes=strikes, output="Y"))
+    assert (numbers["least_fc"], numbers["least_fc_bound"]) == (1000.0, 1)
+
+
+def test_no_internal_strike_is_an_error():
+    with pytest.raises(SearchError, match="no strike"):
+        hardening.figures(dict(strikes=[strike("Y", 50.0, 160.0)], output="Y"))
+
+
+# pulse
+
+@pytest.mark.parametrize("fall", [50e-12, 150e-12, 300e-12])
+def test_pulse_points_carry_the_charge_and_peak_where_the_formula_does(fall):
+    points = [point.split() for point in hardening.pulse_points("q", fall)]
+    times = [float(t) for t, _ in points]
+    amps = [0.0 if value == "0" else float(value.strip("{}").split("*")[1]) for _, value in points]
+    area = sum((a + b) / 2 * (t2 - t1) for a, b, t1, t2 in zip(amps, amps[1:], times, times[1:]))
+    assert area == pytest.approx(1e-15, rel=1e-4)
+    rise = hardening.RISE
+    peak = rise * fall / (fall - rise) * math.log(fall / rise) + hardening.STRIKE_AT
+    assert times[amps.index(max(amps))] == pytest.approx(peak, rel=0.1)
+
+
+# netlists
+
+def test_missing_netlist_fails():
+    with pytest.raises(SpiceError, match="no netlist"):
+        read_subckt(CASES / "absent.spice", "C2R")
+
+
+def test_garbled_line_fails_with_its_number():
+    with pytest.raises(SpiceError, match="line 4"):
+        read_subckt(CASES / "garbled.spice", "C2R")
+
+
+def test_unended_subcircuit_fails():
+    with pytest.raises(SpiceError, match="no .ends"):
+        read_subckt(CASES / "unended.spice", "C2R")
+
+
+def test_net_not_in_the_netlist_fails():
+    subckt = read_subckt(CASES / "no_s3.spice", "C2R")
+    assert net_named(subckt, "s0") == "S0"
+    with pytest.raises(SpiceError, match="net S3 is not in subcircuit C2R"):
+        net_named(subckt, "S3")
+
+
+def test_diffusions_by_type():
+    kinds = read_subckt(CASES / "no_s3.spice", "C2R").diffusions()
+    assert kinds["S0"] == {"n"} and kinds["S1"] == {"p"} and kinds["VDD"] == {"p"}
+    assert "A" not in kinds
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent.spice", "no netlist"),
+    ("garbled.spice", "line 4"),
+    ("no_s3.spice", "net S3 is not in subcircuit C2R"),
+])
+def test_bench_refuses_bad_netlists(tmp_path, capsys, case, message):
+    args = ["--cell", "C2R", "--netlist", str(CASES / case), "--header", str(CASES / "header.spice"),
+            "--dir", str(tmp_path), "--vdd", "1.2"]
+    assert hardening.main(args) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "hardening.json").exists()
+
+
+def test_bench_outside_signoff_names_what_is_missing(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert hardening.main(["--cell", "C2R", "--header", "h", "--dir", "d", "--vdd", "1.2"]) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+# hold
+
+@pytest.mark.parametrize("held, low, high, droop, over", [
+    (1, 1.08, 1.26, 10.0, 5.0),
+    (0, -0.06, 0.12, 10.0, 5.0),
+])
+def test_droop_is_toward_the_other_rail(held, low, high, droop, over):
+    assert hold.excursions(held, low, high, 1.2) == pytest.approx((droop, over))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_worst_in_either_order(order):
+    results = [dict(droop_pct=4.0, node="S2"), dict(droop_pct=8.7, node="S0"), dict(droop_pct=1.0, node="S1")]
+    assert hold.worst(results[::order])["node"] == "S0"
+
+
+def test_hold_refuses_a_missing_netlist(tmp_path, capsys):
+    args = ["--netlist", str(CASES / "absent.spice"), "--header", str(CASES / "header.spice"),
+            "--dir", str(tmp_path), "--vdd", "1.2"]
+    assert hold.main(args) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_hold_refuses_a_cell_without_s3(tmp_path, capsys):
+    args = ["--netlist", str(CASES / "no_s3.spice"), "--header", str(CASES / "header.spice"),
+            "--dir", str(tmp_path), "--vdd", "1.2"]
+    assert hold.main(args) == 1
+    assert "net S3 is not in subcircuit C2R" in capsys.readouterr().err
+
+
+# second calculations in ngspice
+
+UNDRIVEN = hardening.Setup(cell="UNDRIVEN", output="Y", state_nodes=(),
+                           states=(hardening.State("held1", (), 1),))
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_injected_charge_and_the_undriven_node_by_hand(tmp_path):
+    subckt = read_subckt(CASES / "undriven.spice", "UNDRIVEN")
+    text = hardening.deck(UNDRIVEN, subckt, UNDRIVEN.states[0], CASES / "header.spice",
+                          ("Y", "discharge"), {"y": 1.2})
+    folder = prepare_folder(tmp_path)
+    (folder / "strike.sp").write_text(text)
+    end = hardening.STRIKE_AT + hardening.WINDOW
+    with Session(folder / "strike.sp", folder) as session:
+        values = session.values(["alterparam qstrike=3", "reset", "run",
+                                 f"meas tran injected integ i(v.xdut.vstrike_sense) from=0 to={end}",
+                                 f"meas tran y_end find v(y) at={end}"])
+
+    # 3 fC on 10 fF moves the node by Q / C
+    assert values["injected"] == pytest.approx(3e-15, rel=0.01)
+    assert 1.2 - values["y_end"] == pytest.approx(3e-15 / 10e-15, rel=0.01)
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_undriven_node_critical_charge_is_c_vdd_over_two(tmp_path, monkeypatch):
+    monkeypatch.setitem(hardening.SETUPS, "UNDRIVEN", UNDRIVEN)
+    job = dict(cell="UNDRIVEN", netlist=str(CASES / "undriven.spice"), header=str(CASES / "header.spice"),
+               state="held1", net="Y", sense="discharge", rails={"y": 1}, initial={"y": 1.2},
+               vdd=1.2, fall=hardening.FALL, folder=str(tmp_path))
+    result = hardening.strike_run(job)
+    assert result["glitch"]["fc"] == pytest.approx(10e-15 * 1.2 / 2 * 1e15, rel=0.05)
+    assert result["flip"]["fc"] == pytest.approx(10e-15 * 1.2 * 0.1 * 1e15, rel=0.05)
+
+
+# strike plan
+
+def levels_of(y):
+    odd, even = 1.2 * y, 1.2 * (1 - y)
+    return {"xdut.s0": even, "xdut.s2": even, "xdut.s1": odd, "xdut.s3": odd, "y": odd,
+            "xdut.yk": even, "xdut.gn": 0.0, "xdut.gp": 1.2}
+
+
+def test_every_state_strikes_y_and_never_a_net_its_diffusion_cannot_move():
+    subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
+    levels = {state.name: levels_of(state.output) for state in hardening.C2R.states}
+    skipped = []
+    planned = list(hardening.plan(hardening.C2R, subckt, levels, 1.2, skipped))
+    on_y = {state.name: sense for state, net, sense in planned if net == "Y"}
+    assert on_y == {state.name: "discharge" if state.output else "charge" for state in hardening.C2R.states}
+    assert not [net for _, net, _ in planned if net in ("gn", "gp", "VDD", "VSS")]
+    assert {entry["net"] for entry in skipped} == {"gn", "gp"}
+
+
+def test_plan_without_a_level_fails():
+    subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
+    levels = {state.name: dict(levels_of(state.output)) for state in hardening.C2R.states}
+    del levels["driven1"]["xdut.s3"]
+    with pytest.raises(SpiceError, match="driven1: no level for S3"):
+        list(hardening.plan(hardening.C2R, subckt, levels, 1.2, []))
