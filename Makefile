@@ -15,8 +15,9 @@ cells: build/lef/plaid.lef
 build/lef/plaid.lef: $(SOURCES)
 	$(PYTHON) -m plaid
 
+# the kit latch too, for the spacing test
 extract: cells
-	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1
 
 # copy the rebuilt views over the committed ones, after a change to the generator or a cell
 views: cells
@@ -32,8 +33,7 @@ row: cells
 	$(PYTHON) flow/merge.py
 
 # hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, and their tables
-hardening: cells
-	$(SIGNOFF) extract $(CONFIG) C2R sg13g2_dlhq_1
+hardening: extract
 	$(SIGNOFF) sim $(CONFIG) qcrit_c2r --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) qcrit_latch --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) hold_c2r

@@ -61,8 +61,8 @@ First review
      - Locked row c2r_keeper_hold, and the planted keeper cut as a patch to
        cells/C2R.cdl.
      - The row c2r_keeper_hold (bench hold_c2r, plaid/hold.py) at every corner, which the
-       fault c2r_keeper_cut fails with a droop of 49.6 % to 52.6 %. Closed; the intact
-       cell's margin is in H2.
+       fault c2r_keeper_cut fails with a droop of 46.0 % to 48.2 % over the corners.
+       Closed; the measure is settled in H2.
    * - R5
      - medium
      - Strike polarity by logic level charged an n+-only net, which no particle can do.
@@ -481,7 +481,7 @@ run (doc/hardening.rst).
      - test or run, and state
    * - H1
      - medium
-     - A discharge of Y in driven1 crosses VDD/2 above 99.1 fC (charge above 143 fC in the
+     - A discharge of Y in driven1 crosses VDD/2 above 99.1 fC (charge above 139 fC in the
        states with Y = 0), under the 100 fC that every internal net holds. In a self-timed
        datapath that glitch is a false transition, although no row limits it, because
        c2r_output_flip counts only a stored flip (161 fC).
@@ -490,13 +490,19 @@ run (doc/hardening.rst).
      - Open; the figure is in the table of doc/hardening.rst (make hardening).
    * - H2
      - low
-     - The hold bench droops Y by 9.47 % at slow (limit 10 %) when S0 is pulled up with
-       Y = 1, because the NMOS guard devices on S0 open and the three stacks' inner nodes
-       share their charge with Y. The same edge couples Y 21 % past its own rail.
-     - None yet. Fewer guard stacks, or stacks with S2 next to Y, share less charge on an
-       upset of S0. The overshoot is reported and not held to the limit, because it moves Y
-       away from the other state.
-     - Open with 0.53 % to spare; row c2r_keeper_hold at every corner.
+     - The hold bench first took Y's worst excursion over the whole run, and its 8.67 % at
+       typ and 9.47 % at slow (limit 10 %) came from the kick of the pull letting go of S0,
+       coupled into Y through the guard gates, not from the keeper. The pull's onset
+       couples Y 21 % past its rail. Without the 1 MOhm pull on Y a cut keeper drooped only
+       6.7 %, and with 500 kOhm the intact cell reached 12.3 % at slow, so the verdict
+       rested on the kicks and the load.
+     - droop_pct is taken while the node is held over, where the keeper alone holds Y:
+       1.9 % to 3.0 % intact and 46 % to 48 % with the keeper cut. The kicks are printed
+       beside it (overshoot_pct, release_dip_pct) and tabled. The pull is stated as a leak
+       of 1.2 nA over a 10 us stall, compressed into 10 ns.
+     - Closed for the measure; ``test_droop_is_toward_the_other_rail``,
+       ``test_hold_pulls_every_node_toward_its_other_rail`` and the fault c2r_keeper_cut.
+       The keeper's strength (w = 0.3 um, l = 0.5 um) is open to the C2R sizing study.
    * - H3
      - low
      - In a probe with ngspice's EXP source on a lone 10 fF node, a 50 ps transient step

@@ -131,13 +131,14 @@ Results
 
 No internal net of C2R glitches Y or loses the state at 1000 fC, at any of the three pulse
 widths, so its least internal figure is a lower bound of 1000 fC. The latch loses its state
-at 13.6 fC when qint is discharged while it stores 1 (net9 is the source of the pass device
-on qint and shares its figure). The gain of C2R over the latch is at least 73.6.
+above 13.6 fC when qint is discharged while it stores 1. The node net9, between the two
+NMOS of qint's feedback, shares that figure. The gain of C2R over the latch is at least
+73.6.
 
-Y itself is the weak point. A discharge of Y in driven1 crosses VDD/2 from 99.1 fC, which
-the datapath would take as a transition, and from 161 fC the glitch is stored by the second
-C2R, whose four nodes and Y are then out of band. The struck cell itself recovers. The
-figure falls to 132 fC for the 50 ps pulse.
+Y itself is the weak point. A discharge of Y in driven1 crosses VDD/2 above 99.1 fC, which
+the datapath would take as a transition, and above 161 fC the glitch is stored by the
+second C2R, whose four nodes and Y are then out of band. The struck cell itself recovers.
+The figure falls to 132 fC for the 50 ps pulse.
 
 Eleven nets of C2R are never struck. The inner nodes of the guard stacks carry only one kind
 of diffusion and sit at the rail that diffusion cannot pull further: the NMOS inner nodes
@@ -172,23 +173,46 @@ Keeper hold
 The weak keeper on Y holds it whenever the guard stage is open, which happens while one
 even node is upset. The hold bench (plaid/hold.py) holds Y at 0 and at 1 with the inputs
 apart (A = 1, B = 0 and A = 0, B = 1) and pulls each of S0 to S3 in turn to its other rail
-through a 100 Ohm switch for 10 ns, with a 50 ps edge, then watches 5 ns more. A 1 MOhm
-resistor pulls Y toward its other rail throughout, so that a Y that nothing holds moves
-within the run. The figure droop_pct is the largest excursion of Y toward the other rail,
-in percent of VDD, over the 16 cases. The bench fails when a pull does not bring its node
-within 10 % of the other rail, because such a case tests nothing.
+through a 100 Ohm switch for 10 ns, then watches 5 ns more. The bench fails when a node
+does not start on its own rail or does not reach the other, because such a case tests
+nothing.
 
-The worst case at every corner is S0 pulled over while Y = 1: the NMOS guard devices on S0
-open, and the inner nodes of the three NMOS stacks share their charge with Y. The droop is
-8.67 % at typ, 9.47 % at slow and 7.61 % at fast, under the 10 % of the specification with
-0.5 % to spare at slow. The same edge couples Y 20 % to 21 % past its own rail through the
-guard gates. That overshoot is reported beside the droop but is not held to the limit,
-because it moves Y away from the other state.
+A floating Y keeps its level for far longer than the bench runs, so a load must move it.
+A 1 MOhm resistor pulls Y toward its other rail throughout. Its 1.2 uA for 10 ns moves
+the charge that a leak of 1.2 nA would move in a 10 us stall of the datapath. Without it
+the bench cannot see the keeper: with the keeper cut and no pull, Y drooped only 6.7 % at
+typ in a probe.
 
-The planted fault c2r_keeper_cut (tests/faults/c2r_keeper_cut.patch) gives the keeper's
-feedback pair a drain net of its own, so that the keeper loop is open. The generator
-rebuilds C2R from the patched schematic, and the hold bench then finds a droop of 49.6 % to
-52.6 % over the three corners (the faults check of ``signoff run``).
+The bench prints three figures over its 16 cases, in percent of VDD:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - meaning
+   * - droop_pct
+     - the largest excursion of Y toward the other rail while the node is held over,
+       which the row c2r_keeper_hold holds to 10 %
+   * - overshoot_pct
+     - the largest excursion of Y past its own rail in the same window
+   * - release_dip_pct
+     - the largest excursion of Y toward the other rail in the 5 ns after the pull lets
+       go
+
+The two edges of the pull couple into Y through the gates of the guard stage. When S0 is
+pulled up with Y = 1, Y rises 21 % past VDD, and when the pull lets go and S0 falls back,
+Y dips 6.8 % with no load (a probe at typ) and 8.7 % with the 1 MOhm pull. These kicks come
+from a 100 Ohm switch that moves a storage node rail to rail in tens of picoseconds, which
+the strikes of the study above cover with their own glitch criterion. They are printed and
+tabled but not held to the limit, and the recovery of every node after an upset is held by
+the row c2r_half_flip. While the node is held over, Y droops 1.9 % to 3.0 % over the three
+corners.
+
+The planted fault c2r_keeper_cut (tests/faults/c2r_keeper_cut.patch) cuts the keeper loop
+at its output node: the feedback pair drives a net of its own instead of Y. The generator
+rebuilds C2R from the patched schematic, and Y then droops 46.0 % to 48.2 % over the
+corners while the node is held over (the faults check of ``signoff run``).
 
 Cross-checks
 ------------

@@ -205,6 +205,7 @@ def probes(setup, subckt):
     inner = sorted(net for net in subckt.nets if net.lower() not in own)
     found = {net: f"xdut.{net.lower()}" for net in inner}
     found.update({port: port.lower() for port in subckt.ports if port.upper() not in setup.supplies})
+    found.update({pin: pin.lower() for state in setup.states for step in state.steps for pin, _ in step})
     if setup.second:
         second = dict(setup.second)
         found.update({f"second:{net}": f"xsecond.{net.lower()}" for net in inner})
@@ -251,6 +252,10 @@ def rails(setup, subckt, state, levels, vdd):
         found[node] = level
     if found[setup.output.lower()] != state.output:
         raise SpiceError(f"{state.name}: {setup.output} is {found[setup.output.lower()]}, not {state.output}")
+    for pin, level in state.steps[-1]:
+        value = levels.get(pin.lower())
+        if value is None or abs(value - level * vdd) > BAND * vdd:
+            raise SpiceError(f"{state.name}: input {pin} is not at {level} after the last step")
     return found
 
 

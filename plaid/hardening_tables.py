@@ -151,10 +151,11 @@ def write(reports, holds, spacings):
     for corner in CORNERS:
         worst = holds[corner]["worst"]
         over = max(case["overshoot_pct"] for case in holds[corner]["cases"])
+        dip = max(case["release_dip_pct"] for case in holds[corner]["cases"])
         rows.append([corner, f"{worst['droop_pct']:.2f}",
                      f"Y at {worst['hold']}, A at {worst['a_high']}, {worst['node']} pulled {worst['rail']}",
-                     f"{over:.1f}"])
-    out += table(["corner", "droop %", "worst case", "overshoot %"], rows, (20, 10, 40, 12))
+                     f"{over:.1f}", f"{dip:.2f}"])
+    out += table(["corner", "droop %", "worst case", "overshoot %", "release dip %"], rows, (20, 10, 36, 12, 12))
 
     return "\n".join(out).rstrip() + "\n"
 

@@ -84,26 +84,35 @@ def run(netlist, header, folder, vdd):
     subckt = read_subckt(netlist, CELL)
     folder = prepare_folder(folder)
     (folder / "hold.sp").write_text(deck(subckt, header))
-    end = (START_NS + LENGTH_NS + AFTER_NS) * 1e-9
+    start, stop = START_NS * 1e-9, (START_NS + LENGTH_NS) * 1e-9
+    end = stop + AFTER_NS * 1e-9
     results = []
     with Session(folder / "hold.sp", folder) as session:
         for hold, a_high, node, rail in cases():
             control = f"{rail}_{node.lower()}"
+            probe = f"v(xdut.{net_named(subckt, node).lower()})"
             values = session.values([
                 f"alterparam hold={hold}", f"alterparam a_high={a_high}",
                 *(f"alterparam {r}_{n.lower()}=0" for n in NODES for r in ("up", "down")),
                 f"alterparam {control}=1", "reset", "run",
-                f"meas tran y_min min v(y) from=0 to={end:.6g}",
-                f"meas tran y_max max v(y) from=0 to={end:.6g}",
-                f"meas tran node_mid find v(xdut.{net_named(subckt, node).lower()}) at={(START_NS + LENGTH_NS / 2) * 1e-9:.6g}",
+                f"meas tran y_min min v(y) from={start:.6g} to={stop:.6g}",
+                f"meas tran y_max max v(y) from={start:.6g} to={stop:.6g}",
+                f"meas tran after_min min v(y) from={stop:.6g} to={end:.6g}",
+                f"meas tran after_max max v(y) from={stop:.6g} to={end:.6g}",
+                f"meas tran node_before find {probe} at={start / 2:.6g}",
+                f"meas tran node_mid find {probe} at={(start + stop) / 2:.6g}",
             ])
-            missing = [key for key in ("y_min", "y_max", "node_mid") if key not in values]
+            missing = [key for key in ("y_min", "y_max", "after_min", "after_max", "node_before", "node_mid")
+                       if key not in values]
             if missing:
                 raise SpiceError(f"hold {hold}, {node} {rail}: no {', '.join(missing)}")
             droop, over = excursions(hold, values["y_min"], values["y_max"], vdd)
-            moved = abs(values["node_mid"] - (1 - (rail == "down")) * vdd) <= BAND * vdd
+            dip, _ = excursions(hold, values["after_min"], values["after_max"], vdd)
+            target = vdd if rail == "up" else 0.0
+            moved = (abs(values["node_mid"] - target) <= BAND * vdd
+                     and abs(values["node_before"] - (vdd - target)) <= BAND * vdd)
             results.append(dict(hold=hold, a_high=a_high, node=node, rail=rail, droop_pct=droop,
-                                overshoot_pct=over, node_moved=moved))
+                                overshoot_pct=over, release_dip_pct=dip, node_moved=moved))
     return results
 
 
@@ -124,17 +133,18 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # a disturbance that does not reach the other rail tests nothing
+    # a node that did not start on its own rail, or did not reach the other, tests nothing
     weak = [r for r in results if not r["node_moved"]]
     if weak:
-        print("error: the pull did not move " + ", ".join(f"{r['node']} (Y at {r['hold']})" for r in weak),
-              file=sys.stderr)
+        cases = ", ".join(f"{r['node']} (Y at {r['hold']})" for r in weak)
+        print(f"error: the pull did not take from one rail to the other: {cases}", file=sys.stderr)
         return 1
 
     least_held = worst(results)
     (Path(args.dir) / "hold.json").write_text(json.dumps(dict(cases=results, worst=least_held), indent=1) + "\n")
     print(f"droop_pct = {least_held['droop_pct']:.4g}")
     print(f"overshoot_pct = {max(r['overshoot_pct'] for r in results):.4g}")
+    print(f"release_dip_pct = {max(r['release_dip_pct'] for r in results):.4g}")
     print(f"cases = {len(results)}")
     print(f"* worst: Y held at {least_held['hold']}, A at {least_held['a_high']}, "
           f"{least_held['node']} pulled {least_held['rail']}")

@@ -257,3 +257,71 @@ def test_plan_without_a_level_fails():
     del levels["driven1"]["xdut.s3"]
     with pytest.raises(SpiceError, match="driven1: no level for S3"):
         list(hardening.plan(hardening.C2R, subckt, levels, 1.2, []))
+
+
+# states and watched nodes
+
+def test_c2r_states_leave_the_second_cell_storing_y():
+    for state in hardening.C2R.states:
+        last = dict(state.steps[-1])
+        assert last["RESET_B"] == 1 and dict(state.steps[0])["RESET_B"] == 0
+        assert last["X"] == 1 - state.output
+        if state.name.startswith("hold"):
+            assert last["A"] != last["B"]
+        else:
+            assert last["A"] == last["B"] == state.output
+
+
+def c2r_levels(state):
+    levels = {f"{cell}.{node}": 1.2 * (state.output if node in ("s1", "s3") else 1 - state.output)
+              for cell in ("xdut", "xsecond") for node in ("s0", "s1", "s2", "s3")}
+    levels.update({"y": 1.2 * state.output, "y2": 1.2 * state.output})
+    levels.update({pin.lower(): 1.2 * level for pin, level in state.steps[-1]})
+    return levels
+
+
+def test_flip_watch_covers_both_cells():
+    subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
+    state = hardening.C2R.states[2]
+    watched = hardening.rails(hardening.C2R, subckt, state, c2r_levels(state), 1.2)
+    assert set(watched) == {"y", "y2"} | {f"{cell}.s{k}" for cell in ("xdut", "xsecond") for k in range(4)}
+
+
+@pytest.mark.parametrize("node, value, message", [
+    ("b", 1.2, "input B is not at 0"),
+    ("x", 1.2, "input X is not at 0"),
+    ("y", 0.0, "Y is 0, not 1"),
+    ("xsecond.s1", 0.6, "on neither rail"),
+])
+def test_a_state_that_was_not_reached_fails(node, value, message):
+    subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
+    state = hardening.C2R.states[2]
+    levels = c2r_levels(state)
+    levels[node] = value
+    with pytest.raises(SpiceError, match=message):
+        hardening.rails(hardening.C2R, subckt, state, levels, 1.2)
+
+
+def test_hold_pulls_every_node_toward_its_other_rail():
+    pulls = {(held, node): rail for held, _, node, rail in hold.cases()}
+    assert pulls[1, "S0"] == pulls[1, "S2"] == "up" and pulls[1, "S1"] == pulls[1, "S3"] == "down"
+    assert pulls[0, "S0"] == pulls[0, "S2"] == "down" and pulls[0, "S1"] == pulls[0, "S3"] == "up"
+    assert len(list(hold.cases())) == 16
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_undriven_node_at_zero_is_charged_to_its_glitch(tmp_path, monkeypatch):
+    low = hardening.Setup(cell="UNDRIVEN", output="Y", state_nodes=(), states=(hardening.State("held0", (), 0),))
+    monkeypatch.setitem(hardening.SETUPS, "UNDRIVEN", low)
+    job = dict(cell="UNDRIVEN", netlist=str(CASES / "undriven.spice"), header=str(CASES / "header.spice"),
+               state="held0", net="Y", sense="charge", rails={"y": 0}, initial={"y": 0.0},
+               vdd=1.2, fall=hardening.FALL, folder=str(tmp_path))
+    result = hardening.strike_run(job)
+    assert result["glitch"]["fc"] == pytest.approx(6.0, rel=0.05)
+    assert result["flip"]["fc"] == pytest.approx(1.2, rel=0.05)
+
+
+def test_level_run_probes_every_input_and_both_outputs():
+    subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
+    probed = set(hardening.probes(hardening.C2R, subckt).values())
+    assert {"a", "b", "reset_b", "x", "y", "y2", "xdut.s0", "xsecond.s3"} <= probed

@@ -205,8 +205,7 @@ def test_other_circuit_fails_to_match(tmp_path, gds):
 def test_built_cell(gds_path, cell, state):
     reference = ROOT / "build" / "extracted" / f"{cell}.spice"
     absent = [str(path) for path in (gds_path, reference) if not path.is_file()]
-    if absent:
-        pytest.skip(f"absent: {', '.join(absent)} (build with python -m plaid and signoff extract)")
+    assert not absent, f"absent: {', '.join(absent)} (run make extract first)"
     result = pairs.measure(gds_path, cell, reference, state)
     for spacing in result["pairs"]:
         print(f"{cell} {spacing.first} {spacing.second}: {spacing.um:.3f} um, set by {spacing.kind}+ {spacing.kinds}")
