@@ -32,11 +32,12 @@ row: cells
 	$(OPENROAD) -threads $(THREADS) -exit -no_init -log build/block/route.log flow/route.tcl
 	$(PYTHON) flow/merge.py
 
-# hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, and their tables
+# hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, Metal3 aggressors, and their tables
 hardening: extract
 	$(SIGNOFF) sim $(CONFIG) qcrit_c2r --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) qcrit_latch --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) hold_c2r
+	$(SIGNOFF) sim $(CONFIG) aggressor_c2r --corner typ_1p20V_25C
 	$(PYTHON) -m plaid.hardening_tables > build/hardening_figures.rst
 	cp build/hardening_figures.rst doc/hardening_figures.rst
 

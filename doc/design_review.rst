@@ -278,8 +278,13 @@ C2R, and read the rest. The review found no high-severity failure.
      - S1, S2 and S3 run 16 to 17 um on Metal2 under the block's Metal3 tracks, so block
        nets can couple into the storage nodes, which the study of the cell alone does not
        see. Not simulated.
-     - None yet. The hardening study strikes the cell alone.
-     - Open, in the reason of release1:study:qcrit_per_node, which now holds only this.
+     - The bench aggressor_c2r measures each storage net's Metal2 from the GDS, bounds the
+       coupling of a minimum Metal3 wire along it from the kit's Magic rules (123.7 aF/um,
+       2.2 to 2.4 fF a trunk), and switches one such wire against every storage node at
+       once from every state.
+     - The project's row c2r_aggressor (at least 1 times the bound) and
+       ``test_trunks_from_the_gds_equal_the_router_spans``; ``test_kit_coupling_by_hand``.
+       Closed: C2R holds to 10.1 times the bound (doc/hardening.rst).
    * - A7
      - low
      - The reach raster rounded the 12-site plain ring (5.005 um) to 5.00 um and passed it.

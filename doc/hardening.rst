@@ -237,9 +237,31 @@ Cross-checks
      - 9.995 um from the placement
      - 9.995 um (pairs_c2r)
 
+Metal3 aggressors
+-----------------
+
+Block nets on Metal3 run along the Metal2 trunks that carry S1, S2 and S3 across the cell,
+so a switching block net couples into a storage node (design review A6). The bench
+aggressor_c2r (plaid/aggressor.py) bounds that coupling and simulates it. The Metal2 length
+of each storage net is measured from the GDS with the same extraction and net naming as the
+spacing measurement. The coupling of a minimum-width (0.20 um) Metal3 wire lying along a
+trunk is bounded by its overlap and the fringe of both its edges, from the kit's Magic
+extraction rules in the high-capacitance variant: 0.20 x 73.947 + 2 x 54.480 = 123.7 aF per
+um. S0 has no Metal2, and S1, S2 and S3 carry 19.06, 17.86 and 19.06 um, which the router's
+trunk spans give too.
+
+Each storage node with a trunk gets its own aggressor, a wire that switches rail to rail in
+20 ps against the node, all at once, from every state of the study. The coupling is scaled
+by a factor found by the same bisection as the charge, and the bench's figure is the least
+factor that glitches Y or flips the cell. The project's row c2r_aggressor holds it to at
+least 1, so that C2R survives the bound coupling on all its trunks at once.
+
+The least factor is 10.1, in hold1_a0b1, where Y glitches and the cell flips at the same
+coupling (the table of the Metal3 aggressors above). The bound assumes the worst track and
+the worst edge on every trunk at once, so a routed block stays further from it.
+
 Not covered
 -----------
 
-The cell is struck alone. Block nets on Metal3 that cross the storage trunks of C2R are not
-simulated as aggressors (design review A6). Strikes that reach two nodes at once, from a
-track that crosses both, are not run.
+The cell is struck alone, one net at a time. Strikes that reach two nodes at once are not
+run, and nor are aggressors on Y or on the inputs.

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .spice import Session, SpiceError, net_named, prepare_folder, read_subckt
+from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
 
 LOW = 0.1
 HIGH = 1000.0
@@ -154,20 +154,21 @@ def _ports(subckt, mapping):
     return " ".join(mapping[port.upper()] for port in subckt.ports)
 
 
-def deck(setup, subckt, state, header, strike=None, initial=None, fall=FALL):
+def deck(setup, subckt, state, header, strike=None, initial=None, fall=FALL, body=(), params=()):
     """The level run (no strike, inputs stepping from reset) or a strike run (inputs at their
-    last levels, every net started from the level run's values)."""
+    last levels, every net started from the level run's values). `body` adds lines to the
+    struck cell and `params` adds .param lines."""
     name = f"{subckt.name}_STRUCK"
-    extra = []
+    extra = list(body)
     if strike:
         net, sense = strike
         vdd, vss = (net_named(subckt, port) for port in setup.supplies)
         current = " pwl(" + " ".join(pulse_points("qstrike", fall)) + ")"
         if sense == "discharge":
-            extra = [f"vstrike_sense {net} strike_mid 0", f"istrike strike_mid {vss}" + current]
+            extra += [f"vstrike_sense {net} strike_mid 0", f"istrike strike_mid {vss}" + current]
         else:
-            extra = [f"istrike {vdd} strike_mid" + current, f"vstrike_sense strike_mid {net} 0"]
-    lines = [f"{setup.cell} {state.name} strike", f".include {header}", ".param qstrike=0",
+            extra += [f"istrike {vdd} strike_mid" + current, f"vstrike_sense strike_mid {net} 0"]
+    lines = [f"{setup.cell} {state.name} strike", f".include {Path(header).resolve()}", ".param qstrike=0", *params,
              subckt.text(), subckt.text(name, extra), "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
 
     pins = sorted({pin for step in state.steps for pin, _ in step})
@@ -259,6 +260,28 @@ def rails(setup, subckt, state, levels, vdd):
     return found
 
 
+def judge(session, settings, watched, vdd, output, injected=None):
+    """Run once after `settings`; return whether the output glitched and the watched nodes
+    that ended out of band. With `injected` (fC), the strike's charge must match it to 1 %."""
+    end = STRIKE_AT + WINDOW
+    output = output.lower()
+    commands = [*settings, "reset", "run",
+                f"meas tran out_min min v({output}) from={STRIKE_AT:.6g} to={end:.6g}",
+                f"meas tran out_max max v({output}) from={STRIKE_AT:.6g} to={end:.6g}"]
+    if injected is not None:
+        commands.append(f"meas tran injected integ i(v.xdut.vstrike_sense) from=0 to={end:.6g}")
+    values = session.values(commands)
+    for key in ("out_min", "out_max") + (("injected",) if injected is not None else ()):
+        if key not in values:
+            raise SpiceError(f"{'; '.join(settings)}: no {key}")
+    if injected is not None and abs(values["injected"] * 1e15 - injected) > 0.01 * injected:
+        raise SpiceError(f"{values['injected'] * 1e15:.4g} fC injected, not {injected:.4g} fC")
+    names = list(watched)
+    ends = _measure(session, names, end)
+    glitch = (values["out_min"] < vdd / 2) if watched[output] else (values["out_max"] > vdd / 2)
+    return glitch, [node for node, value in zip(names, ends) if abs(value - watched[node] * vdd) > BAND * vdd]
+
+
 def strike_run(job):
     setup, subckt = SETUPS[job["cell"]], read_subckt(job["netlist"], job["cell"])
     state = next(s for s in setup.states if s.name == job["state"])
@@ -266,26 +289,11 @@ def strike_run(job):
     folder = prepare_folder(job["folder"])
     (folder / "strike.sp").write_text(
         deck(setup, subckt, state, job["header"], (job["net"], job["sense"]), job["initial"], fall))
-    end = STRIKE_AT + WINDOW
-    output = setup.output.lower()
     outcomes = {}
 
     def simulate(charge):
-        names = list(watched)
-        values = session.values([
-            f"alterparam qstrike={charge:.6g}", "reset", "run",
-            f"meas tran out_min min v({output}) from={STRIKE_AT:.6g} to={end:.6g}",
-            f"meas tran out_max max v({output}) from={STRIKE_AT:.6g} to={end:.6g}",
-            f"meas tran injected integ i(v.xdut.vstrike_sense) from=0 to={end:.6g}",
-        ])
-        for key in ("out_min", "out_max", "injected"):
-            if key not in values:
-                raise SpiceError(f"{job['state']} {job['net']} {charge:.4g} fC: no {key}")
-        if abs(values["injected"] * 1e15 - charge) > 0.01 * charge:
-            raise SpiceError(f"{job['net']}: {values['injected'] * 1e15:.4g} fC injected, not {charge:.4g} fC")
-        ends = _measure(session, names, end)
-        glitch = (values["out_min"] < vdd / 2) if watched[output] else (values["out_max"] > vdd / 2)
-        flipped = [node for node, value in zip(names, ends) if abs(value - watched[node] * vdd) > BAND * vdd]
+        glitch, flipped = judge(session, [f"alterparam qstrike={charge:.6g}"], watched, vdd, setup.output,
+                                injected=charge)
         outcomes[charge] = (glitch, bool(flipped), flipped)
         return outcomes[charge]
 
@@ -388,16 +396,10 @@ def _seconds(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m plaid.hardening")
     parser.add_argument("--cell", required=True, choices=sorted(SETUPS))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--fall", default=os.environ.get("SIGNOFF_FALL", "150p"), help="tf of the pulse")
-    args = parser.parse_args(argv)
-    for key in ("netlist", "header", "dir", "vdd"):
-        if getattr(args, key) is None:
-            print(f"error: no {key} (give --{key} or run under signoff)", file=sys.stderr)
-            return 1
+    args = bench_arguments(parser, argv)
+    if args is None:
+        return 1
 
     started = time.monotonic()
     try:

@@ -2,11 +2,10 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
-from .spice import Session, SpiceError, net_named, prepare_folder, read_subckt
+from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
 
 CELL = "C2R"
 NODES = ("S0", "S1", "S2", "S3")
@@ -38,7 +37,7 @@ def deck(subckt, header):
 
     return "\n".join([
         "C2R keeper hold with one storage node disturbed",
-        f".include {header}",
+        f".include {Path(header).resolve()}",
         f".param hold=1 a_high=1 {parameters}",
         f".model disturb sw vt=0.5 vh=0.1 ron={PULL_OHMS} roff=1t",
         subckt.text(f"{CELL}_HELD", extra),
@@ -118,15 +117,9 @@ def run(netlist, header, folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m plaid.hold")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    for key in ("netlist", "header", "dir", "vdd"):
-        if getattr(args, key) is None:
-            print(f"error: no {key} (give --{key} or run under signoff)", file=sys.stderr)
-            return 1
+    args = bench_arguments(parser, argv)
+    if args is None:
+        return 1
     try:
         results = run(args.netlist, args.header, Path(args.dir) / "hold", float(args.vdd))
     except SpiceError as error:

@@ -128,6 +128,7 @@ def extract(gds_path, cell):
     }
     for name, region in layers.items():
         lvs.register(region, name)
+    layers["metal2"] = metals[2]
     substrate = lvs.make_layer("substrate")
 
     # devices
@@ -181,9 +182,8 @@ def to_segment(point, edge):
     return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
 
 
-def measure(gds_path, cell, reference_path, pairs):
-    if not pairs:
-        raise PairsError("no pairs given")
+def named_nets(gds_path, cell, reference_path):
+    """The extracted layout, its layers, and a lookup from a reference net name to its layout net."""
     lvs, layers = extract(gds_path, cell)
     reference = read_reference(reference_path, cell)
 
@@ -207,7 +207,8 @@ def measure(gds_path, cell, reference_path, pairs):
         if pair.second() is not None and pair.second().name
     }
 
-    def diffusion(name):
+    def lookup(name):
+        name = name.lower()
         if name not in named:
             raise PairsError(f"{reference_path} has no net {name} in {cell}")
         pair = named[name]
@@ -216,9 +217,20 @@ def measure(gds_path, cell, reference_path, pairs):
         # a symmetric twin can take the name in an ambiguous match, which would measure the wrong node
         if pair.status() != xref.Match:
             raise PairsError(f"net {name} of {cell} is matched only ambiguously")
+        return pair.first()
+
+    return lvs, layers, lookup
+
+
+def measure(gds_path, cell, reference_path, pairs):
+    if not pairs:
+        raise PairsError("no pairs given")
+    lvs, layers, lookup = named_nets(gds_path, cell, reference_path)
+
+    def diffusion(name):
         shapes = {}
         for kind in ("n", "p"):
-            region = lvs.shapes_of_net(pair.first(), layers[f"{kind}sd"], True)
+            region = lvs.shapes_of_net(lookup(name), layers[f"{kind}sd"], True)
             if not region.is_empty():
                 shapes[kind] = region.merged()
         return shapes

@@ -1,6 +1,7 @@
 """Extracted netlists and ngspice sessions for the benches that signoff runs as commands."""
 
 import os
+import sys
 import re
 import select
 import shutil
@@ -197,3 +198,18 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def bench_arguments(parser, argv):
+    """Parse a command bench's arguments, whose netlist, header, folder and VDD default to what
+    signoff sets; None after an error message when one is missing."""
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args(argv)
+    for key in ("netlist", "header", "dir", "vdd"):
+        if getattr(args, key) is None:
+            print(f"error: no {key} (give --{key} or run under signoff)", file=sys.stderr)
+            return None
+    return args

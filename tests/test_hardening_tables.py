@@ -28,6 +28,9 @@ def test_garbled_run_fails(tmp_path, capsys):
 def test_run_without_strikes_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(hardening_tables.pairs, "measure", lambda *args: {"pairs": [], "spacing_um": 1.0})
     runs = runs_with(tmp_path, json.dumps({"output": "Y"}))
+    folder = runs / "plaid.sim.aggressor_c2r/spec/aggressor_c2r/typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    (folder / "aggressor.json").write_text(json.dumps({"states": []}))
     for corner in hardening_tables.CORNERS:
         folder = runs / f"plaid.sim.hold_c2r/spec/hold_c2r/{corner}"
         folder.mkdir(parents=True)

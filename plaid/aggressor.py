@@ -1,0 +1,148 @@
+"""Block wires on Metal3 along the storage trunks of C2R, switching against every storage node at once."""
+
+import argparse
+import json
+import os
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+from . import hardening, pairs
+from .hardening import C2R, SearchError, search
+from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
+
+NODES = ("S0", "S1", "S2", "S3")
+WIDTH = 0.20
+VARIANT = "(hrhc),(lrhc)"
+EDGE = 20e-12
+MAGIC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+
+
+def coupling_per_um(tech, width=WIDTH, variant=VARIANT):
+    """aF per um from a Metal3 wire of the given width lying along a Metal2 trunk: its overlap
+    and the fringe of both its edges, from the kit's Magic rules at high capacitance. For a
+    wire no wider than the trunk this is an upper bound."""
+    tech = Path(tech)
+    if not tech.is_file():
+        raise SpiceError(f"no Magic extraction rules at {tech}")
+    found, inside = {}, False
+    for line in tech.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["variants"]:
+            inside = " ".join(words[1:]) == variant
+        elif inside and words[1:5] == ["allm3", "metal3", "allm2", "metal2"] and len(words) == 6:
+            found.setdefault(words[0], float(words[5]))
+    missing = {"defaultoverlap", "defaultsideoverlap"} - set(found)
+    if missing:
+        raise SpiceError(f"{tech}: no {', '.join(sorted(missing))} of metal3 over metal2 in variant {variant}")
+    return width * found["defaultoverlap"] + 2 * found["defaultsideoverlap"]
+
+
+def trunk_lengths(gds, cell, reference, nodes=NODES):
+    """Metal2 length of each named net, the longer side of each merged shape summed."""
+    lvs, layers, lookup = pairs.named_nets(gds, cell, reference)
+    dbu = lvs.internal_layout().dbu
+    lengths = {}
+    for node in nodes:
+        region = lvs.shapes_of_net(lookup(node), layers["metal2"], True).merged()
+        lengths[node] = sum(max(box.width(), box.height()) for box in (p.bbox() for p in region.each())) * dbu
+    return lengths
+
+
+def aggressors(subckt, couplings, levels):
+    """A wire on each storage node, switching from the node's level to the other rail."""
+    lines = []
+    for node, farads in couplings.items():
+        net = net_named(subckt, node)
+        level = levels[f"xdut.{net.lower()}"]
+        start, stop = (1, 0) if level else (0, 1)
+        at = hardening.STRIKE_AT
+        lines.append(f"caggr_{node.lower()} {net} aggr_{node.lower()} {{factor*{farads:.6g}}}")
+        lines.append(f"vaggr_{node.lower()} aggr_{node.lower()} 0 pwl(0 {{{start}*vdd}} {at:.6g} {{{start}*vdd}} "
+                     f"{at + EDGE:.6g} {{{stop}*vdd}})")
+    return lines
+
+
+def state_run(job):
+    subckt = read_subckt(job["netlist"], "C2R")
+    state = next(s for s in C2R.states if s.name == job["state"])
+    folder = prepare_folder(job["folder"])
+    levels = {node: int(value > job["vdd"] / 2) for node, value in job["initial"].items()}
+    (folder / "aggressor.sp").write_text(hardening.deck(
+        C2R, subckt, state, job["header"], initial=job["initial"],
+        body=aggressors(subckt, job["couplings"], levels), params=[".param factor=0"]))
+    outcomes = {}
+
+    def simulate(factor):
+        glitch, flipped = hardening.judge(session, [f"alterparam factor={factor:.6g}"], job["rails"], job["vdd"], "Y")
+        outcomes[factor] = (glitch, bool(flipped))
+        return outcomes[factor]
+
+    with Session(folder / "aggressor.sp", folder) as session:
+        glitch = search(lambda k: simulate(k)[0])
+        flip = search(lambda k: simulate(k)[1], known={k: o[1] for k, o in outcomes.items()})
+    return dict(state=state.name, glitch=asdict(glitch), flip=asdict(flip), runs=len(outcomes))
+
+
+def run(netlist, header, gds, tech, folder, vdd):
+    subckt = read_subckt(netlist, "C2R")
+    per_um = coupling_per_um(tech)
+    lengths = trunk_lengths(gds, "C2R", netlist)
+    couplings = {node: length * per_um * 1e-18 for node, length in lengths.items()}
+    folder = Path(folder)
+    base = dict(netlist=str(netlist), header=str(header), vdd=vdd)
+    jobs = [dict(base, cell="C2R", state=state.name, folder=str(folder / f"{state.name}-levels")) for state in C2R.states]
+    levels = dict(zip((s.name for s in C2R.states), hardening._pool(hardening.level_run, jobs, len(jobs))))
+    driven = {port.lower() for port in subckt.ports} - {"y"}
+    jobs = []
+    for state in C2R.states:
+        watched = hardening.rails(C2R, subckt, state, levels[state.name], vdd)
+        initial = {node: value for node, value in levels[state.name].items() if node not in driven}
+        jobs.append(dict(base, state=state.name, rails=watched, initial=initial, couplings=couplings,
+                         folder=str(folder / f"{state.name}-aggressor")))
+    results = hardening._pool(state_run, jobs, min(len(jobs), len(os.sched_getaffinity(0))))
+    return dict(per_um_af=per_um, lengths_um=lengths, couplings_ff={k: v * 1e15 for k, v in couplings.items()},
+                states=results)
+
+
+def least(results):
+    """The least factor over states and kinds, with the state and kind that set it."""
+    best = None
+    for result in results:
+        for kind in ("glitch", "flip"):
+            candidate = (result[kind]["fc"], result[kind]["bound"], result["state"], kind)
+            if best is None or candidate[0] < best[0]:
+                best = candidate
+    if best is None:
+        raise SearchError("no state was run")
+    return best
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m plaid.aggressor")
+    parser.add_argument("--gds", default="build/gds/C2R.gds")
+    parser.add_argument("--tech", default=str(Path(os.environ.get("PDK_ROOT", "/nonexistent")) / MAGIC))
+    args = bench_arguments(parser, argv)
+    if args is None:
+        return 1
+    try:
+        report = run(args.netlist, args.header, args.gds, args.tech, Path(args.dir) / "aggressor", float(args.vdd))
+        factor, bound, state, kind = least(report["states"])
+    except (SpiceError, SearchError, pairs.PairsError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    report["least"] = dict(factor=factor, bound=bound, state=state, kind=kind)
+    (Path(args.dir) / "aggressor.json").write_text(json.dumps(report, indent=1) + "\n")
+
+    print(f"margin = {factor:.4g}")
+    print(f"margin_bound = {int(bound == 'above')}")
+    print(f"coupling_ff = {max(report['couplings_ff'].values()):.4g}")
+    print(f"runs = {sum(r['runs'] for r in report['states'])}")
+    lengths = ", ".join(f"{node} {length:.2f} um" for node, length in report["lengths_um"].items())
+    print(f"* Metal2 trunks: {lengths}; {report['per_um_af']:.1f} aF/um")
+    print(f"* least: {state}, {kind}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

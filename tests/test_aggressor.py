@@ -1,0 +1,77 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from plaid import aggressor, assemble, router, template
+from plaid.hardening import SearchError
+from plaid.spice import SpiceError
+
+CASES = Path(__file__).resolve().parent / "cases" / "aggressor"
+ROOT = Path(__file__).resolve().parent.parent
+KIT_TECH = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / aggressor.MAGIC
+
+
+def test_coupling_reads_the_named_variant():
+    assert aggressor.coupling_per_um(CASES / "extract.tech", width=0.2) == pytest.approx(0.2 * 70 + 2 * 50)
+
+
+def test_coupling_without_fringe_fails():
+    with pytest.raises(SpiceError, match="no defaultsideoverlap"):
+        aggressor.coupling_per_um(CASES / "no_fringe.tech")
+
+
+def test_coupling_without_rules_fails():
+    with pytest.raises(SpiceError, match="no Magic extraction rules"):
+        aggressor.coupling_per_um(CASES / "absent.tech")
+
+
+def test_kit_coupling_by_hand():
+    # variant (hrhc),(lrhc): 73.947 aF/um2 of overlap and 54.480 aF/um of fringe per edge
+    assert aggressor.coupling_per_um(KIT_TECH) == pytest.approx(0.2 * 73.947 + 2 * 54.480, rel=1e-6)
+
+
+def merged_trunks(cell, tech):
+    spans = {}
+    for segment in cell.routing.segments:
+        if segment.track.layer == "metal2":
+            lo, hi, _ = router.trunk_extent(tech, cell.placement.xs, segment.left, segment.right, segment.track)
+            spans.setdefault((segment.net.upper(), segment.track.y), []).append((lo, hi))
+    lengths = {}
+    for (net, _), pieces in spans.items():
+        pieces.sort()
+        start, end = pieces[0]
+        for lo, hi in pieces[1:]:
+            if lo > end:
+                lengths[net] = lengths.get(net, 0) + end - start
+                start = lo
+            end = max(end, hi)
+        lengths[net] = lengths.get(net, 0) + end - start
+    return lengths
+
+
+def test_trunks_from_the_gds_equal_the_router_spans(tech):
+    gds, reference = ROOT / "build/gds/C2R.gds", ROOT / "build/extracted/C2R.spice"
+    assert gds.is_file() and reference.is_file(), "run make extract first"
+    measured = aggressor.trunk_lengths(gds, "C2R", reference)
+    planned = merged_trunks(assemble.build("C2R", tech), tech)
+    for node in aggressor.NODES:
+        assert measured[node] == pytest.approx(planned.get(node, 0.0), abs=0.01), node
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_factor_in_either_order(order):
+    results = [dict(state="hold1", glitch=dict(fc=12.0, bound=""), flip=dict(fc=30.0, bound="")),
+               dict(state="hold0", glitch=dict(fc=1000.0, bound="above"), flip=dict(fc=9.5, bound=""))][::order]
+    assert aggressor.least(results) == (9.5, "", "hold0", "flip")
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(SearchError):
+        aggressor.least([])
+
+
+def test_bench_refuses_a_missing_netlist(tmp_path, capsys):
+    args = ["--netlist", str(tmp_path / "absent.spice"), "--header", "h", "--dir", str(tmp_path), "--vdd", "1.2"]
+    assert aggressor.main(args) == 1
+    assert "no netlist" in capsys.readouterr().err
