@@ -42,7 +42,8 @@ Two commands then build and test the library:
 `make views` copies the rebuilt LEF and CDL over the committed ones in lef/ and cdl/. `make row`
 places and routes the row of flow/ring.v with OpenROAD and writes its database, DEF and GDS to
 build/block/. `make hardening` runs the hardening study of C2R and the kit latch at three pulse
-widths and the keeper hold bench at every corner, and rewrites doc/hardening_figures.rst.
+widths, the keeper hold bench at every corner and the Metal3 aggressor bench, and rewrites
+doc/hardening_figures.rst.
 `bash .ci/run` does all of the above from a clean clone, as CI does.
 
 ## Sign-off
@@ -58,7 +59,7 @@ everything that failed is on signoff/pending.
 | path | holds |
 |---|---|
 | tech/template.toml | the row template and the kit rule values the stack is derived from |
-| plaid/ | the generator (template, primitives, netlist, placer, router, assemble, lef) and the benches that signoff runs as commands (hardening, hold, pairs, with spice) |
+| plaid/ | the generator (template, primitives, netlist, placer, router, assemble, lef) and the benches that signoff runs as commands (hardening, hold, pairs, aggressor, with spice) |
 | flow/ | the routed row: ring.v, tracks.py, route.tcl (OpenROAD) and merge.py (KLayout) |
 | cells/ | NAME.cdl and NAME.toml of each cell, and LIBRARY, the list of cells |
 | lef/plaid.lef, cdl/plaid.cdl | generated views, committed and compared with the rebuilt ones |
