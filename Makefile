@@ -3,26 +3,36 @@ SIGNOFF ?= signoff
 OPENROAD ?= openroad
 THREADS ?= $(shell nproc)
 CONFIG = signoff/plaid.toml
+CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
 
-.PHONY: all cells extract views row hardening test pytest signoff clean
+.PHONY: all cells extract lib views row hardening test pytest signoff clean
 
-all: cells extract row
+all: cells extract lib row
 
 cells: build/lef/plaid.lef
 
 build/lef/plaid.lef: $(SOURCES)
 	$(PYTHON) -m plaid
 
-# the kit latch too, for the spacing test
+# the kit latch and inverter too, for the spacing test and the characteriser's test
 extract: cells
-	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 sg13g2_inv_1
+
+# Liberty at every corner from ngspice on the extracted cells, and Verilog from the typical one
+lib: extract
+	$(PYTHON) -m plaid.characterise $(addprefix --corner ,$(CORNERS)) --workers $(THREADS)
+	$(PYTHON) -m plaid.liberty $(foreach corner,$(CORNERS),build/characterise/$(corner).json)
+	$(PYTHON) -m plaid.verilog build/lib/plaid_typ_1p20V_25C.lib
 
 # copy the rebuilt views over the committed ones, after a change to the generator or a cell
 views: cells
 	cp build/lef/plaid.lef lef/plaid.lef
 	cp build/cdl/plaid.cdl cdl/plaid.cdl
+	mkdir -p lib verilog
+	cp $(foreach corner,$(CORNERS),build/lib/plaid_$(corner).lib) lib/
+	cp build/verilog/plaid.v verilog/plaid.v
 
 # routed Muller ring row, in build/block
 row: cells

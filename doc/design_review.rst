@@ -54,7 +54,11 @@ First review
        and OMP_NUM_THREADS did not hold ngspice to one thread.
      - Budget by count per cell, table sizes by cell, one transient per rise and fall
        pair, ``set num_threads=1``.
-     - Open: the characteriser is not built (plaid:liberty, plaid:arcs).
+     - plaid/characterise.py: 7 by 7 tables for INV_X1 and BUF_X4, 5 by 5 for C2R, one
+       ngspice process an arc sweeping its table, recovery and removal on a 3 by 3 grid.
+       ``make lib`` took 7 min 26 s on 8 workers for the three corners.
+       ``test_every_deck_holds_ngspice_to_one_thread``. Closed for release 1; release 2
+       and 3 set their own counts.
    * - R4
      - medium
      - A cut keeper changed delay by 3 % and nothing caught it.
@@ -91,8 +95,9 @@ First review
      - medium
      - C2R's Liberty lacked the rise arc on the release of reset.
      - RESET_B gets a clear arc and a positive-unate rise arc with ``when`` A and B.
-     - Open: no Liberty yet. See also C6, which overturns the plan's claim that C2R needs
-       no recovery or removal check.
+     - signoff liberty and arcs pass on C2R at every corner, with the clear arc and the rise
+       arc ``when`` A&B. Closed. C6 overturns the plan's claim that C2R needs no recovery
+       or removal check.
    * - R9
      - medium
      - The locked limits hold release 2 rows, so a release 1 cannot pass ``--release``.
@@ -272,7 +277,8 @@ C2R, and read the rest. The review found no high-severity failure.
        (Y through INV_X1 to B) withdraws 218 ps after and shows no dip.
      - None yet. Liberty must carry a minimum time from Y to an input withdrawal, or MP1
        and MP3 grow with the contention checks run again.
-     - Open, in the reason of plaid:arcs.
+     - Open and not characterised. signoff's arcs check now passes without it, so the
+       locked list has no row that can hold it.
    * - A6
      - low
      - S1, S2 and S3 run 16 to 17 um on Metal2 under the block's Metal3 tracks, so block
@@ -389,7 +395,14 @@ The figures are from those runs, made on the C2R of the row it names.
        final state was clean. On the two-stack C2R the boundary lay at 270.7 ps.
      - Liberty and the Verilog models carry recovery and removal of RESET_B rising against
        A falling with B = 1 and B falling with A = 1, set where Y is free of runt pulses.
-     - Not built yet: the rule stands in the reasons of plaid:liberty and plaid:arcs.
+     - plaid/characterise.py finds both by bisection on the final level of Y and on a runt
+       above VDD/2, over the first, middle and last index slews of both pins. Liberty
+       carries recovery_falling and removal_falling on RESET_B ``when`` B (against A) and
+       ``when`` A (against B), and the Verilog models ``$recrem``. At the fastest slews
+       the recovery against A is 315, 510 and 212 ps at typ, slow and fast, and the removal
+       -236, -384 and -163 ps, negative because a release up to that long before A falls
+       still leaves Y at 0. signoff's arcs check runs the cell at each and 30 % short of
+       it at every corner. Closed.
 
 Review of the row cells and the routed row
 ------------------------------------------

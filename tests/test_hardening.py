@@ -112,7 +112,7 @@ def test_pulse_points_carry_the_charge_and_peak_where_the_formula_does(fall):
     times = [float(t) for t, _ in points]
     amps = [0.0 if value == "0" else float(value.strip("{}").split("*")[1]) for _, value in points]
     area = sum((a + b) / 2 * (t2 - t1) for a, b, t1, t2 in zip(amps, amps[1:], times, times[1:]))
-    assert area == pytest.approx(1e-15, rel=1e-4)
+    assert area == pytest.approx(1e-15, rel=1e-4, abs=0)
     rise = hardening.RISE
     peak = rise * fall / (fall - rise) * math.log(fall / rise) + hardening.STRIKE_AT
     assert times[amps.index(max(amps))] == pytest.approx(peak, rel=0.1)
@@ -217,7 +217,7 @@ def test_injected_charge_and_the_undriven_node_by_hand(tmp_path):
                                  f"meas tran y_end find v(y) at={end}"])
 
     # 3 fC on 10 fF moves the node by Q / C
-    assert values["injected"] == pytest.approx(3e-15, rel=0.01)
+    assert values["injected"] == pytest.approx(3e-15, rel=0.01, abs=0)
     assert 1.2 - values["y_end"] == pytest.approx(3e-15 / 10e-15, rel=0.01)
 
 

@@ -1,0 +1,488 @@
+"""Delay, slew, pin capacitance, leakage and internal energy of the row cells, from ngspice runs
+on the netlists that `signoff extract` writes."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spice import NUMBER, Session, SpiceError, environment, prepare_folder, read_subckt
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "plaid.limits.toml"
+
+# the kit's index values, ns and pF
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+FIVE = (0, 1, 3, 5, 6)
+SEVEN = tuple(range(7))
+
+# a 20 % to 80 % slew is 60 % of a straight ramp
+RAMP = 1 / 0.6
+SETTLE_NS = 1.0
+SETTLE_NS_PER_PF = 12.0
+QUICK_NS = 0.05
+BAND = 0.1
+TIMEOUT = 1800
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient: inputs start at `start`, then each event moves one pin. The event named
+    by `measured` ramps at the table's slew, and the output edge it causes is tabled."""
+    name: str
+    start: tuple
+    events: tuple
+    measured: int
+    edge: str
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    sense: str
+    kind: str
+    when: str
+    runs: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+    arcs: tuple = ()
+    points: tuple = SEVEN
+    leakage: tuple = ()
+    statetable: tuple = ()
+    constants: dict = field(default_factory=dict)
+    # nodes set from the output's level before a leakage operating point, for the states that hold
+    held: dict = field(default_factory=dict)
+
+
+def run(name, start, events, measured, edge):
+    return Run(name, tuple(sorted(start.items())), tuple(events), measured, edge)
+
+
+INV = Cell("INV_X1", ("A",), "Y", "!A", (
+    Arc("A", "negative_unate", "combinational", "", (
+        run("a_rise", {"A": 0}, [("A", 1)], 0, "fall"),
+        run("a_fall", {"A": 1}, [("A", 0)], 0, "rise"))),),
+    leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
+
+BUF = Cell("BUF_X4", ("A",), "Y", "A", (
+    Arc("A", "positive_unate", "combinational", "", (
+        run("a_rise", {"A": 0}, [("A", 1)], 0, "rise"),
+        run("a_fall", {"A": 1}, [("A", 0)], 0, "fall"))),),
+    leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
+
+TIE = Cell("TIE", (), "", "", leakage=(("", {}),), constants={"HI": "1", "LO": "0"})
+
+# C2R: every run starts in reset; events after the release bring it to its side state
+_R = dict(RESET_B=0)
+C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
+    Arc("A", "positive_unate", "combinational", "B", (
+        run("a_rise", dict(_R, A=0, B=1), [("RESET_B", 1), ("A", 1)], 1, "rise"),)),
+    Arc("A", "positive_unate", "combinational", "!B", (
+        run("a_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0)], 4, "fall"),)),
+    Arc("B", "positive_unate", "combinational", "A", (
+        run("b_rise", dict(_R, A=1, B=0), [("RESET_B", 1), ("B", 1)], 1, "rise"),)),
+    Arc("B", "positive_unate", "combinational", "!A", (
+        run("b_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("B", 0)], 4, "fall"),)),
+    # the clear arc is the slowest of the states that hold Y at 1
+    Arc("RESET_B", "positive_unate", "clear", "", (
+        run("clear_a1b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("RESET_B", 0)], 3, "fall"),
+        run("clear_a1b0", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("RESET_B", 0)], 4, "fall"),
+        run("clear_a0b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("RESET_B", 0)], 4, "fall"))),
+    Arc("RESET_B", "positive_unate", "combinational", "A&B", (
+        run("release", dict(_R, A=1, B=1), [("RESET_B", 1)], 0, "rise"),)),
+), points=FIVE,
+    leakage=(
+        ("!RESET_B&!Y", dict(RESET_B=0, A=0, B=0)),
+        ("RESET_B&!A&!B&!Y", dict(RESET_B=1, A=0, B=0)),
+        ("RESET_B&A&B&Y", dict(RESET_B=1, A=1, B=1)),
+        ("RESET_B&A&!B&!Y", dict(RESET_B=1, A=1, B=0)),
+        ("RESET_B&A&!B&Y", dict(RESET_B=1, A=1, B=0, Y=1)),
+    ),
+    held={"Y": "Y", "YK": "!Y", "S0": "!Y", "S2": "!Y", "S1": "Y", "S3": "Y"},
+    statetable=("A B RESET_B", "IQ", ("- - L : - : L", "H H H : - : H", "L L H : - : L",
+                                     "H L H : - : N", "L H H : - : N")))
+
+CELLS = {cell.name: cell for cell in (INV, BUF, TIE, C2R)}
+
+# the kit's inverter, characterised only to hold the characteriser to the kit's own tables
+KIT_INV = Cell("sg13g2_inv_1", ("A",), "Y", "!A", INV.arcs, leakage=INV.leakage)
+REFERENCES = {KIT_INV.name: KIT_INV}
+
+
+def cell_named(name):
+    if name in CELLS:
+        return CELLS[name]
+    if name in REFERENCES:
+        return REFERENCES[name]
+    raise CharacteriseError(f"no characterisation set up for {name}")
+
+
+def corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def header(corner):
+    models = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    process = corner["process"]
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ])
+
+
+# arcs
+
+def timeline(arc_run, slew, load):
+    """Start and ramp width of each event, and the stop time, in ns: every event is followed by
+    a gap that lets the output settle into the load."""
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    starts, widths, t = [], [], 0.2
+    for k, _ in enumerate(arc_run.events):
+        width = slew * RAMP if k == arc_run.measured else QUICK_NS * RAMP
+        starts.append(t)
+        widths.append(width)
+        t += 2 * width + settle
+    return starts, widths, t
+
+
+def arc_deck(cell, arc_run, netlist, corner):
+    subckt = read_subckt(netlist, cell.name)
+    count = len(arc_run.events)
+    params = " ".join([f"e{k}=0 w{k}=0" for k in range(count)] + ["load=0.001 stop=1"])
+    lines = [f"{cell.name} {arc_run.name}", header(corner), Path(netlist).read_text(), f".param {params}",
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for pin in cell.inputs:
+        level = dict(arc_run.start)[pin]
+        points = [f"0 {{{level}*vdd}}"]
+        for k, (moved, new) in enumerate(arc_run.events):
+            if moved == pin:
+                points += [f"{{e{k}*1n}} {{{level}*vdd}}", f"{{(e{k}+w{k})*1n}} {{{new}*vdd}}"]
+                level = new
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    ports = " ".join(port.lower() for port in subckt.ports)
+    lines += [f"xdut {ports} {subckt.name}", f"cload {cell.output.lower()} 0 {{load*1p}}",
+              ".tran 5p {stop*1n}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def control(cell, arc_run, slews, loads):
+    """Sweep the table in one process, printing one line of figures a point."""
+    out = cell.output.lower()
+    k = arc_run.measured
+    pin = arc_run.events[k][0].lower()
+    edge = arc_run.edge
+    lines = ["set num_threads=1"]
+    for slew in slews:
+        for load in loads:
+            starts, widths, stop = timeline(arc_run, slew, load)
+            t0 = starts[k] * 1e-9
+            t1 = (starts[k + 1] if k + 1 < len(starts) else stop) * 1e-9
+            lines += [f"alterparam e{j}={starts[j]:.6g}" for j in range(len(starts))]
+            lines += [f"alterparam w{j}={widths[j]:.6g}" for j in range(len(starts))]
+            lines += [
+                f"alterparam load={load}", f"alterparam stop={stop + 0.05:.6g}", "reset", "run",
+                "let vs = v(vdd)[0]", "let th = vs/2", "let tl = vs*0.2", "let tu = vs*0.8",
+                f"meas tran out50 when v({out})=$&th {edge}=1 td={t0:.6g}",
+                f"meas tran out20 when v({out})=$&tl {edge}=1 td={t0:.6g}",
+                f"meas tran out80 when v({out})=$&tu {edge}=1 td={t0:.6g}",
+                f"meas tran qin integ i(v{pin}) from={t0:.6g} to={t1:.6g}",
+                f"meas tran qdd integ i(vvdd) from={t0:.6g} to={t1:.6g}",
+                f"meas tran idd avg i(vvdd) from={t1 - (t1 - t0) / 10:.6g} to={t1:.6g}",
+                f"meas tran vend find v({out}) at={t1:.6g}",
+                f"let delay = out50 - {t0 + widths[k] * 1e-9 / 2:.6g}",
+                "let slewout = abs(out80 - out20)",
+                f'echo "point {slew} {load} $&delay $&slewout $&qin $&qdd $&idd $&vend {t0:.6g} {t1:.6g} $&vs"',
+            ]
+    return lines
+
+
+POINT = re.compile(rf"^point (\S+) (\S+)" + rf" ({NUMBER})" * 9 + r"\s*$")
+
+
+def parse_points(lines, edge, count):
+    points = []
+    for line in lines:
+        if not line.startswith("point"):
+            continue
+        match = POINT.match(line)
+        if not match:
+            raise CharacteriseError(f"cannot read the point line: {line}")
+        slew, load, delay, slewout, qin, qdd, idd, vend, t0, t1, vdd = (float(g) for g in match.groups())
+        rail = vdd if edge == "rise" else 0.0
+        if abs(vend - rail) > BAND * vdd:
+            raise CharacteriseError(f"output at {vend:.3f} V, not settled at its rail, at slew {slew} ns, load {load} pF")
+        if delay <= -1e-9 or slewout <= 0:
+            raise CharacteriseError(f"delay {delay} and slew {slewout} at slew {slew} ns, load {load} pF")
+        supply = -qdd * vdd
+        leak = -idd * vdd * (t1 - t0)
+        energy = supply - leak - (load * 1e-12 * vdd * vdd if edge == "rise" else 0.0)
+        points.append(dict(slew=slew, load=load, delay=delay, transition=slewout, charge=abs(qin),
+                           energy=energy, vdd=vdd))
+    if len(points) != count:
+        raise CharacteriseError(f"{len(points)} points read, {count} expected")
+    return points
+
+
+def run_arc(job):
+    cell = cell_named(job["cell"])
+    arc_run = next(r for a in cell.arcs for r in a.runs if r.name == job["run"])
+    folder = prepare_folder(job["folder"])
+    slews = [SLEWS[k] for k in cell.points]
+    loads = [LOADS[k] for k in cell.points]
+    (folder / "arc.sp").write_text(arc_deck(cell, arc_run, job["netlist"], job["corner"]))
+    (folder / "control.txt").write_text("\n".join(control(cell, arc_run, slews, loads)) + "\nquit\n")
+    result = ngspice(folder, "arc.sp", folder / "control.txt")
+    return dict(cell=cell.name, run=arc_run.name, points=parse_points(result, arc_run.edge, len(slews) * len(loads)))
+
+
+def ngspice(folder, deck, commands):
+    try:
+        done = subprocess.run(["ngspice", "-p", deck], cwd=folder, env=environment(), stdin=open(commands),
+                              capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
+    (Path(folder) / "ngspice.log").write_text(done.stdout + done.stderr)
+    lines = done.stdout.splitlines()
+    said = lines + done.stderr.splitlines()
+    bad = [line for line in said if re.search(r"^(error|fatal)|failed|simulation interrupted|timestep too small",
+                                              line.strip(), re.I) and "->" not in line]
+    if done.returncode != 0 or bad:
+        raise CharacteriseError(f"ngspice failed in {folder}: {'; '.join(bad[:3]) or done.returncode}")
+    return lines
+
+
+# leakage
+
+def leakage_deck(cell, netlist, corner):
+    """A DC operating point a state; a held state is found from node sets on its storage nodes.
+    Power is taken from every source, inputs included, because gate current flows in through them."""
+    subckt = read_subckt(netlist, cell.name)
+    lines = [f"{cell.name} leakage", header(corner), Path(netlist).read_text(),
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    params = [f"lv_{pin.lower()}=0" for pin in cell.inputs] + ["held=0"]
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {{lv_{pin.lower()}*vdd}}" for pin in cell.inputs]
+    lines.append(".param " + " ".join(params))
+    ports = " ".join(port.lower() for port in subckt.ports)
+    lines.append(f"xdut {ports} {subckt.name}")
+    for node, level in cell.held.items():
+        probe = "y" if node == cell.output else f"xdut.{node.lower()}"
+        value = "{held*vdd}" if level == cell.output else "{(1-held)*vdd}"
+        lines.append(f".nodeset v({probe})={value}")
+    lines += [".op", ".end"]
+    sources = ["vdd"] + [pin.lower() for pin in cell.inputs]
+    power = " + ".join(f"v({node})*i(v{node})" for node in sources)
+    controls = ["set num_threads=1"]
+    for k, (_, state) in enumerate(cell.leakage):
+        controls += [f"alterparam lv_{pin.lower()}={state.get(pin, 0)}" for pin in cell.inputs]
+        controls += [f"alterparam held={state.get(cell.output, 0)}", "reset", "run",
+                     f"let power = -({power})", f'echo "leak {k} $&power"']
+    return "\n".join(lines) + "\n", controls
+
+
+def run_leakage(job):
+    cell = cell_named(job["cell"])
+    folder = prepare_folder(job["folder"])
+    text, controls = leakage_deck(cell, job["netlist"], job["corner"])
+    (folder / "leak.sp").write_text(text)
+    (folder / "control.txt").write_text("\n".join(controls) + "\nquit\n")
+    lines = ngspice(folder, "leak.sp", folder / "control.txt")
+    found = {}
+    for line in lines:
+        match = re.match(rf"^leak (\d+) ({NUMBER})\s*$", line)
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    if sorted(found) != list(range(len(cell.leakage))):
+        raise CharacteriseError(f"{cell.name}: leakage read for {sorted(found)} of {len(cell.leakage)} states")
+    return dict(cell=cell.name, leakage=[(cell.leakage[k][0], found[k]) for k in sorted(found)])
+
+
+# recovery and removal
+
+@dataclass(frozen=True)
+class Constraint:
+    """The constrained pin rises against the related pin falling, with the other pins held."""
+    pin: str
+    related: str
+    held: tuple
+
+
+CONSTRAINTS = {"C2R": (Constraint("RESET_B", "A", (("B", 1),)), Constraint("RESET_B", "B", (("A", 1),)))}
+CONSTRAINT_POINTS = (0, 3, 6)
+CONSTRAINT_LOAD = 0.001
+GAP_NS = 2.5
+RESOLUTION_NS = 0.005
+START_NS = 0.3
+
+
+def constraint_deck(cell, constraint, netlist, corner):
+    subckt = read_subckt(netlist, cell.name)
+    lines = [f"{cell.name} {constraint.pin} against {constraint.related}", header(corner),
+             Path(netlist).read_text(), ".param tc=3 wc=0.1 tr=3 wr=0.1 stop=8",
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             f"v{constraint.pin.lower()} {constraint.pin.lower()} 0 pwl(0 0 {{tc*1n}} 0 {{(tc+wc)*1n}} {{vdd}})",
+             f"v{constraint.related.lower()} {constraint.related.lower()} 0 pwl(0 {{vdd}} {{tr*1n}} {{vdd}} "
+             f"{{(tr+wr)*1n}} 0)"]
+    for pin, level in constraint.held:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {{{level}*vdd}}")
+    ports = " ".join(port.lower() for port in subckt.ports)
+    lines += [f"xdut {ports} {subckt.name}", f"cload {cell.output.lower()} 0 {CONSTRAINT_LOAD}p",
+              ".tran 20p {stop*1n}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gap_outcome(session, constraint, output, gap, constrained_slew, related_slew, vdd):
+    """(final level, runt) of Y when the related pin crosses 50 % `gap` ns after the constrained one.
+    The sources are altered in place and the transient rerun, which saves a reset a point."""
+    wc, wr = constrained_slew * RAMP, related_slew * RAMP
+    offset = wc / 2 + gap - wr / 2
+    tc = START_NS + max(0.0, -offset)
+    tr = tc + offset
+    stop = max(tc + wc, tr + wr) + SETTLE_NS * 1.5
+    values = session.values([
+        f"alter @v{constraint.pin.lower()}[pwl] = [ 0 0 {tc:.6g}n 0 {tc + wc:.6g}n {vdd} ]",
+        f"alter @v{constraint.related.lower()}[pwl] = [ 0 {vdd} {tr:.6g}n {vdd} {tr + wr:.6g}n 0 ]",
+        f"tran 20p {stop + 0.05:.6g}n",
+        f"meas tran yend find v({output}) at={stop * 1e-9:.6g}",
+        f"meas tran ypeak max v({output}) from={min(tc, tr) * 1e-9:.6g} to={stop * 1e-9:.6g}"])
+    if "yend" not in values or "ypeak" not in values:
+        raise CharacteriseError(f"no final level of {output} at a gap of {gap} ns")
+    final = values["yend"] > vdd / 2
+    return final, (not final) and values["ypeak"] > vdd / 2
+
+
+def boundary(good, low=-GAP_NS, high=GAP_NS, resolution=RESOLUTION_NS):
+    """The gap at which `good` changes, by bisection; both ends must differ."""
+    at_low, at_high = good(low), good(high)
+    if at_low == at_high:
+        raise CharacteriseError(f"both ends of the search ({low} and {high} ns) give the same outcome")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if good(middle) == at_low:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2, at_high
+
+
+def run_constraint(job):
+    cell = CELLS[job["cell"]]
+    constraint = next(c for c in CONSTRAINTS[cell.name] if c.related == job["related"])
+    folder = prepare_folder(job["folder"])
+    (folder / "constraint.sp").write_text(constraint_deck(cell, constraint, job["netlist"], job["corner"]))
+    vdd = job["corner"]["vdd"]
+    slews = [SLEWS[k] for k in CONSTRAINT_POINTS]
+    points = []
+    with Session(folder / "constraint.sp", folder, timeout=TIMEOUT) as session:
+        for constrained in slews:
+            for related in slews:
+                seen = {}
+
+                def outcome(gap):
+                    if gap not in seen:
+                        seen[gap] = gap_outcome(session, constraint, cell.output.lower(), gap, constrained,
+                                                related, vdd)
+                    return seen[gap]
+
+                # recovery: released this long before the related edge, Y ends at 1
+                recovery, _ = boundary(lambda gap: outcome(gap)[0])
+                # removal: released no later than this before the related edge, Y stays at 0 with no runt
+                clean, late_clean = boundary(lambda gap: not any(outcome(gap)), high=min(GAP_NS, recovery + RESOLUTION_NS))
+                if late_clean:
+                    raise CharacteriseError(f"{cell.name}: Y stays at 0 only for late releases of {constraint.pin}")
+                points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean))
+    return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points)
+
+
+# whole library
+
+def jobs_for(cells, corner_name, corner, extracted, folder):
+    jobs = []
+    for name in cells:
+        cell = cell_named(name)
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"no extracted netlist at {netlist}; run make extract")
+        for arc in cell.arcs:
+            for arc_run in arc.runs:
+                jobs.append((run_arc, dict(cell=name, run=arc_run.name, netlist=str(netlist), corner=corner,
+                                           folder=str(Path(folder) / corner_name / name / arc_run.name))))
+        jobs.append((run_leakage, dict(cell=name, netlist=str(netlist), corner=corner,
+                                       folder=str(Path(folder) / corner_name / name / "leakage"))))
+        for constraint in CONSTRAINTS.get(name, ()):
+            jobs.append((run_constraint, dict(cell=name, related=constraint.related, netlist=str(netlist),
+                                              corner=corner, folder=str(Path(folder) / corner_name / name /
+                                                                        f"constraint_{constraint.related}"))))
+    return jobs
+
+
+def _call(item):
+    function, job = item
+    return function(job)
+
+
+def characterise(cells, corner_names, extracted, folder, workers):
+    found = corners()
+    results = {}
+    for corner_name in corner_names:
+        if corner_name not in found:
+            raise CharacteriseError(f"no corner {corner_name} in {LIMITS}")
+        jobs = jobs_for(cells, corner_name, found[corner_name], extracted, folder)
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            done = list(pool.map(_call, jobs))
+        results[corner_name] = dict(corner=found[corner_name], runs=done)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m plaid.characterise")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--corner", action="append", help="default: every corner of the limits")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--out", default="build/characterise")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        unknown = [name for name in args.cells if name not in CELLS and name not in REFERENCES]
+        if unknown:
+            raise CharacteriseError(f"no characterisation set up for {', '.join(unknown)}")
+        results = characterise(args.cells, args.corner or list(corners()), args.extracted, args.out, args.workers)
+    except (CharacteriseError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for corner_name, result in results.items():
+        result["seconds"] = round(time.monotonic() - started, 1)
+        path = Path(args.out) / f"{corner_name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+        print(f"{corner_name}: {len(result['runs'])} runs, {path}")
+    print(f"{time.monotonic() - started:.1f} s on {args.workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+VERSION 5.8 ;
+MACRO ONE
+  CLASS CORE ;
+END ONE
+END LIBRARY

@@ -36,10 +36,12 @@ come from pyproject.toml:
 
 Two commands then build and test the library:
 
-    make          # cells, LEF, CDL, extracted netlists and the routed row, in build/
+    make          # cells, LEF, CDL, extracted netlists, Liberty, Verilog and the routed row, in build/
     make test     # make, then pytest and signoff run signoff/plaid.toml, and the open list
 
-`make views` copies the rebuilt LEF and CDL over the committed ones in lef/ and cdl/. `make row`
+`make lib` characterises every cell in ngspice at the three corners and writes Liberty and the
+Verilog models. `make views` copies the rebuilt LEF, CDL, Liberty and Verilog over the committed
+ones in lef/, cdl/, lib/ and verilog/. `make row`
 places and routes the row of flow/ring.v with OpenROAD and writes its database, DEF and GDS to
 build/block/. `make hardening` runs the hardening study of C2R and the kit latch at three pulse
 widths, the keeper hold bench at every corner and the Metal3 aggressor bench, and rewrites
@@ -59,10 +61,10 @@ everything that failed is on signoff/pending.
 | path | holds |
 |---|---|
 | tech/template.toml | the row template and the kit rule values the stack is derived from |
-| plaid/ | the generator (template, primitives, netlist, placer, router, assemble, lef) and the benches that signoff runs as commands (hardening, hold, pairs, aggressor, with spice) |
+| plaid/ | the generator (template, primitives, netlist, placer, router, assemble, lef), the characteriser with its Liberty and Verilog writers (characterise, liberty, verilog), and the benches that signoff runs as commands (hardening, hold, pairs, aggressor, with spice) |
 | flow/ | the routed row: ring.v, tracks.py, route.tcl (OpenROAD) and merge.py (KLayout) |
 | cells/ | NAME.cdl and NAME.toml of each cell, and LIBRARY, the list of cells |
-| lef/plaid.lef, cdl/plaid.cdl | generated views, committed and compared with the rebuilt ones |
+| lef/plaid.lef, cdl/plaid.cdl, lib/plaid_CORNER.lib, verilog/plaid.v | generated views, committed and compared with the rebuilt ones |
 | benches/ | ngspice decks of the project's own spec rows; benches/review2 holds the runs of the second review |
 | signoff/ | plaid.toml, the locked plaid.limits.toml, and pending |
 | tests/ | pytest; tests/cases holds the inputs written for the tests, tests/faults the planted faults |
