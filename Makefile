@@ -37,7 +37,7 @@ views: cells
 # routed Muller ring row, in build/block
 row: cells
 	mkdir -p build/block
-	rm -f build/block/ring.odb build/block/ring.def build/block/ring.gds
+	rm -f build/block/ring.odb build/block/ring.def build/block/ring.gds build/block/ring_routed.v
 	$(PYTHON) flow/tracks.py build/block/tracks.tcl
 	$(OPENROAD) -threads $(THREADS) -exit -no_init -log build/block/route.log flow/route.tcl
 	$(PYTHON) flow/merge.py

@@ -89,8 +89,11 @@ First review
      - The project's own row ring_row_toggles (bench ring_row on the extracted BUF_X4, C2R
        and INV_X1, at every corner) needs four edges on every stage in the 20 ns after
        reset, and the planted fault ring_dead_start (the first stage fed Y3 in place of
-       !Y3) must fail it. The gate-level test in Icarus is open until the Verilog models
-       exist (release1:gate:four_phase_ring).
+       !Y3) must fail it. ``test_routed_ring_runs_in_order_and_keeps_the_ngspice_period``
+       runs the routed netlist on the Verilog models in Icarus at each corner's Liberty
+       delays until every stage has toggled 100 times, and holds every transition to the
+       cycle Y1 rise, Y2 rise, Y3 rise, Y1 fall, Y2 fall, Y3 fall. That cycle enables one
+       stage at a time, so no other firing order can arise and none is drawn at random.
    * - R8
      - medium
      - C2R's Liberty lacked the rise arc on the release of reset.

@@ -112,3 +112,4 @@ if {$violations > 0} {
 
 write_db $out/ring.odb
 write_def $out/ring.def
+write_verilog $out/ring_routed.v

@@ -1,0 +1,188 @@
+Characterisation
+================
+
+The Liberty of the library (lib/plaid_CORNER.lib) and its Verilog models (verilog/plaid.v)
+are written from ngspice runs on the netlists that ``signoff extract`` writes, with the
+kit's models, by ``make lib``. plaid/characterise.py runs the cells, plaid/liberty.py writes
+one Liberty a corner and plaid/verilog.py writes the models from the typical Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+   * - typ_1p20V_25C
+     - tt
+     - 1.20 V
+     - 25 C
+   * - slow_1p08V_125C
+     - ss
+     - 1.08 V
+     - 125 C
+   * - fast_1p32V_m40C
+     - ff
+     - 1.32 V
+     - -40 C
+
+Arcs
+----
+
+Each arc is one ngspice process, held to one thread, that sweeps its whole table with
+``alterparam`` in a control loop. A run starts from its stated input levels, and each event
+moves one input. The event that the arc tables ramps at the table's slew, and the others
+ramp in 50 ps. Every event is followed by 1 ns plus 12 ns per pF of load, and the output
+must then lie within 10 % of its rail, or the run fails. The input is a straight ramp whose
+20 % to 80 % time is the index slew. Delay is taken at 50 % and slew from 20 % to 80 %, as in
+the kit's Liberty, and the indices are the kit's (slew 18.6 ps to 2.51 ns, load 1 fF to
+300 fF). INV_X1 and BUF_X4 have 7 by 7 tables. C2R has 5 by 5, on the first, second, fourth,
+sixth and last index values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - cell
+     - arc
+     - when
+     - runs
+   * - INV_X1, BUF_X4
+     - A to Y
+     -
+     - A rising and A falling
+   * - C2R
+     - A to Y, rise
+     - B
+     - reset, release, A rises
+   * - C2R
+     - A to Y, fall
+     - !B
+     - reset, release, A and B rise, B falls, A falls
+   * - C2R
+     - B to Y
+     - A, !A
+     - as for A, with the pins exchanged
+   * - C2R
+     - RESET_B to Y, clear
+     -
+     - RESET_B falls from each state that holds Y at 1 (A and B high, A alone, B alone);
+       the table takes the slowest
+   * - C2R
+     - RESET_B to Y, rise
+     - A&B
+     - RESET_B rises with A and B high
+
+C2R is a statetable whose internal node IQ is Y. TIE has no arcs, and its HI and LO carry
+the functions 1 and 0. TAP and FILL are in Liberty with their area only.
+
+Pin capacitance is the charge that the input source gives over one swing divided by VDD, at
+the first table point, rising and falling apart. Leakage is the power from every source,
+inputs included, at the DC operating point of each state; the states of C2R that hold a
+value are found from node sets on S0 to S3, Y and YK. The internal energy of an edge is the
+energy from VDD between that edge and the next, less the leakage over the same time and,
+where the output rises, less the load's C VDD squared.
+
+Recovery and removal
+--------------------
+
+From reset with A and B high, the final level of Y depends on the order of RESET_B rising
+and A falling (or B falling with A high). For each pair of slews, the first, middle and last
+index values of both pins, plaid/characterise.py bisects to 5 ps on the time from the 50 %
+point of RESET_B to that of A. Recovery is the least time by which RESET_B must lead A for Y
+to end at 1. Removal is the negative of the greatest lead with which Y stays at 0 and shows
+no runt above VDD/2. A search whose ends give the same outcome fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - against
+     - recovery ps
+     - removal ps
+   * - typ_1p20V_25C
+     - A
+     - 315 to 1179
+     - -236 to -1179
+   * - typ_1p20V_25C
+     - B
+     - 295 to 1140
+     - -242 to -1143
+   * - slow_1p08V_125C
+     - A
+     - 510 to 1667
+     - -384 to -1670
+   * - slow_1p08V_125C
+     - B
+     - 466 to 1633
+     - -394 to -1632
+   * - fast_1p32V_m40C
+     - A
+     - 212 to 857
+     - -163 to -857
+   * - fast_1p32V_m40C
+     - B
+     - 203 to 818
+     - -167 to -818
+
+The first figure of each range is at the fastest slews. Between the two limits Y can end at
+either level, with a runt pulse. Removal is negative because a release up to that long before
+A falls still leaves Y at 0. The figures are from ``make lib`` in the first whole run of
+this issue.
+
+Verilog models
+--------------
+
+Each combinational cell is an ``assign`` of its Liberty function. C2R is a user primitive
+made from its statetable, instantiated in a module whose specify block has one conditional
+path for each timing group and a ``$recrem`` check for each pair of recovery and removal
+groups. A path takes the table entry at the second slew and the second load (96.6 ps, 23.4 fF),
+and an arc with one edge gives that delay to both edges. The primitive changes state at the
+order of events alone, so a release of reset that leads A falling by less than the removal
+gives Y = 1 in the model and Y = 0 in the transistors, and the ``$recrem`` checks do not flag
+it.
+
+Checks
+------
+
+signoff's liberty, logic and arcs checks pass on every row cell at all three corners. The
+project's own checks, in pytest, are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - check
+     - figure
+     - test
+   * - the characteriser on the kit's sg13g2_inv_1 against the kit's typical tables, over
+       196 delay and slew entries
+     - median error 5.2 %, worst 18.7 %
+     - ``test_kit_inverter_tables_within_ten_percent``
+   * - INV_X1's input capacitance by charge against the capacitor that gives the same
+       delay behind 20 kOhm
+     - 3.638 fF against 2.523 fF, 31 % apart; the test is a listed miss
+     - ``test_input_capacitance_against_the_delay_it_causes``
+   * - INV_X1's leakage with A high, operating point against the average of a 100 ns
+       transient
+     - 78.51 pW against 78.51 pW
+     - ``test_leakage_against_a_long_transient``
+   * - INV_X1's energy over one output cycle into 23.4 fF at 96.6 ps slew, from the supply,
+       against C VDD squared plus the table's internal energy
+     - 38.14 fJ against 38.13 fJ
+     - ``test_switching_energy_into_the_second_load_index``
+   * - C2R's model against a C-element with reset, over every sequence of up to six input
+       changes from each reset state, and reset released on both sides of A falling
+     - 508 sequences
+     - ``test_c2r_model_against_the_c_element``
+   * - the routed ring on the models at each corner's Liberty delays, 100 toggles a stage,
+       every transition in the cycle's order, its period beside the ring bench's in ngspice
+     - typ 2.680 against 2.840 ns, slow 4.156 against 4.561 ns, fast 1.816 against 1.836 ns
+     - ``test_routed_ring_runs_in_order_and_keeps_the_ngspice_period``
+
+The capacitance by charge counts the Miller charge that flows after the output has crossed
+50 %, which the delay behind a resistor does not feel, so the two differ by more than the
+10 % that the cross-check allows. signoff's arcs check, which measures charge over swing,
+agrees with the Liberty figure.

@@ -28,7 +28,7 @@ The open items of every release are listed in signoff/pending.
 
 ## Building
 
-The project needs the tools of this machine's image: ngspice, Magic, Netgen, KLayout, OpenROAD
+The project needs the tools of this machine's image: ngspice, Magic, Netgen, KLayout, OpenROAD, Icarus Verilog
 and the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. Python packages
 come from pyproject.toml:
 
@@ -67,5 +67,5 @@ everything that failed is on signoff/pending.
 | lef/plaid.lef, cdl/plaid.cdl, lib/plaid_CORNER.lib, verilog/plaid.v | generated views, committed and compared with the rebuilt ones |
 | benches/ | ngspice decks of the project's own spec rows; benches/review2 holds the runs of the second review |
 | signoff/ | plaid.toml, the locked plaid.limits.toml, and pending |
-| tests/ | pytest; tests/cases holds the inputs written for the tests, tests/faults the planted faults |
-| doc/ | design_review.rst, hardening.rst and its generated tables hardening_figures.rst |
+| tests/ | pytest; tests/gate holds the cocotb tests that pytest runs on Icarus, tests/cases the inputs written for the tests, tests/faults the planted faults |
+| doc/ | design_review.rst, characterisation.rst, hardening.rst and its generated tables hardening_figures.rst |
