@@ -256,7 +256,8 @@ def run_arc(job):
     (folder / "arc.sp").write_text(arc_deck(cell, arc_run, job["netlist"], job["corner"]))
     (folder / "control.txt").write_text("\n".join(control(cell, arc_run, slews, loads)) + "\nquit\n")
     result = ngspice(folder, "arc.sp", folder / "control.txt")
-    return dict(cell=cell.name, run=arc_run.name, points=parse_points(result, arc_run.edge, len(slews) * len(loads)))
+    return dict(cell=cell.name, run=arc_run.name, points=parse_points(result, arc_run.edge, len(slews) * len(loads)),
+                runs=len(slews) * len(loads))
 
 
 def ngspice(folder, deck, commands):
@@ -317,7 +318,7 @@ def run_leakage(job):
             found[int(match.group(1))] = float(match.group(2))
     if sorted(found) != list(range(len(cell.leakage))):
         raise CharacteriseError(f"{cell.name}: leakage read for {sorted(found)} of {len(cell.leakage)} states")
-    return dict(cell=cell.name, leakage=[(cell.leakage[k][0], found[k]) for k in sorted(found)])
+    return dict(cell=cell.name, leakage=[(cell.leakage[k][0], found[k]) for k in sorted(found)], runs=len(found))
 
 
 # recovery and removal
@@ -395,7 +396,7 @@ def run_constraint(job):
     (folder / "constraint.sp").write_text(constraint_deck(cell, constraint, job["netlist"], job["corner"]))
     vdd = job["corner"]["vdd"]
     slews = [SLEWS[k] for k in CONSTRAINT_POINTS]
-    points = []
+    points, runs = [], 0
     with Session(folder / "constraint.sp", folder, timeout=TIMEOUT) as session:
         for constrained in slews:
             for related in slews:
@@ -414,7 +415,8 @@ def run_constraint(job):
                 if late_clean:
                     raise CharacteriseError(f"{cell.name}: Y stays at 0 only for late releases of {constraint.pin}")
                 points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean))
-    return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points)
+                runs += len(seen)
+    return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points, runs=runs)
 
 
 # whole library
@@ -479,7 +481,7 @@ def main(argv=None):
         path = Path(args.out) / f"{corner_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1) + "\n")
-        print(f"{corner_name}: {len(result['runs'])} runs, {path}")
+        print(f"{corner_name}: {len(result['runs'])} processes, {sum(r['runs'] for r in result['runs'])} runs, {path}")
     print(f"{time.monotonic() - started:.1f} s on {args.workers} workers")
     return 0
 
