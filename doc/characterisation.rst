@@ -30,11 +30,13 @@ one Liberty a corner and plaid/verilog.py writes the models from the typical Lib
 Arcs
 ----
 
-Each arc is one ngspice process, held to one thread, that sweeps its whole table with
+Each run is one ngspice process, held to one thread, that sweeps its whole table with
 ``alterparam`` in a control loop. A run starts from its stated input levels, and each event
-moves one input. The event that the arc tables ramps at the table's slew, and the others
-ramp in 50 ps. Every event is followed by 1 ns plus 12 ns per pF of load, and the output
-must then lie within 10 % of its rail, or the run fails. The input is a straight ramp whose
+moves one input. The events that the run tables ramp at the table's slew, and the others
+ramp in 50 ps. Every event is followed by 1.5 ns plus 20 ns per pF of load. At the end of
+that time the output must lie within 10 % of its rail, and the charge still to come (the
+supply current then, over a tenth of the window) must be under 1 % of the charge drawn or
+under 1 fC, or the run fails. The input is a straight ramp whose
 20 % to 80 % time is the index slew. Delay is taken at 50 % and slew from 20 % to 80 %, as in
 the kit's Liberty, and the indices are the kit's (slew 18.6 ps to 2.51 ns, load 1 fF to
 300 fF). INV_X1 and BUF_X4 have 7 by 7 tables. C2R has 5 by 5, on the first, second, fourth,
@@ -51,7 +53,7 @@ sixth and last index values.
    * - INV_X1, BUF_X4
      - A to Y
      -
-     - A rising and A falling
+     - A rises, then falls, in one transient
    * - C2R
      - A to Y, rise
      - B
@@ -79,10 +81,12 @@ the functions 1 and 0. TAP and FILL are in Liberty with their area only.
 
 Pin capacitance is the charge that the input source gives over one swing divided by VDD, at
 the first table point, rising and falling apart. Leakage is the power from every source,
-inputs included, at the DC operating point of each state; the states of C2R that hold a
-value are found from node sets on S0 to S3, Y and YK. The internal energy of an edge is the
-energy from VDD between that edge and the next, less the leakage over the same time and,
-where the output rises, less the load's C VDD squared.
+inputs included, at the DC operating point of each state. C2R has eight states: reset with A
+and B both low and both high, and every input pair with RESET_B high, with Y at 0 and at 1
+where the pair holds. A held state is found from node sets on S0 to S3, Y and YK, and a
+point fails when Y is not at the level that its ``when`` names. The internal energy of an
+edge is the energy from VDD between that edge and the next, less the cell's mean leakage
+over the same time and, where the output rises, less the load's C VDD squared.
 
 Recovery and removal
 --------------------
@@ -91,8 +95,9 @@ From reset with A and B high, the final level of Y depends on the order of RESET
 and A falling (or B falling with A high). For each pair of slews, the first, middle and last
 index values of both pins, plaid/characterise.py bisects to 5 ps on the time from the 50 %
 point of RESET_B to that of A. Recovery is the least time by which RESET_B must lead A for Y
-to end at 1. Removal is the negative of the greatest lead with which Y stays at 0 and shows
-no runt above VDD/2. A search whose ends give the same outcome fails.
+to end at 1. Removal is the negative of the greatest lead with which Y stays at 0 and never
+rises above 10 % of VDD. A search whose ends give the same outcome fails, and so does a
+point where recovery and removal leave a window under 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -105,32 +110,32 @@ no runt above VDD/2. A search whose ends give the same outcome fails.
    * - typ_1p20V_25C
      - A
      - 315 to 1179
-     - -236 to -1179
+     - -175 to -1071
    * - typ_1p20V_25C
      - B
      - 295 to 1140
-     - -242 to -1143
+     - -184 to -1047
    * - slow_1p08V_125C
      - A
-     - 510 to 1667
-     - -384 to -1670
+     - 520 to 1667
+     - -290 to -1499
    * - slow_1p08V_125C
      - B
-     - 466 to 1633
-     - -394 to -1632
+     - 481 to 1633
+     - -304 to -1487
    * - fast_1p32V_m40C
      - A
      - 212 to 857
-     - -163 to -857
+     - -121 to -778
    * - fast_1p32V_m40C
      - B
      - 203 to 818
-     - -167 to -818
+     - -124 to -743
 
 The first figure of each range is at the fastest slews. Between the two limits Y can end at
-either level, with a runt pulse. Removal is negative because a release up to that long before
-A falls still leaves Y at 0. The figures are from ``make lib`` in the first whole run of
-this issue.
+either level, or return to 0 after a runt, and the window is at least 45 ps wide (fast,
+against B). Removal is negative because a release up to that long before A falls still
+leaves Y at 0. The figures are from the ``make lib`` that wrote the committed Liberty.
 
 Verilog models
 --------------
@@ -139,10 +144,13 @@ Each combinational cell is an ``assign`` of its Liberty function. C2R is a user 
 made from its statetable, instantiated in a module whose specify block has one conditional
 path for each timing group and a ``$recrem`` check for each pair of recovery and removal
 groups. A path takes the table entry at the second slew and the second load (96.6 ps, 23.4 fF),
-and an arc with one edge gives that delay to both edges. The primitive changes state at the
-order of events alone, so a release of reset that leads A falling by less than the removal
-gives Y = 1 in the model and Y = 0 in the transistors, and the ``$recrem`` checks do not flag
-it.
+and a ``$recrem`` the middle entry of its 3 by 3 table (329.4 ps on both pins). The clear
+path takes its rise delay from the release arc, and any other arc with one edge gives that
+delay to both. Icarus does not evaluate timing checks, so the ``$recrem`` lines serve STA.
+
+The primitive changes state at the order of events alone. A release of reset that leads A
+falling by less than minus the removal therefore gives Y = 1 in the model where the
+transistors keep 0 (design review K2), and the ``$recrem`` checks do not flag it.
 
 Checks
 ------
@@ -163,7 +171,7 @@ project's own checks, in pytest, are these:
      - ``test_kit_inverter_tables_within_ten_percent``
    * - INV_X1's input capacitance by charge against the capacitor that gives the same
        delay behind 20 kOhm
-     - 3.638 fF against 2.523 fF, 31 % apart; the test is a listed miss
+     - 3.640 fF against 2.523 fF, 31 % apart; the test is an expected failure (K3)
      - ``test_input_capacitance_against_the_delay_it_causes``
    * - INV_X1's leakage with A high, operating point against the average of a 100 ns
        transient
@@ -182,7 +190,21 @@ project's own checks, in pytest, are these:
      - typ 2.680 against 2.840 ns, slow 4.156 against 4.561 ns, fast 1.816 against 1.836 ns
      - ``test_routed_ring_runs_in_order_and_keeps_the_ngspice_period``
 
+   * - C2R withdrawing A 6 ps after Y crosses VDD/2 at slow, which Liberty does not forbid
+     - Y falls back to 0 V
+     - ``test_withdrawal_just_after_y_rises_leaves_y_high``, an expected failure (A5)
+
 The capacitance by charge counts the Miller charge that flows after the output has crossed
 50 %, which the delay behind a resistor does not feel, so the two differ by more than the
 10 % that the cross-check allows. signoff's arcs check, which measures charge over swing,
 agrees with the Liberty figure.
+
+Cost
+----
+
+``make lib`` runs 16 ngspice processes and 725 transient and operating-point runs a corner:
+49 points for each of INV_X1 and BUF_X4, each tabling both edges, 200 for C2R's eight timing
+runs, 13 leakage states and 414 runs of the recovery and removal searches. On 8 workers each corner took 160
+to 167 s, and the whole target 8 min 16 s with extraction. On 2 workers the typical corner
+took 527 s, so the three corners take about 27 min on a two-core machine. The C2R runs set
+the time, and the recovery and removal searches are the longest processes.

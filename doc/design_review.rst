@@ -5,8 +5,8 @@ This is the list of every finding against the PLAID plan, with its state in the
 repository. R1 to R9 are the findings of the first review of the plan (three reviewers,
 schematic-level runs and the kit's full DRC on planned rings, before any layout). L1 onward
 were found while the cells were built, A1 to A9 by the review of the generator and C2R,
-B1 to B8 by the review of the row cells and the routed row, and H1 to H4 in the hardening
-study. C1 to C6 are the cases of the second review of the plan, which was made by reading
+B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hardening
+study, and K1 to K4 in characterisation with K5 to K11 by its review. C1 to C6 are the cases of the second review of the plan, which was made by reading
 only.
 
 A finding is closed when the test or run named in its row passes in CI. An open finding
@@ -55,8 +55,9 @@ First review
      - Budget by count per cell, table sizes by cell, one transient per rise and fall
        pair, ``set num_threads=1``.
      - plaid/characterise.py: 7 by 7 tables for INV_X1 and BUF_X4, 5 by 5 for C2R, one
-       ngspice process an arc sweeping its table, recovery and removal on a 3 by 3 grid.
-       ``make lib`` took 7 min 26 s on 8 workers for the three corners.
+       ngspice process a run sweeping its table (K9), recovery and removal on a 3 by 3
+       grid.
+       ``make lib`` took 8 min 16 s on 8 workers for the three corners.
        ``test_every_deck_holds_ngspice_to_one_thread``. Closed for release 1; release 2
        and 3 set their own counts.
    * - R4
@@ -399,11 +400,11 @@ The figures are from those runs, made on the C2R of the row it names.
      - Liberty and the Verilog models carry recovery and removal of RESET_B rising against
        A falling with B = 1 and B falling with A = 1, set where Y is free of runt pulses.
      - plaid/characterise.py finds both by bisection on the final level of Y and on a runt
-       above VDD/2, over the first, middle and last index slews of both pins. Liberty
+       above 10 % of VDD (K6), over the first, middle and last index slews of both pins. Liberty
        carries recovery_falling and removal_falling on RESET_B ``when`` B (against A) and
        ``when`` A (against B), and the Verilog models ``$recrem``. At the fastest slews
-       the recovery against A is 315, 510 and 212 ps at typ, slow and fast, and the removal
-       -236, -384 and -163 ps, negative because a release up to that long before A falls
+       the recovery against A is 315, 520 and 212 ps at typ, slow and fast, and the removal
+       -175, -290 and -121 ps, negative because a release up to that long before A falls
        still leaves Y at 0. signoff's arcs check runs the cell at each and 30 % short of
        it at every corner. Closed.
 
@@ -543,3 +544,127 @@ run (doc/hardening.rst).
        struck for the same reason.
      - None needed; the polarity rule of R5 applies.
      - Listed with the never-struck nets in doc/hardening.rst.
+
+Characterisation
+----------------
+
+Found while the characteriser, the Liberty and the Verilog models were built and run
+(doc/characterisation.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - K1
+     - medium
+     - The first leakage figures were the supply current averaged from 6 to 8 ns after the
+       inputs had ramped up from reset. C2R read 14.6 to 21.1 nW in states with A high,
+       where the DC operating point gives 0.6 to 2.7 nW, and signoff's arcs check failed
+       one leakage state of C2R at each corner.
+     - Leakage is the power from every source, inputs included, at the DC operating point;
+       a held state is found from node sets on S0 to S3, Y and YK.
+     - signoff arcs (three leakage states a cell, every corner) and
+       ``test_leakage_against_a_long_transient``. Closed.
+   * - K2
+     - low
+     - The Verilog primitive of C2R changes state at the order of events alone. A release
+       of reset that leads A falling by less than minus the removal (175 ps at typ and the
+       fastest slews) gives Y = 1 in the model and Y = 0 in the transistors, and
+       ``$recrem`` does not flag it.
+     - None yet.
+     - ``test_c2r_model_releases_inside_the_removal_as_the_transistors_do``, an expected
+       failure. Open.
+   * - K3
+     - low
+     - INV_X1's input capacitance by charge over the swing (3.640 fF) and by the delay it
+       causes behind 20 kOhm (2.523 fF) differ by 31 %, outside the 10 % of the
+       cross-check, because the charge counts Miller charge after the 50 % point.
+     - None. signoff's arcs check, which measures charge over swing, agrees with Liberty.
+     - ``test_input_capacitance_against_the_delay_it_causes``, kept as an expected failure.
+   * - K4
+     - low
+     - Comparisons of femtofarads, femtojoules and femtocoulombs with ``pytest.approx``
+       passed whatever the values, because its default absolute tolerance is 1e-12.
+     - Every such comparison sets ``abs=0``.
+     - The tests of doc/characterisation.rst and doc/hardening.rst. Closed.
+
+The characteriser, the Liberty, the Verilog models and the gate-level tests were then
+reviewed by one reviewer who had no part in them and was given the requirements and the
+change. The reviewer read the code and the run folders and probed ngspice and Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - K5
+     - high
+     - Internal energy took the supply current at the end of each window as leakage over the
+       whole window, while the edge was still drawing current. INV_X1's rise_power at slow
+       into 300 fF read -36.4 fJ, and C2R lost 13 to 21 % of its energy at slow.
+     - The energy is the supply's less the load's C VDD squared on a rise, and Liberty takes
+       off the cell's DC leakage over the window. Each edge gets 1.5 ns plus 20 ns per pF,
+       and a point fails when the charge still to come, from the current at the end of the
+       window, exceeds 1 % of the charge drawn or 1 fC.
+     - ``test_an_edge_still_drawing_current_fails`` and signoff's arcs (energy of every pin,
+       every corner). Closed.
+   * - K6
+     - high
+     - A runt counted only above VDD/2, so at a related slew of 2.5 ns the removal limit
+       fell on the recovery limit and the window where Y can end either way shrank to the
+       5 ps resolution, or below it.
+     - A runt counts from 10 % of VDD, and a point whose window is under 10 ps fails.
+     - ``make lib``; signoff's arcs runs the cell at each limit and 30 % short of it.
+       Closed.
+   * - K7
+     - medium
+     - The Verilog clear path ``(RESET_B => Y)`` copied its fall delay into its rise, so a
+       release with A and B high rose after the clear delay (0.345 ns) instead of the
+       release delay (0.381 ns).
+     - An unconditional arc with one edge takes its other edge from the arc of the same
+       pin that has it.
+     - ``test_clear_path_takes_the_release_delay``. Closed.
+   * - K8
+     - medium
+     - The gate-level test of the release ran far from the limits and not against B, and
+       Icarus prints that it does not support timing checks, so ``$recrem`` is never
+       evaluated there.
+     - The test releases 50 ps past the recovery against A and against B, and with the
+       withdrawal first; the K2 case is an expected failure.
+     - ``test_c2r_model_against_the_c_element`` and
+       ``test_c2r_model_releases_inside_the_removal_as_the_transistors_do``. Closed; the
+       timing checks are for STA.
+   * - K9
+     - medium
+     - Each arc of INV_X1 and BUF_X4 ran its rise and its fall in two processes, against
+       the plan's one transient.
+     - A run tables every edge it names. INV_X1 and BUF_X4 measure both edges in one
+       transient. C2R's timing groups each have one edge and their own ``when``, so each is
+       a run, and the clear arc has one run for each of its three side states.
+     - ``test_points_are_read_with_the_load_energy_taken_off_a_rise``. Closed.
+   * - K10
+     - medium
+     - When plaid:arcs left signoff/pending, nothing listed A5 any more.
+     - An expected failure holds the case: with A withdrawn 6 ps after Y crosses VDD/2 at
+       slow, Y falls back to 0 V.
+     - ``test_withdrawal_just_after_y_rises_leaves_y_high``. Open, with A5.
+   * - K11
+     - low
+     - No check held each leakage operating point to its state, the states with A low and
+       B high were missing, and the reset state was run with A and B low only. The
+       capacitance and energy cross-checks measure as the characteriser does, at a point
+       where nothing goes wrong, so they would not have caught K5.
+     - Eight states for C2R, and a point fails when Y is not at the level its ``when``
+       names. The cross-checks stand as the issue asks; signoff's arcs is the independent
+       measure of energy.
+     - ``make lib``. Closed for the states; the cross-checks' limit stays.
+

@@ -26,11 +26,13 @@ SEVEN = tuple(range(7))
 
 # a 20 % to 80 % slew is 60 % of a straight ramp
 RAMP = 1 / 0.6
-SETTLE_NS = 1.0
-SETTLE_NS_PER_PF = 12.0
+SETTLE_NS = 1.5
+SETTLE_NS_PER_PF = 20.0
 QUICK_NS = 0.05
 BAND = 0.1
 TIMEOUT = 1800
+TAIL_SHARE = 0.01
+TAIL_COULOMBS = 1e-15
 
 
 class CharacteriseError(Exception):
@@ -39,13 +41,16 @@ class CharacteriseError(Exception):
 
 @dataclass(frozen=True)
 class Run:
-    """One transient: inputs start at `start`, then each event moves one pin. The event named
-    by `measured` ramps at the table's slew, and the output edge it causes is tabled."""
+    """One transient: inputs start at `start`, then each event moves one pin. The events that
+    `measured` names, with the output edge each causes, ramp at the table's slew and are tabled."""
     name: str
     start: tuple
     events: tuple
-    measured: int
-    edge: str
+    measured: tuple
+
+    @property
+    def edges(self):
+        return {edge for _, edge in self.measured}
 
 
 @dataclass(frozen=True)
@@ -72,20 +77,18 @@ class Cell:
     held: dict = field(default_factory=dict)
 
 
-def run(name, start, events, measured, edge):
-    return Run(name, tuple(sorted(start.items())), tuple(events), measured, edge)
+def run(name, start, events, *measured):
+    return Run(name, tuple(sorted(start.items())), tuple(events), tuple(measured))
 
 
 INV = Cell("INV_X1", ("A",), "Y", "!A", (
     Arc("A", "negative_unate", "combinational", "", (
-        run("a_rise", {"A": 0}, [("A", 1)], 0, "fall"),
-        run("a_fall", {"A": 1}, [("A", 0)], 0, "rise"))),),
+        run("a", {"A": 0}, [("A", 1), ("A", 0)], (0, "fall"), (1, "rise")),)),),
     leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
 
 BUF = Cell("BUF_X4", ("A",), "Y", "A", (
     Arc("A", "positive_unate", "combinational", "", (
-        run("a_rise", {"A": 0}, [("A", 1)], 0, "rise"),
-        run("a_fall", {"A": 1}, [("A", 0)], 0, "fall"))),),
+        run("a", {"A": 0}, [("A", 1), ("A", 0)], (0, "rise"), (1, "fall")),)),),
     leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
 
 TIE = Cell("TIE", (), "", "", leakage=(("", {}),), constants={"HI": "1", "LO": "0"})
@@ -94,27 +97,30 @@ TIE = Cell("TIE", (), "", "", leakage=(("", {}),), constants={"HI": "1", "LO": "
 _R = dict(RESET_B=0)
 C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
     Arc("A", "positive_unate", "combinational", "B", (
-        run("a_rise", dict(_R, A=0, B=1), [("RESET_B", 1), ("A", 1)], 1, "rise"),)),
+        run("a_rise", dict(_R, A=0, B=1), [("RESET_B", 1), ("A", 1)], (1, "rise")),)),
     Arc("A", "positive_unate", "combinational", "!B", (
-        run("a_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0)], 4, "fall"),)),
+        run("a_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0)], (4, "fall")),)),
     Arc("B", "positive_unate", "combinational", "A", (
-        run("b_rise", dict(_R, A=1, B=0), [("RESET_B", 1), ("B", 1)], 1, "rise"),)),
+        run("b_rise", dict(_R, A=1, B=0), [("RESET_B", 1), ("B", 1)], (1, "rise")),)),
     Arc("B", "positive_unate", "combinational", "!A", (
-        run("b_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("B", 0)], 4, "fall"),)),
+        run("b_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("B", 0)], (4, "fall")),)),
     # the clear arc is the slowest of the states that hold Y at 1
     Arc("RESET_B", "positive_unate", "clear", "", (
-        run("clear_a1b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("RESET_B", 0)], 3, "fall"),
-        run("clear_a1b0", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("RESET_B", 0)], 4, "fall"),
-        run("clear_a0b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("RESET_B", 0)], 4, "fall"))),
+        run("clear_a1b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("RESET_B", 0)], (3, "fall")),
+        run("clear_a1b0", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("RESET_B", 0)], (4, "fall")),
+        run("clear_a0b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("RESET_B", 0)], (4, "fall")))),
     Arc("RESET_B", "positive_unate", "combinational", "A&B", (
-        run("release", dict(_R, A=1, B=1), [("RESET_B", 1)], 0, "rise"),)),
+        run("release", dict(_R, A=1, B=1), [("RESET_B", 1)], (0, "rise")),)),
 ), points=FIVE,
     leakage=(
-        ("!RESET_B&!Y", dict(RESET_B=0, A=0, B=0)),
+        ("!RESET_B&!A&!B&!Y", dict(RESET_B=0, A=0, B=0)),
+        ("!RESET_B&A&B&!Y", dict(RESET_B=0, A=1, B=1)),
         ("RESET_B&!A&!B&!Y", dict(RESET_B=1, A=0, B=0)),
-        ("RESET_B&A&B&Y", dict(RESET_B=1, A=1, B=1)),
+        ("RESET_B&A&B&Y", dict(RESET_B=1, A=1, B=1, Y=1)),
         ("RESET_B&A&!B&!Y", dict(RESET_B=1, A=1, B=0)),
         ("RESET_B&A&!B&Y", dict(RESET_B=1, A=1, B=0, Y=1)),
+        ("RESET_B&!A&B&!Y", dict(RESET_B=1, A=0, B=1)),
+        ("RESET_B&!A&B&Y", dict(RESET_B=1, A=0, B=1, Y=1)),
     ),
     held={"Y": "Y", "YK": "!Y", "S0": "!Y", "S2": "!Y", "S1": "Y", "S3": "Y"},
     statetable=("A B RESET_B", "IQ", ("- - L : - : L", "H H H : - : H", "L L H : - : L",
@@ -161,8 +167,9 @@ def timeline(arc_run, slew, load):
     a gap that lets the output settle into the load."""
     settle = SETTLE_NS + SETTLE_NS_PER_PF * load
     starts, widths, t = [], [], 0.2
+    measured = {k for k, _ in arc_run.measured}
     for k, _ in enumerate(arc_run.events):
-        width = slew * RAMP if k == arc_run.measured else QUICK_NS * RAMP
+        width = slew * RAMP if k in measured else QUICK_NS * RAMP
         starts.append(t)
         widths.append(width)
         t += 2 * width + settle
@@ -190,40 +197,39 @@ def arc_deck(cell, arc_run, netlist, corner):
 
 
 def control(cell, arc_run, slews, loads):
-    """Sweep the table in one process, printing one line of figures a point."""
+    """Sweep the table in one process, printing one line of figures for each tabled edge of a point."""
     out = cell.output.lower()
-    k = arc_run.measured
-    pin = arc_run.events[k][0].lower()
-    edge = arc_run.edge
     lines = ["set num_threads=1"]
     for slew in slews:
         for load in loads:
             starts, widths, stop = timeline(arc_run, slew, load)
-            t0 = starts[k] * 1e-9
-            t1 = (starts[k + 1] if k + 1 < len(starts) else stop) * 1e-9
             lines += [f"alterparam e{j}={starts[j]:.6g}" for j in range(len(starts))]
             lines += [f"alterparam w{j}={widths[j]:.6g}" for j in range(len(starts))]
-            lines += [
-                f"alterparam load={load}", f"alterparam stop={stop + 0.05:.6g}", "reset", "run",
-                "let vs = v(vdd)[0]", "let th = vs/2", "let tl = vs*0.2", "let tu = vs*0.8",
-                f"meas tran out50 when v({out})=$&th {edge}=1 td={t0:.6g}",
-                f"meas tran out20 when v({out})=$&tl {edge}=1 td={t0:.6g}",
-                f"meas tran out80 when v({out})=$&tu {edge}=1 td={t0:.6g}",
-                f"meas tran qin integ i(v{pin}) from={t0:.6g} to={t1:.6g}",
-                f"meas tran qdd integ i(vvdd) from={t0:.6g} to={t1:.6g}",
-                f"meas tran idd avg i(vvdd) from={t1 - (t1 - t0) / 10:.6g} to={t1:.6g}",
-                f"meas tran vend find v({out}) at={t1:.6g}",
-                f"let delay = out50 - {t0 + widths[k] * 1e-9 / 2:.6g}",
-                "let slewout = abs(out80 - out20)",
-                f'echo "point {slew} {load} $&delay $&slewout $&qin $&qdd $&idd $&vend {t0:.6g} {t1:.6g} $&vs"',
-            ]
+            lines += [f"alterparam load={load}", f"alterparam stop={stop + 0.05:.6g}", "reset", "run",
+                      "let vs = v(vdd)[0]", "let th = vs/2", "let tl = vs*0.2", "let tu = vs*0.8"]
+            for k, edge in arc_run.measured:
+                pin = arc_run.events[k][0].lower()
+                t0 = starts[k] * 1e-9
+                t1 = (starts[k + 1] if k + 1 < len(starts) else stop) * 1e-9
+                lines += [
+                    f"meas tran out50 when v({out})=$&th {edge}=1 td={t0:.6g}",
+                    f"meas tran out20 when v({out})=$&tl {edge}=1 td={t0:.6g}",
+                    f"meas tran out80 when v({out})=$&tu {edge}=1 td={t0:.6g}",
+                    f"meas tran qin integ i(v{pin}) from={t0:.6g} to={t1:.6g}",
+                    f"meas tran qdd integ i(vvdd) from={t0:.6g} to={t1:.6g}",
+                    f"meas tran idd avg i(vvdd) from={t1 - (t1 - t0) / 10:.6g} to={t1:.6g}",
+                    f"meas tran vend find v({out}) at={t1:.6g}",
+                    f"let delay = out50 - {t0 + widths[k] * 1e-9 / 2:.6g}",
+                    "let slewout = abs(out80 - out20)",
+                    f'echo "point {edge} {slew} {load} $&delay $&slewout $&qin $&qdd $&idd $&vend {t0:.6g} {t1:.6g} $&vs"',
+                ]
     return lines
 
 
-POINT = re.compile(rf"^point (\S+) (\S+)" + rf" ({NUMBER})" * 9 + r"\s*$")
+POINT = re.compile(rf"^point (rise|fall) (\S+) (\S+)" + rf" ({NUMBER})" * 9 + r"\s*$")
 
 
-def parse_points(lines, edge, count):
+def parse_points(lines, count):
     points = []
     for line in lines:
         if not line.startswith("point"):
@@ -231,17 +237,21 @@ def parse_points(lines, edge, count):
         match = POINT.match(line)
         if not match:
             raise CharacteriseError(f"cannot read the point line: {line}")
-        slew, load, delay, slewout, qin, qdd, idd, vend, t0, t1, vdd = (float(g) for g in match.groups())
+        edge = match.group(1)
+        slew, load, delay, slewout, qin, qdd, idd, vend, t0, t1, vdd = (float(g) for g in match.groups()[1:])
         rail = vdd if edge == "rise" else 0.0
         if abs(vend - rail) > BAND * vdd:
             raise CharacteriseError(f"output at {vend:.3f} V, not settled at its rail, at slew {slew} ns, load {load} pF")
         if delay <= -1e-9 or slewout <= 0:
             raise CharacteriseError(f"delay {delay} and slew {slewout} at slew {slew} ns, load {load} pF")
+        # the charge still to come, from the current at the end of the window, must be small
+        if abs(idd) * (t1 - t0) / 10 > max(TAIL_SHARE * abs(qdd), TAIL_COULOMBS):
+            raise CharacteriseError(f"{-idd:.3g} A still drawn at the end of the window, at slew {slew} ns, "
+                                    f"load {load} pF")
         supply = -qdd * vdd
-        leak = -idd * vdd * (t1 - t0)
-        energy = supply - leak - (load * 1e-12 * vdd * vdd if edge == "rise" else 0.0)
-        points.append(dict(slew=slew, load=load, delay=delay, transition=slewout, charge=abs(qin),
-                           energy=energy, vdd=vdd))
+        energy = supply - (load * 1e-12 * vdd * vdd if edge == "rise" else 0.0)
+        points.append(dict(edge=edge, slew=slew, load=load, delay=delay, transition=slewout, charge=abs(qin),
+                           energy=energy, window=t1 - t0, vdd=vdd))
     if len(points) != count:
         raise CharacteriseError(f"{len(points)} points read, {count} expected")
     return points
@@ -256,8 +266,9 @@ def run_arc(job):
     (folder / "arc.sp").write_text(arc_deck(cell, arc_run, job["netlist"], job["corner"]))
     (folder / "control.txt").write_text("\n".join(control(cell, arc_run, slews, loads)) + "\nquit\n")
     result = ngspice(folder, "arc.sp", folder / "control.txt")
-    return dict(cell=cell.name, run=arc_run.name, points=parse_points(result, arc_run.edge, len(slews) * len(loads)),
-                runs=len(slews) * len(loads))
+    count = len(slews) * len(loads)
+    return dict(cell=cell.name, run=arc_run.name, points=parse_points(result, count * len(arc_run.measured)),
+                runs=count)
 
 
 def ngspice(folder, deck, commands):
@@ -299,8 +310,9 @@ def leakage_deck(cell, netlist, corner):
     controls = ["set num_threads=1"]
     for k, (_, state) in enumerate(cell.leakage):
         controls += [f"alterparam lv_{pin.lower()}={state.get(pin, 0)}" for pin in cell.inputs]
+        level = f"v({cell.output.lower()})" if cell.output else "0"
         controls += [f"alterparam held={state.get(cell.output, 0)}", "reset", "run",
-                     f"let power = -({power})", f'echo "leak {k} $&power"']
+                     f"let power = -({power})", f"let level = {level}", f'echo "leak {k} $&power $&level"']
     return "\n".join(lines) + "\n", controls
 
 
@@ -312,10 +324,19 @@ def run_leakage(job):
     (folder / "control.txt").write_text("\n".join(controls) + "\nquit\n")
     lines = ngspice(folder, "leak.sp", folder / "control.txt")
     found = {}
+    vdd = job["corner"]["vdd"]
     for line in lines:
-        match = re.match(rf"^leak (\d+) ({NUMBER})\s*$", line)
+        match = re.match(rf"^leak (\d+) ({NUMBER}) ({NUMBER})\s*$", line)
         if match:
-            found[int(match.group(1))] = float(match.group(2))
+            k, power, level = int(match.group(1)), float(match.group(2)), float(match.group(3))
+            when = cell.leakage[k][0].split("&")
+            expected = None
+            if cell.output:
+                expected = 1 if cell.output in when else 0 if f"!{cell.output}" in when else None
+            # a held state whose operating point fell to the other one would give the wrong figure
+            if expected is not None and abs(level - expected * vdd) > BAND * vdd:
+                raise CharacteriseError(f"{cell.name}: {cell.output} is {level:.3f} V in the state {cell.leakage[k][0]}")
+            found[k] = power
     if sorted(found) != list(range(len(cell.leakage))):
         raise CharacteriseError(f"{cell.name}: leakage read for {sorted(found)} of {len(cell.leakage)} states")
     return dict(cell=cell.name, leakage=[(cell.leakage[k][0], found[k]) for k in sorted(found)], runs=len(found))
@@ -334,6 +355,9 @@ class Constraint:
 CONSTRAINTS = {"C2R": (Constraint("RESET_B", "A", (("B", 1),)), Constraint("RESET_B", "B", (("A", 1),)))}
 CONSTRAINT_POINTS = (0, 3, 6)
 CONSTRAINT_LOAD = 0.001
+# a bump of Y above this share of VDD on its way back to 0 counts as a runt
+RUNT = 0.1
+MIN_WINDOW_NS = 0.01
 GAP_NS = 2.5
 RESOLUTION_NS = 0.005
 START_NS = 0.3
@@ -372,7 +396,7 @@ def gap_outcome(session, constraint, output, gap, constrained_slew, related_slew
     if "yend" not in values or "ypeak" not in values:
         raise CharacteriseError(f"no final level of {output} at a gap of {gap} ns")
     final = values["yend"] > vdd / 2
-    return final, (not final) and values["ypeak"] > vdd / 2
+    return final, (not final) and values["ypeak"] > RUNT * vdd
 
 
 def boundary(good, low=-GAP_NS, high=GAP_NS, resolution=RESOLUTION_NS):
@@ -414,6 +438,9 @@ def run_constraint(job):
                 clean, late_clean = boundary(lambda gap: not any(outcome(gap)), high=min(GAP_NS, recovery + RESOLUTION_NS))
                 if late_clean:
                     raise CharacteriseError(f"{cell.name}: Y stays at 0 only for late releases of {constraint.pin}")
+                if recovery - clean < MIN_WINDOW_NS:
+                    raise CharacteriseError(f"{cell.name}: recovery and removal leave no window at slews "
+                                            f"{constrained} and {related} ns")
                 points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean))
                 runs += len(seen)
     return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points, runs=runs)
@@ -452,10 +479,12 @@ def characterise(cells, corner_names, extracted, folder, workers):
     for corner_name in corner_names:
         if corner_name not in found:
             raise CharacteriseError(f"no corner {corner_name} in {LIMITS}")
+        started = time.monotonic()
         jobs = jobs_for(cells, corner_name, found[corner_name], extracted, folder)
         with ProcessPoolExecutor(max_workers=workers) as pool:
             done = list(pool.map(_call, jobs))
-        results[corner_name] = dict(corner=found[corner_name], runs=done)
+        results[corner_name] = dict(corner=found[corner_name], runs=done, workers=workers,
+                                    seconds=round(time.monotonic() - started, 1))
     return results
 
 
@@ -477,11 +506,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for corner_name, result in results.items():
-        result["seconds"] = round(time.monotonic() - started, 1)
         path = Path(args.out) / f"{corner_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1) + "\n")
-        print(f"{corner_name}: {len(result['runs'])} processes, {sum(r['runs'] for r in result['runs'])} runs, {path}")
+        print(f"{corner_name}: {len(result['runs'])} processes, {sum(r['runs'] for r in result['runs'])} runs, "
+              f"{result['seconds']} s, {path}")
     print(f"{time.monotonic() - started:.1f} s on {args.workers} workers")
     return 0
 

@@ -43,13 +43,14 @@ def table(kind, template, rows, cols, values, indent):
     return lines
 
 
-def grid(points, key, scale, slews, loads, pick=max):
-    """Rows by input slew, columns by load; of several side states at a point, the slowest."""
+def grid(points, key, scale, slews, loads, pick=max, leakage=0.0):
+    """Rows by input slew, columns by load; of several side states at a point, the slowest.
+    For energy, the cell's leakage over each point's window is taken off."""
     rows = []
     for slew in slews:
         row = []
         for load in loads:
-            found = [p[key] for p in points if p["slew"] == slew and p["load"] == load]
+            found = [p[key] - leakage * p.get("window", 0.0) for p in points if p["slew"] == slew and p["load"] == load]
             if not found:
                 raise LibertyError(f"no {key} at slew {slew} ns, load {load} pF")
             row.append(pick(found) * scale)
@@ -126,8 +127,8 @@ def cell_group(cell, area, runs, vdd):
     size = "7x7" if len(cell.points) == 7 else "5x5"
     slews = [SLEWS[k] for k in cell.points]
     loads = [LOADS[k] for k in cell.points]
-    out = [f"  cell ({cell.name}) {{", f"    area : {area};",
-           f"    cell_leakage_power : {sum(value for _, value in states) / len(states) * 1e12:.6g};"]
+    mean_leakage = sum(value for _, value in states) / len(states)
+    out = [f"  cell ({cell.name}) {{", f"    area : {area};", f"    cell_leakage_power : {mean_leakage * 1e12:.6g};"]
     for when, value in states:
         out += ["    leakage_power () {", f"      value : {value * 1e12:.6g};"]
         out += [f'      when : "{when}";'] if when else []
@@ -142,10 +143,11 @@ def cell_group(cell, area, runs, vdd):
         rise, fall = [], []
         for arc in cell.arcs:
             for arc_run in arc.runs:
-                moved, level = arc_run.events[arc_run.measured]
-                if moved == pin:
-                    charge = runs[cell.name, arc_run.name]["points"][0]["charge"]
-                    (rise if level else fall).append(charge / vdd * 1e12)
+                for k, edge in arc_run.measured:
+                    moved, level = arc_run.events[k]
+                    if moved == pin:
+                        first = next(p for p in runs[cell.name, arc_run.name]["points"] if p["edge"] == edge)
+                        (rise if level else fall).append(first["charge"] / vdd * 1e12)
         if not rise or not fall:
             raise LibertyError(f"{cell.name}: no run moves {pin} both ways")
         capacitance = (sum(rise) / len(rise) + sum(fall) / len(fall)) / 2
@@ -168,23 +170,24 @@ def cell_group(cell, area, runs, vdd):
     else:
         out += [f'      function : "{cell.function}";']
     for arc in cell.arcs:
-        edges = {arc_run.edge for arc_run in arc.runs}
+        edges = set().union(*(arc_run.edges for arc_run in arc.runs))
         out += ["      timing () {", f'        related_pin : "{arc.related}";',
                 f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
         out += [f'        when : "{arc.when}";'] if arc.when else []
         for edge in sorted(edges):
             delay, transition = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
-            own = [p for arc_run in arc.runs if arc_run.edge == edge for p in runs[cell.name, arc_run.name]["points"]]
+            own = [p for arc_run in arc.runs for p in runs[cell.name, arc_run.name]["points"] if p["edge"] == edge]
             out += table(delay, f"delay_{size}", slews, loads, grid(own, "delay", 1e9, slews, loads), 8)
             out += table(transition, f"delay_{size}", slews, loads, grid(own, "transition", 1e9, slews, loads), 8)
         out += ["      }"]
     for arc in cell.arcs:
-        edges = {arc_run.edge for arc_run in arc.runs}
+        edges = set().union(*(arc_run.edges for arc_run in arc.runs))
         out += ["      internal_power () {", f'        related_pin : "{arc.related}";']
         out += [f'        when : "{arc.when}";'] if arc.when else []
         for edge in sorted(edges):
-            own = [p for arc_run in arc.runs if arc_run.edge == edge for p in runs[cell.name, arc_run.name]["points"]]
-            out += table(f"{edge}_power", f"energy_{size}", slews, loads, grid(own, "energy", 1e12, slews, loads), 8)
+            own = [p for arc_run in arc.runs for p in runs[cell.name, arc_run.name]["points"] if p["edge"] == edge]
+            out += table(f"{edge}_power", f"energy_{size}", slews, loads,
+                         grid(own, "energy", 1e12, slews, loads, leakage=mean_leakage), 8)
         out += ["      }"]
     return out + ["    }", "  }"]
 

@@ -87,12 +87,19 @@ def module(cell):
             paths.append(f"    $recrem(posedge {pin}, negedge {related}{condition}, "
                          f"{limits['recovery']:.6g}, {limits['removal']:.6g});")
     for pin in outputs:
-        for timing in pins[pin].get_groups("timing"):
+        timings = pins[pin].get_groups("timing")
+        for timing in timings:
             related = text(timing["related_pin"])
             when = text(timing["when"])
             rise, fall = delay(timing, "cell_rise"), delay(timing, "cell_fall")
             if rise is None and fall is None:
                 raise VerilogError(f"{name}: the arc from {related} has no delay table")
+            # an unconditional arc with one edge (the clear arc) takes its other edge from the arc
+            # of the same pin that has it, because it is active whenever that one is
+            if not when:
+                siblings = [t for t in timings if t is not timing and text(t["related_pin"]) == related]
+                rise = rise if rise is not None else next((d for d in (delay(t, "cell_rise") for t in siblings) if d), None)
+                fall = fall if fall is not None else next((d for d in (delay(t, "cell_fall") for t in siblings) if d), None)
             # an arc with one edge gives that edge's delay to both, so that each lies in a table
             rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
             values = f"({rise:.6g}, {fall:.6g})"

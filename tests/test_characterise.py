@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -8,36 +9,43 @@ from plaid.characterise import CharacteriseError
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 
 
-def point_line(slew=0.0186, load=0.001, delay=2e-11, slewout=1e-11, qin=-4e-15, qdd=-5e-15, idd=-1e-11,
+def point_line(edge="rise", slew=0.0186, load=0.001, delay=2e-11, slewout=1e-11, qin=-4e-15, qdd=-5e-15, idd=-1e-11,
                vend=1.2, t0=2e-10, t1=1.3e-9, vdd=1.2):
-    return f"point {slew} {load} {delay} {slewout} {qin} {qdd} {idd} {vend} {t0} {t1} {vdd}"
+    return f"point {edge} {slew} {load} {delay} {slewout} {qin} {qdd} {idd} {vend} {t0} {t1} {vdd}"
 
 
 # reading the runs
 
 def test_points_are_read_with_the_load_energy_taken_off_a_rise():
-    rise = characterise.parse_points([point_line()], "rise", 1)[0]
-    fall = characterise.parse_points([point_line(vend=0.0)], "fall", 1)[0]
-    leak = 1e-11 * 1.2 * 1.1e-9
-    assert rise["energy"] == pytest.approx(5e-15 * 1.2 - leak - 0.001e-12 * 1.44, rel=1e-9, abs=0)
-    assert fall["energy"] == pytest.approx(5e-15 * 1.2 - leak, rel=1e-9, abs=0)
+    rise, fall = characterise.parse_points([point_line(), point_line(edge="fall", vend=0.0)], 2)
+    assert (rise["edge"], fall["edge"]) == ("rise", "fall")
+    assert rise["energy"] == pytest.approx(5e-15 * 1.2 - 0.001e-12 * 1.44, rel=1e-9, abs=0)
+    assert fall["energy"] == pytest.approx(5e-15 * 1.2, rel=1e-9, abs=0)
     assert rise["charge"] == pytest.approx(4e-15, rel=1e-9, abs=0)
+    assert rise["window"] == pytest.approx(1.1e-9, rel=1e-9, abs=0)
+
+
+def test_an_edge_still_drawing_current_fails():
+    # 1 uA over a tenth of a 1.1 ns window is 22 % of the 5 fC drawn
+    with pytest.raises(CharacteriseError, match="still drawn"):
+        characterise.parse_points([point_line(idd=-1e-5)], 1)
 
 
 @pytest.mark.parametrize("line, message", [
     (point_line(vend="nan"), "cannot read"),
-    ("point 0.0186 0.001 2e-11", "cannot read"),
+    ("point rise 0.0186 0.001 2e-11", "cannot read"),
+    (point_line(edge="up"), "cannot read"),
     (point_line(vend=0.5), "not settled"),
     (point_line(slewout=-1e-12), "delay"),
 ])
 def test_a_bad_point_fails(line, message):
     with pytest.raises(CharacteriseError, match=message):
-        characterise.parse_points([line], "rise", 1)
+        characterise.parse_points([line], 1)
 
 
 def test_a_missing_point_fails():
     with pytest.raises(CharacteriseError, match="1 points read, 2 expected"):
-        characterise.parse_points([point_line()], "rise", 2)
+        characterise.parse_points([point_line()], 2)
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
@@ -63,8 +71,9 @@ def test_failing_ngspice_run_fails(tmp_path):
 def test_measured_event_ramps_at_the_table_slew():
     arc_run = characterise.C2R.arcs[1].runs[0]
     starts, widths, stop = characterise.timeline(arc_run, 0.6, 0.1)
-    assert widths[arc_run.measured] == pytest.approx(0.6 / 0.6)
-    assert all(w == pytest.approx(characterise.QUICK_NS / 0.6) for k, w in enumerate(widths) if k != arc_run.measured)
+    measured = {k for k, _ in arc_run.measured}
+    assert [widths[k] for k in measured] == [pytest.approx(0.6 / 0.6)]
+    assert all(w == pytest.approx(characterise.QUICK_NS / 0.6) for k, w in enumerate(widths) if k not in measured)
     assert starts == sorted(starts) and stop > starts[-1] + widths[-1]
 
 
@@ -85,7 +94,7 @@ def test_boundary_with_equal_ends_fails():
 # Liberty
 
 def points(delays):
-    return [dict(slew=s, load=c, delay=d, transition=d / 2, energy=1e-15) for (s, c), d in delays.items()]
+    return [dict(edge="rise", slew=s, load=c, delay=d, transition=d / 2, energy=1e-15) for (s, c), d in delays.items()]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -143,3 +152,11 @@ def test_every_deck_holds_ngspice_to_one_thread():
             assert characterise.control(characterise.C2R, arc_run, [0.1], [0.01])[0] == "set num_threads=1"
     _, controls = characterise.leakage_deck(characterise.C2R, netlist, corner)
     assert controls[0] == "set num_threads=1"
+
+
+def test_clear_path_takes_the_release_delay():
+    models = verilog.verilog(Path(__file__).resolve().parent.parent / "lib" / "plaid_typ_1p20V_25C.lib")
+    clear = re.search(r"^    \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);", models, re.M)
+    release = re.search(r"^    if \(A&B\) \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);", models, re.M)
+    assert clear and release
+    assert clear.group(1) == release.group(1) and clear.group(2) != clear.group(1)

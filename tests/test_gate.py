@@ -15,17 +15,25 @@ ROUTED = ROOT / "build" / "block" / "ring_routed.v"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 
 
-def simulate(build, sources, top, module, env, tests):
+def simulate(build, sources, top, module, env, tests, testcase=None):
     runner = get_runner("icarus")
     runner.build(sources=[str(s) for s in sources], hdl_toplevel=top, build_dir=build, timescale=("1ns", "1ps"),
                  build_args=["-gspecify"], always=True)
-    results = runner.test(hdl_toplevel=top, test_module=module, test_dir=GATE, build_dir=build, extra_env=env)
+    results = runner.test(hdl_toplevel=top, test_module=module, test_dir=GATE, build_dir=build, extra_env=env,
+                          results_xml=str(Path(build) / "results.xml"), testcase=testcase)
     count, failed = get_results(results)
     assert (count, failed) == (tests, 0), f"{failed} of {count} cocotb tests failed in {module}"
 
 
 def test_c2r_model_against_the_c_element(tmp_path):
-    simulate(tmp_path, [MODELS], "C2R", "c_element", {"PLAID_VERILOG": str(MODELS)}, 2)
+    simulate(tmp_path, [MODELS], "C2R", "c_element", {"PLAID_VERILOG": str(MODELS)}, 2,
+             ["every_sequence_of_up_to_six_changes_from_reset", "reset_release_on_both_sides_of_a_withdrawal"])
+
+
+@pytest.mark.xfail(strict=True, reason="design review K2: the primitive gives Y = 1 where the transistors keep 0")
+def test_c2r_model_releases_inside_the_removal_as_the_transistors_do(tmp_path):
+    simulate(tmp_path, [MODELS], "C2R", "c_element", {"PLAID_VERILOG": str(MODELS)}, 1,
+             ["release_inside_the_removal_leaves_y_at_zero"])
 
 
 def ngspice_ring_period(folder, corner_name):

@@ -32,12 +32,13 @@ def kit_tables():
 
 def test_kit_inverter_tables_within_ten_percent(tmp_path, capsys):
     needs(EXTRACTED / "sg13g2_inv_1.spice", KIT_LIB)
-    ours = {}
+    ours = {"rise": {}, "fall": {}}
     for arc_run in characterise.KIT_INV.arcs[0].runs:
         result = characterise.run_arc(dict(cell="sg13g2_inv_1", run=arc_run.name, corner=TYP,
                                            netlist=str(EXTRACTED / "sg13g2_inv_1.spice"),
                                            folder=str(tmp_path / arc_run.name)))
-        ours[arc_run.edge] = {(p["slew"], p["load"]): p for p in result["points"]}
+        for point in result["points"]:
+            ours[point["edge"]][point["slew"], point["load"]] = point
     kit = kit_tables()
     errors = []
     for group, edge, key in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
@@ -78,7 +79,8 @@ def our_points():
                    "the 50 % point, so the capacitance that gives the same delay is about 30 % lower")
 def test_input_capacitance_against_the_delay_it_causes(tmp_path, capsys):
     arcs, _ = our_points()
-    charge = (arcs["a_rise"]["points"][0]["charge"] + arcs["a_fall"]["points"][0]["charge"]) / 2
+    first = {edge: next(p for p in arcs["a"]["points"] if p["edge"] == edge) for edge in ("rise", "fall")}
+    charge = (first["rise"]["charge"] + first["fall"]["charge"]) / 2
     by_charge = charge / TYP["vdd"]
 
     # a resistive driver into INV_X1's input, then into a capacitor that gives the same delay
@@ -135,3 +137,24 @@ def test_switching_energy_into_the_second_load_index(tmp_path, capsys):
               f"{expected * 1e15:.2f} fJ as C V2 plus the table's internal energy")
     assert leak < 0.05 * measured
     assert measured == pytest.approx(expected, rel=0.10, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="design review A5: Liberty carries no least time from Y to an input "
+                   "withdrawal, and a withdrawal just after Y crosses VDD/2 dips Y at slow")
+def test_withdrawal_just_after_y_rises_leaves_y_high(tmp_path):
+    needs(EXTRACTED / "C2R.spice")
+    slow = characterise.corners()["slow_1p08V_125C"]
+    folder = prepare_folder(tmp_path)
+    deck = ["C2R withdrawal after Y", characterise.header(slow), (EXTRACTED / "C2R.spice").read_text(),
+            ".param fall=5", "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vb b 0 {vdd}",
+            "vr reset_b 0 pwl(0 0 0.5n 0 0.52n {vdd})",
+            "va a 0 pwl(0 0 2n 0 2.02n {vdd} {fall*1n} {vdd} {fall*1n+20p} 0)",
+            "xdut a b reset_b y vdd vss C2R", "cy y 0 5f", ".tran 5p 8n", ".end"]
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    with Session(folder / "deck.sp", folder) as session:
+        session.command(["run"])
+        crossing = session.values([f"meas tran cross when v(y)={slow['vdd'] / 2} rise=1"])["cross"]
+        fall = crossing * 1e9 + 0.006
+        values = session.values([f"alterparam fall={fall:.6g}", "reset", "run",
+                                 f"meas tran low min v(y) from={crossing + 0.1e-9:.6g} to=8n"])
+    assert values["low"] >= 0.9 * slow["vdd"], f"Y dips to {values['low']:.3f} V"

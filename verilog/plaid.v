@@ -30,13 +30,13 @@ module C2R (A, B, RESET_B, Y);
   output Y;
   C2R_state state (Y, A, B, RESET_B);
   specify
-    $recrem(posedge RESET_B, negedge A &&& (B), 0.476074, -0.453418);
-    $recrem(posedge RESET_B, negedge B &&& (A), 0.456543, -0.439852);
+    $recrem(posedge RESET_B, negedge A &&& (B), 0.476074, -0.401016);
+    $recrem(posedge RESET_B, negedge B &&& (A), 0.456543, -0.390686);
     if (B) (A => Y) = (0.341887, 0.341887);
-    if (~B) (A => Y) = (0.477338, 0.477338);
+    if (~B) (A => Y) = (0.477563, 0.477563);
     if (A) (B => Y) = (0.343524, 0.343524);
-    if (~A) (B => Y) = (0.468395, 0.468395);
-    (RESET_B => Y) = (0.344543, 0.344543);
+    if (~A) (B => Y) = (0.468743, 0.468743);
+    (RESET_B => Y) = (0.381467, 0.34465);
     if (A&B) (RESET_B => Y) = (0.381467, 0.381467);
   endspecify
 endmodule
