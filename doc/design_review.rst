@@ -593,9 +593,9 @@ Found while the characteriser, the Liberty and the Verilog models were built and
      - Every such comparison sets ``abs=0``.
      - The tests of doc/characterisation.rst and doc/hardening.rst. Closed.
 
-The characteriser, the Liberty, the Verilog models and the gate-level tests were then
-reviewed by one reviewer who had no part in them and was given the requirements and the
-change. The reviewer read the code and the run folders and probed ngspice and Icarus.
+The characteriser, the Liberty, the Verilog models and the gate-level tests were then given
+to one reviewer who had no part in them, with the requirements and the change. The reviewer
+read the code and the run folders and probed ngspice and Icarus.
 
 .. list-table::
    :header-rows: 1

@@ -413,6 +413,14 @@ def boundary(good, low=-GAP_NS, high=GAP_NS, resolution=RESOLUTION_NS):
     return (low + high) / 2, at_high
 
 
+def check_window(name, recovery, clean, constrained, related):
+    """Between the last clean 0 and the first 1 the cell may end either way; a window narrower
+    than the search can resolve means the two limits were not told apart."""
+    if recovery - clean < MIN_WINDOW_NS:
+        raise CharacteriseError(f"{name}: recovery and removal leave no window at slews {constrained} "
+                                f"and {related} ns")
+
+
 def run_constraint(job):
     cell = CELLS[job["cell"]]
     constraint = next(c for c in CONSTRAINTS[cell.name] if c.related == job["related"])
@@ -438,9 +446,7 @@ def run_constraint(job):
                 clean, late_clean = boundary(lambda gap: not any(outcome(gap)), high=min(GAP_NS, recovery + RESOLUTION_NS))
                 if late_clean:
                     raise CharacteriseError(f"{cell.name}: Y stays at 0 only for late releases of {constraint.pin}")
-                if recovery - clean < MIN_WINDOW_NS:
-                    raise CharacteriseError(f"{cell.name}: recovery and removal leave no window at slews "
-                                            f"{constrained} and {related} ns")
+                check_window(cell.name, recovery, clean, constrained, related)
                 points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean))
                 runs += len(seen)
     return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points, runs=runs)

@@ -160,3 +160,24 @@ def test_clear_path_takes_the_release_delay():
     release = re.search(r"^    if \(A&B\) \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);", models, re.M)
     assert clear and release
     assert clear.group(1) == release.group(1) and clear.group(2) != clear.group(1)
+
+
+@pytest.mark.parametrize("share, fails", [(0.95, False), (1.05, True)])
+def test_charge_still_to_come_just_either_side_of_its_limit(share, fails):
+    # 500 fC drawn over 1.1 ns: 1 % is 5 fC, which a tenth of the window carries at 45.5 uA
+    idd = -share * 0.01 * 500e-15 / 1.1e-10
+    line = point_line(qdd=-500e-15, idd=idd)
+    if fails:
+        with pytest.raises(CharacteriseError, match="still drawn"):
+            characterise.parse_points([line], 1)
+    else:
+        assert characterise.parse_points([line], 1)
+
+
+@pytest.mark.parametrize("window, fails", [(0.0099, True), (0.0101, False)])
+def test_recovery_window_just_either_side_of_its_least(window, fails):
+    if fails:
+        with pytest.raises(CharacteriseError, match="no window"):
+            characterise.check_window("C2R", 0.3, 0.3 - window, 0.0186, 0.0186)
+    else:
+        characterise.check_window("C2R", 0.3, 0.3 - window, 0.0186, 0.0186)
