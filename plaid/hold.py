@@ -75,6 +75,12 @@ def excursions(hold, low, high, vdd):
     return (high - rail) / vdd * 100, (rail - low) / vdd * 100
 
 
+def pulled_over(before, during, rail, vdd):
+    """The node sat within the band of its own rail before the pull and of the other during it."""
+    target = vdd if rail == "up" else 0.0
+    return abs(during - target) <= BAND * vdd and abs(before - (vdd - target)) <= BAND * vdd
+
+
 def worst(results):
     return max(results, key=lambda result: result["droop_pct"])
 
@@ -107,9 +113,7 @@ def run(netlist, header, folder, vdd):
                 raise SpiceError(f"hold {hold}, {node} {rail}: no {', '.join(missing)}")
             droop, over = excursions(hold, values["y_min"], values["y_max"], vdd)
             dip, _ = excursions(hold, values["after_min"], values["after_max"], vdd)
-            target = vdd if rail == "up" else 0.0
-            moved = (abs(values["node_mid"] - target) <= BAND * vdd
-                     and abs(values["node_before"] - (vdd - target)) <= BAND * vdd)
+            moved = pulled_over(values["node_before"], values["node_mid"], rail, vdd)
             results.append(dict(hold=hold, a_high=a_high, node=node, rail=rail, droop_pct=droop,
                                 overshoot_pct=over, release_dip_pct=dip, node_moved=moved))
     return results

@@ -325,3 +325,27 @@ def test_level_run_probes_every_input_and_both_outputs():
     subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
     probed = set(hardening.probes(hardening.C2R, subckt).values())
     assert {"a", "b", "reset_b", "x", "y", "y2", "xdut.s0", "xsecond.s3"} <= probed
+
+
+@pytest.mark.parametrize("before, during, rail, moved", [
+    (0.119, 1.081, "up", True),
+    (0.121, 1.081, "up", False),
+    (0.119, 1.079, "up", False),
+    (1.081, 0.119, "down", True),
+    (1.081, 0.121, "down", False),
+])
+def test_pull_counts_only_rail_to_rail_just_either_side_of_the_band(before, during, rail, moved):
+    assert hold.pulled_over(before, during, rail, 1.2) == moved
+
+
+@pytest.mark.parametrize("value, message", [(0.119, None), (0.121, "on neither rail")])
+def test_settled_node_just_either_side_of_the_band(value, message):
+    subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
+    state = hardening.C2R.states[2]
+    levels = c2r_levels(state)
+    levels["xdut.s0"] = value
+    if message:
+        with pytest.raises(SpiceError, match=message):
+            hardening.rails(hardening.C2R, subckt, state, levels, 1.2)
+    else:
+        assert hardening.rails(hardening.C2R, subckt, state, levels, 1.2)["xdut.s0"] == 0
