@@ -90,17 +90,12 @@ def run(netlist, header, gds, tech, folder, vdd):
     lengths = trunk_lengths(gds, "C2R", netlist)
     couplings = {node: length * per_um * 1e-18 for node, length in lengths.items()}
     folder = Path(folder)
-    base = dict(netlist=str(netlist), header=str(header), vdd=vdd)
-    jobs = [dict(base, cell="C2R", state=state.name, folder=str(folder / f"{state.name}-levels")) for state in C2R.states]
-    levels = dict(zip((s.name for s in C2R.states), hardening._pool(hardening.level_run, jobs, len(jobs))))
-    driven = {port.lower() for port in subckt.ports} - {"y"}
-    jobs = []
-    for state in C2R.states:
-        watched = hardening.rails(C2R, subckt, state, levels[state.name], vdd)
-        initial = {node: value for node, value in levels[state.name].items() if node not in driven}
-        jobs.append(dict(base, state=state.name, rails=watched, initial=initial, couplings=couplings,
-                         folder=str(folder / f"{state.name}-aggressor")))
-    results = hardening._pool(state_run, jobs, min(len(jobs), len(os.sched_getaffinity(0))))
+    base = dict(cell="C2R", netlist=str(netlist), header=str(header), vdd=vdd)
+    workers = min(len(C2R.states), len(os.sched_getaffinity(0)))
+    _, initial, watched = hardening.settle(C2R, subckt, base, folder, workers)
+    jobs = [dict(base, state=state.name, rails=watched[state.name], initial=initial[state.name], couplings=couplings,
+                 folder=str(folder / f"{state.name}-aggressor")) for state in C2R.states]
+    results = hardening._pool(state_run, jobs, workers)
     return dict(per_um_af=per_um, lengths_um=lengths, couplings_ff={k: v * 1e15 for k, v in couplings.items()},
                 states=results)
 

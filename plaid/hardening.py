@@ -201,17 +201,15 @@ def deck(setup, subckt, state, header, strike=None, initial=None, fall=FALL, bod
 
 
 def probes(setup, subckt):
-    """Top-level names of every net of the struck cell and of the second cell."""
-    own = {port.lower(): port.lower() for port in subckt.ports}
-    inner = sorted(net for net in subckt.nets if net.lower() not in own)
-    found = {net: f"xdut.{net.lower()}" for net in inner}
-    found.update({port: port.lower() for port in subckt.ports if port.upper() not in setup.supplies})
-    found.update({pin: pin.lower() for state in setup.states for step in state.steps for pin, _ in step})
+    """Top-level names of every net of the struck cell and of the second cell, and the inputs."""
+    ports = {port.lower() for port in subckt.ports}
+    inner = sorted(net.lower() for net in subckt.nets if net.lower() not in ports)
+    found = [f"xdut.{net}" for net in inner]
+    found += [port.lower() for port in subckt.ports if port.upper() not in setup.supplies]
+    found += [pin.lower() for state in setup.states for step in state.steps for pin, _ in step]
     if setup.second:
-        second = dict(setup.second)
-        found.update({f"second:{net}": f"xsecond.{net.lower()}" for net in inner})
-        found[f"second:{setup.output}"] = second[setup.output.upper()]
-    return found
+        found += [f"xsecond.{net}" for net in inner] + [dict(setup.second)[setup.output.upper()]]
+    return sorted(set(found))
 
 
 # runs
@@ -233,8 +231,8 @@ def level_run(job):
     found = probes(setup, subckt)
     with Session(folder / "levels.sp", folder) as session:
         session.command(["run"])
-        values = _measure(session, list(found.values()), len(state.steps) * STEP_NS * 1e-9 + 0.9e-9)
-    return dict(zip(found.values(), values))
+        values = _measure(session, found, len(state.steps) * STEP_NS * 1e-9 + 0.9e-9)
+    return dict(zip(found, values))
 
 
 def rails(setup, subckt, state, levels, vdd):
@@ -332,6 +330,18 @@ def plan(setup, subckt, levels, vdd, skipped):
                 yield state, net, sense
 
 
+def settle(setup, subckt, base, folder, workers):
+    """Every state from reset: the levels of all nets, the starting values of a strike run
+    (the driven inputs left out) and the rail of each watched node."""
+    jobs = [dict(base, state=state.name, folder=str(Path(folder) / f"{state.name}-levels")) for state in setup.states]
+    levels = dict(zip((state.name for state in setup.states), _pool(level_run, jobs, workers)))
+    driven = {port.lower() for port in subckt.ports} - {setup.output.lower()}
+    initial = {name: {node: value for node, value in found.items() if node not in driven}
+               for name, found in levels.items()}
+    watched = {state.name: rails(setup, subckt, state, levels[state.name], base["vdd"]) for state in setup.states}
+    return levels, initial, watched
+
+
 def study(cell, netlist, header, folder, vdd, fall=FALL, workers=None):
     setup = SETUPS[cell]
     subckt = read_subckt(netlist, cell)
@@ -341,16 +351,11 @@ def study(cell, netlist, header, folder, vdd, fall=FALL, workers=None):
     workers = workers or len(os.sched_getaffinity(0))
     base = dict(cell=cell, netlist=str(netlist), header=str(header), vdd=vdd, fall=fall)
 
-    jobs = [dict(base, state=state.name, folder=str(folder / f"{state.name}-levels")) for state in setup.states]
-    levels = dict(zip((state.name for state in setup.states), _pool(level_run, jobs, workers)))
-
-    watched = {state.name: rails(setup, subckt, state, levels[state.name], vdd) for state in setup.states}
-    driven = {port.lower() for port in subckt.ports} - {setup.output.lower()}
+    levels, initial, watched = settle(setup, subckt, base, folder, workers)
     jobs, skipped = [], []
     for state, net, sense in plan(setup, subckt, levels, vdd, skipped):
-        initial = {node: value for node, value in levels[state.name].items() if node not in driven}
-        jobs.append(dict(base, state=state.name, net=net, sense=sense, initial=initial, rails=watched[state.name],
-                         folder=str(folder / f"{state.name}-{net}")))
+        jobs.append(dict(base, state=state.name, net=net, sense=sense, initial=initial[state.name],
+                         rails=watched[state.name], folder=str(folder / f"{state.name}-{net}")))
     results = _pool(strike_run, jobs, workers)
     return dict(cell=cell, fall_ps=round(fall * 1e12), output=setup.output, strikes=results, skipped=skipped)
 

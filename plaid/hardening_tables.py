@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import pairs
+from . import hardening, pairs
 
 CELLS = (("C2R", "qcrit_c2r"), ("sg13g2_dlhq_1", "qcrit_latch"))
 FALLS = ("50p", "150p", "300p")
@@ -102,7 +102,7 @@ def main(argv=None):
             gds = os.path.expandvars(gds)
             spacings[cell] = pairs.measure(gds, cell, Path(args.extracted) / f"{cell}.spice", [list(p) for p in pair_list])
         text = write(reports, holds, spacings, aggressors)
-    except (TableError, pairs.PairsError, KeyError, TypeError, ValueError) as error:
+    except (TableError, pairs.PairsError, hardening.SearchError, KeyError, TypeError, ValueError) as error:
         print(f"error: no {error} in a run's figures" if isinstance(error, KeyError) else f"error: {error}",
               file=sys.stderr)
         return 1
@@ -119,17 +119,12 @@ def write(reports, holds, spacings, aggressors):
     for cell, _ in CELLS:
         for fall in FALLS:
             report = reports[cell, fall]
-            strikes = report["strikes"]
-            output = report["output"].lower()
-            inner = [s for s in strikes if s["net"].lower() != output]
-            least = min(((s[kind]["fc"], s[kind]["bound"], s, kind) for s in inner for kind in ("glitch", "flip")),
-                        key=lambda item: item[0])
-            flips = [s for s in strikes if s["net"].lower() == output]
-            out_flip = min(flips, key=lambda s: s["flip"]["fc"])
-            where = f"``{least[2]['net']}``, {least[2]['state']}, {least[3]}" if least[1] != "above" else "no net"
-            rows.append([cell, fall.replace("p", " ps"), charge(least[0], least[1]), where,
+            numbers, (strike, kind), out_flip = hardening.figures(report)
+            bound = strike[kind]["bound"]
+            where = f"``{strike['net']}``, {strike['state']}, {kind}" if bound != "above" else "no net"
+            rows.append([cell, fall.replace("p", " ps"), charge(numbers["least_fc"], bound), where,
                          charge(out_flip["flip"]["fc"], out_flip["flip"]["bound"]),
-                         str(report["figures"]["runs"]), f"{report['seconds']:.0f}"])
+                         str(numbers["runs"]), f"{report['seconds']:.0f}"])
     out += table(["cell", "tf", "least internal fC", "set by", "output flip fC", "runs", "wall s"],
                  rows, (14, 8, 12, 26, 12, 8, 8))
 

@@ -46,7 +46,7 @@ def deck(subckt, header):
         "va a 0 {a_high*vdd}",
         "vb b 0 {(1-a_high)*vdd}",
         "vreset reset_b 0 {vdd}",
-        f"xdut a b reset_b y vdd vss {CELL}_HELD",
+        f"xdut {' '.join(port.lower() for port in subckt.ports)} {CELL}_HELD",
         "cy y 0 5f",
         "* a weak pull toward the other rail, which only the keeper holds off while the guard stage is open",
         f"rpull y pull {LOAD_OHMS}",

@@ -42,17 +42,23 @@ def length(text, where):
     return round(float(match.group(1)) * SCALE[match.group(2)], 6)
 
 
-def read(path):
-    path = Path(path)
-    if not path.exists():
-        raise NetlistError(f"{path}: no such schematic")
+def logical_lines(text):
+    """(line number, text) of each non-blank line, with '+' continuations joined to it."""
     lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         elif line:
             lines.append((number, line))
+    return lines
+
+
+def read(path):
+    path = Path(path)
+    if not path.exists():
+        raise NetlistError(f"{path}: no such schematic")
+    lines = logical_lines(path.read_text())
 
     cells = {}
     current = None

@@ -1,31 +1,22 @@
 """Extracted netlists and ngspice sessions for the benches that signoff runs as commands."""
 
 import os
-import sys
 import re
 import select
 import shutil
 import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+from .netlist import MODELS, Device, NetlistError, length, logical_lines
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SpiceError(Exception):
     pass
-
-
-@dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    kind: str
 
 
 @dataclass
@@ -49,23 +40,12 @@ class Subckt:
         return "\n".join([head, *self.lines, *extra, f".ends {name or self.name}"])
 
 
-def _logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def read_subckt(path, cell):
     """Read one subcircuit of a flat extracted netlist: MOS, capacitors and resistors only."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no netlist at {path}")
-    lines = _logical_lines(path.read_text())
+    lines = logical_lines(path.read_text())
     start = next((i for i, (_, line) in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
     if start is None:
@@ -73,7 +53,7 @@ def read_subckt(path, cell):
     subckt = Subckt(lines[start][1].split()[1], lines[start][1].split()[2:], [])
     for number, line in lines[start + 1:]:
         words = line.split()
-        if not words or line.startswith("*"):
+        if line.startswith("*"):
             continue
         if words[0].lower() == ".ends":
             break
@@ -84,10 +64,12 @@ def read_subckt(path, cell):
             if len(nodes) != 5 or nodes[-1].lower() not in MODELS:
                 raise SpiceError(f"{where}: a device needs four nets and an sg13_lv model: {line}")
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if not all(re.fullmatch(NUMBER + r"[a-z]*", params.get(key, "")) for key in ("w", "l")):
-                raise SpiceError(f"{where}: a device needs w and l: {line}")
+            try:
+                w, l = (length(params[key], where) for key in ("w", "l"))
+            except (KeyError, NetlistError):
+                raise SpiceError(f"{where}: a device needs w and l: {line}") from None
             drain, gate, source, bulk, model = nodes
-            subckt.devices.append(Device(words[0], drain, gate, source, bulk, MODELS[model.lower()]))
+            subckt.devices.append(Device(words[0], drain, gate, source, bulk, MODELS[model.lower()], w, l))
             subckt.nets.update(nodes[:4])
         elif letter in "CR":
             if len(words) != 4 or not re.fullmatch(NUMBER + r"[a-zA-Z]*", words[3]):

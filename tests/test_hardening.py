@@ -323,7 +323,7 @@ def test_undriven_node_at_zero_is_charged_to_its_glitch(tmp_path, monkeypatch):
 
 def test_level_run_probes_every_input_and_both_outputs():
     subckt = read_subckt(CASES / "c2r_nodes.spice", "C2R")
-    probed = set(hardening.probes(hardening.C2R, subckt).values())
+    probed = set(hardening.probes(hardening.C2R, subckt))
     assert {"a", "b", "reset_b", "x", "y", "y2", "xdut.s0", "xsecond.s3"} <= probed
 
 
