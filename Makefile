@@ -16,9 +16,9 @@ cells: build/lef/plaid.lef
 build/lef/plaid.lef: $(SOURCES)
 	$(PYTHON) -m plaid
 
-# the kit latch and inverter too, for the spacing test and the characteriser's test
+# the kit latch, inverter and C-element cells too, for the spacing, characteriser and C-element tests
 extract: cells
-	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 sg13g2_inv_1
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
 
 # Liberty at every corner from ngspice on the extracted cells, and Verilog from the typical one
 lib: extract

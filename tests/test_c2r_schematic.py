@@ -1,15 +1,18 @@
 from itertools import product
 
+import pytest
+
 from plaid import netlist
 from plaid.template import ROOT
 
-from switches import conducts
+from switches import UnknownGate, conducts
 
 STORAGE = {"S0", "S1", "S2", "S3"}
+SOURCES = [ROOT / "cells" / "C2R.cdl", *sorted((ROOT / "study" / "c2r").glob("*/C2R.cdl"))]
 
 
-def c2r():
-    return netlist.read_cell(ROOT / "cells" / "C2R.cdl", "C2R")
+def c2r(path=SOURCES[0]):
+    return netlist.read_cell(path, "C2R")
 
 
 def test_y_feeds_only_its_keeper():
@@ -73,8 +76,14 @@ def mismatches(devices):
     return found
 
 
-def test_every_pull_network_is_the_planned_term():
-    assert mismatches(c2r().devices) == []
+@pytest.mark.parametrize("path", SOURCES, ids=lambda path: path.parent.name)
+def test_every_pull_network_is_the_planned_term(path):
+    assert mismatches(c2r(path).devices) == []
+
+
+@pytest.mark.parametrize("path", SOURCES, ids=lambda path: path.parent.name)
+def test_y_feeds_nothing_but_its_keeper_in_every_variant(path):
+    assert {d.name for d in c2r(path).devices if d.gate == "Y"} == {"MPK", "MNK"}
 
 
 def test_mutated_feedback_gate_is_found():
@@ -84,3 +93,12 @@ def test_mutated_feedback_gate_is_found():
         if d.name == "MN0F":
             d.gate = "S2"
     assert {node for node, _ in mismatches(cell.devices)} == {"S0"}
+
+
+def test_gate_on_an_inner_net_is_named():
+    cell = c2r()
+    for d in cell.devices:
+        if d.name == "MNGA0":
+            d.gate = "s2m"
+    with pytest.raises(UnknownGate, match=r"MNGA0 \(gate s2m\)"):
+        mismatches(cell.devices)

@@ -1,0 +1,252 @@
+"""Sizing study of C2R: each variant in study/c2r/NAME is built, extracted and run through the
+hardening, hold, half-flip, function, spacing and C-element benches by `signoff sim`, beside the kit
+C-element in the same run."""
+
+import argparse
+import csv
+import datetime
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import celem
+from .template import ROOT
+
+VARIANTS = ROOT / "study" / "c2r"
+CONFIG = "signoff/plaid.toml"
+TYP = "typ_1p20V_25C"
+CORNERS = (TYP, "slow_1p08V_125C", "fast_1p32V_m40C")
+BENCHES = ("qcrit_c2r", "hold_c2r", "half_flip_c2r", "function_c2r", "pairs_c2r", "celem_c2r")
+SITE_UM = 0.48
+
+# rows of the specification that every variant must meet, as (row, bound, least or greatest)
+LIMITS = (
+    ("c2r_qcrit", 100, "min"),
+    ("c2r_output_flip", 100, "min"),
+    ("c2r_keeper_hold", 10, "max"),
+    ("c2r_spacing", 2.5, "min"),
+    ("c2r_half_flip", 0, "max"),
+    ("c2r_function", 0, "max"),
+    ("c2r_function_checked", 105, "min"),
+)
+CELEM_ROWS = {"b_to_y_rise": "delay_rise_ps", "b_to_y_fall": "delay_fall_ps", "y_slew_rise": "slew_rise_ps",
+              "y_slew_fall": "slew_fall_ps", "cap_a": "cap_a_ff", "cap_b": "cap_b_ff", "cycle_energy": "energy_fj"}
+
+
+class StudyError(Exception):
+    pass
+
+
+def variants():
+    found = sorted(path.name for path in VARIANTS.iterdir() if (path / "C2R.cdl").is_file())
+    if not found:
+        raise StudyError(f"no variants in {VARIANTS}")
+    return found
+
+
+def title(name):
+    """A variant's description, the first comment line of its schematic."""
+    first = (VARIANTS / name / "C2R.cdl").read_text().splitlines()[0]
+    if not first.startswith("*"):
+        raise StudyError(f"study/c2r/{name}/C2R.cdl does not start with a comment line that describes it")
+    return first.lstrip("* ").strip()
+
+
+def _call(command, log):
+    started = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise StudyError(f"{' '.join(command)} failed; see {log}")
+    return time.monotonic() - started
+
+
+def read_values(path):
+    """Rows of a `signoff sim` values.csv as {(row, corner): value}."""
+    if not path.is_file():
+        raise StudyError(f"no {path}")
+    out = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                out[record["row"], record["where"]] = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise StudyError(f"{path}: cannot read {record}") from None
+    return out
+
+
+class LayoutError(StudyError):
+    pass
+
+
+def build(name, folder, corners, cores):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([sys.executable, "-m", "plaid", "C2R", "--cells-dir", str(VARIANTS / name),
+                           "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        # a variant that the generator cannot lay out stays in the table with the reason
+        lines = (done.stderr or done.stdout).strip().splitlines()
+        raise LayoutError(lines[-1].removeprefix("plaid: C2R: ") if lines else "the generator failed")
+    return _call(["signoff", "sim", CONFIG, *BENCHES, "-D", f"build={folder}", "-D", f"source=study/c2r/{name}",
+                      "--corner", ",".join(corners), "--out", str(folder / "sim"), "-j", str(cores)],
+                     folder / "sim.log")
+
+
+def kit(folder, cores):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    seconds = _call(["signoff", "sim", CONFIG, "celem_kit", "--corner", TYP, "--out", str(folder / "sim"),
+                     "-j", str(cores)], folder / "sim.log")
+    values = read_values(folder / "sim" / "spec" / "values.csv")
+    return {figure: _row(values, f"kitc_{row}", TYP) for row, figure in CELEM_ROWS.items()}, seconds
+
+
+def _row(values, row, corner):
+    if (row, corner) not in values:
+        raise StudyError(f"no figure for {row} at {corner}")
+    return values[row, corner]
+
+
+def sites(folder):
+    """Width of the built C2R in sites, from its LEF."""
+    inside = False
+    for line in (Path(folder) / "lef" / "plaid.lef").read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", "C2R"]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            return round(float(words[1]) / SITE_UM)
+    raise StudyError(f"no size of C2R in {folder}/lef/plaid.lef")
+
+
+def judge(values):
+    """Every limit row at every corner that it was run at; the rows that fail, with the figure."""
+    failed = []
+    for row, bound, sense in LIMITS:
+        found = sorted((corner, value) for (name, corner), value in values.items() if name == row)
+        if not found:
+            raise StudyError(f"no figure for {row}")
+        for corner, value in found:
+            if (sense == "min" and value < bound) or (sense == "max" and value > bound):
+                failed.append(f"{row} {value:.4g} at {corner}")
+    return failed
+
+
+def summary(name, values, corners, kit_figures, width, seconds):
+    ours = {figure: _row(values, f"c2r_{row}", TYP) for row, figure in CELEM_ROWS.items()}
+    return dict(
+        variant=name, title=title(name), sites=width, date=datetime.date.today().isoformat(), corners=list(corners), seconds=round(seconds),
+        figures=ours, kit=kit_figures, ratios=celem.ratios(ours, kit_figures),
+        least_fc=_row(values, "c2r_qcrit", TYP), output_flip_fc=_row(values, "c2r_output_flip", TYP),
+        droop_pct=max(_row(values, "c2r_keeper_hold", corner) for corner in corners),
+        failed=judge(values))
+
+
+def _cell(value, digits=3):
+    return f"{value:.{digits}g}" if isinstance(value, float) else str(value)
+
+
+def table(folder, names):
+    """The variant table for doc/c2r_variants.rst, from each variant's study.json."""
+    folder = Path(folder)
+    results = []
+    for name in names:
+        path = folder / name / "study.json"
+        if not path.is_file():
+            raise StudyError(f"no {path}; run make study first")
+        results.append(json.loads(path.read_text()))
+    kit_figures = next((result["kit"] for result in results if "kit" in result), None)
+    if kit_figures is None:
+        raise StudyError("no variant was simulated, so there is no kit figure")
+    dates = sorted({result["date"] for result in results})
+
+    header = ["variant", "sites", "B to Y rise ps", "B to Y fall ps", "delay ratio", "input cap fF", "cap ratio",
+              "energy fJ", "energy ratio", "least fC", "output flip fC", "droop %", "limits"]
+    rows = [["kit C-element", "", _cell(kit_figures["delay_rise_ps"]), _cell(kit_figures["delay_fall_ps"]), "1",
+             _cell(max(kit_figures["cap_a_ff"], kit_figures["cap_b_ff"])), "1", _cell(kit_figures["energy_fj"]), "1",
+             "", "", "", ""]]
+    for result in results:
+        if "figures" not in result:
+            rows.append([result["variant"]] + [""] * 11 + ["; ".join(result["failed"])])
+            continue
+        ours, ratios = result["figures"], result["ratios"]
+        least = ("> " if result["least_fc"] >= celem_bound() else "") + _cell(result["least_fc"], 4)
+        rows.append([result["variant"], str(result["sites"]), _cell(ours["delay_rise_ps"]),
+                     _cell(ours["delay_fall_ps"]), f"{ratios['delay_ratio']:.2f}",
+                     _cell(max(ours["cap_a_ff"], ours["cap_b_ff"])), f"{ratios['input_cap_ratio']:.2f}",
+                     _cell(ours["energy_fj"]), f"{ratios['energy_ratio']:.2f}", least,
+                     _cell(result["output_flip_fc"], 4), f"{result['droop_pct']:.2f}",
+                     "; ".join(result["failed"]) or "met"])
+
+    out = [f".. generated by plaid/study.py from the runs of make study on {', '.join(dates)}; do not edit", "",
+           ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell}" for cell in row[1:]]
+    out += ["", "Each variant differs from the released cell as follows.", ""]
+    for result in results:
+        out += [f"{result['variant']}", f"   {result['title']}", ""]
+    return "\n".join(out).rstrip() + "\n"
+
+
+def celem_bound():
+    from .hardening import HIGH
+    return HIGH
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m plaid.study")
+    parser.add_argument("variants", nargs="*", help="names under study/c2r (default: all)")
+    parser.add_argument("--corners", default=TYP, help="corners, with commas between them")
+    parser.add_argument("--out", default=str(ROOT / "build" / "study"))
+    parser.add_argument("--cores", type=int, default=0, help="cores for signoff sim (default: all)")
+    parser.add_argument("--table", action="store_true", help="print the variant table from the last runs")
+    args = parser.parse_args(argv)
+
+    if args.table:
+        try:
+            print(table(args.out, args.variants or variants()), end="")
+        except StudyError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    cores = args.cores or len(os.sched_getaffinity(0))
+    out = Path(args.out)
+    corners = tuple(args.corners.split(","))
+    try:
+        names = args.variants or variants()
+        kit_figures, _ = kit(out / "kit", cores)
+        for name in names:
+            folder = out / name
+            started = time.monotonic()
+            try:
+                seconds = build(name, folder, corners, cores)
+            except LayoutError as error:
+                result = dict(variant=name, title=title(name), corners=list(corners), layout=str(error),
+                              seconds=round(time.monotonic() - started), failed=[f"layout: {error}"])
+                (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
+                print(f"{name}: not laid out: {error}")
+                continue
+            values = read_values(folder / "sim" / "spec" / "values.csv")
+            result = summary(name, values, corners, kit_figures, sites(folder), time.monotonic() - started)
+            (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
+            ratios = result["ratios"]
+            print(f"{name}: {result['sites']} sites, delay {ratios['delay_ratio']:.3f}, "
+                  f"input cap {ratios['input_cap_ratio']:.3f}, energy {ratios['energy_ratio']:.3f}, "
+                  f"least {result['least_fc']:.4g} fC, output flip {result['output_flip_fc']:.4g} fC, "
+                  f"droop {result['droop_pct']:.3g} %, {round(seconds)} s; "
+                  f"{'failed ' + '; '.join(result['failed']) if result['failed'] else 'every limit met'}")
+    except (StudyError, celem.CelemError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
