@@ -7,7 +7,7 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
 
-.PHONY: all cells extract lib views row hardening test pytest signoff clean
+.PHONY: all cells extract lib views row hardening study test pytest signoff clean
 
 all: cells extract lib row
 
@@ -50,6 +50,13 @@ hardening: extract
 	$(SIGNOFF) sim $(CONFIG) aggressor_c2r --corner typ_1p20V_25C
 	$(PYTHON) -m plaid.hardening_tables > build/hardening_figures.rst
 	cp build/hardening_figures.rst doc/hardening_figures.rst
+
+# C2R sizing study: every variant in study/c2r at typ, the adopted one at every corner, and the variant table
+study: cells
+	$(PYTHON) -m plaid.study
+	$(PYTHON) -m plaid.study --adopted
+	$(PYTHON) -m plaid.study --table > build/c2r_variants.rst
+	cp build/c2r_variants.rst doc/c2r_variants.rst
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -52,8 +52,9 @@ are not struck.
 States and load
 ---------------
 
-Each state is reached from reset by input steps 1 ns apart. The node voltages at the end of
-that run start every strike run of the state, with the inputs held at their last levels.
+Each state is reached from reset by input steps 2 ns apart, so that the second cell has
+finished its write at the slow corner too. The node voltages at the end of that run start
+every strike run of the state, with the inputs held at their last levels.
 
 .. list-table::
    :header-rows: 1

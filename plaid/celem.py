@@ -26,8 +26,11 @@ EVENTS = (("A", 1), ("B", 1), ("A", 0), ("B", 0), ("B", 1), ("A", 1), ("B", 0), 
 LEVELS = (0, 1, 1, 0, 0, 1, 1, 0)
 DELAYS = {1: "rise", 3: "fall"}
 SWITCHING = {"A": (5, 7), "B": (1, 3)}
+HOLDING = {"A": (0, 2), "B": (4, 6)}
 
-FIGURES = ("delay_rise_ps", "delay_fall_ps", "slew_rise_ps", "slew_fall_ps", "cap_a_ff", "cap_b_ff", "energy_fj")
+FIGURES = ("delay_rise_ps", "delay_fall_ps", "slew_rise_ps", "slew_fall_ps", "cap_a_ff", "cap_b_ff",
+           "cap_a_hold_ff", "cap_b_hold_ff", "energy_fj")
+CAPS = ("cap_a_ff", "cap_b_ff", "cap_a_hold_ff", "cap_b_hold_ff")
 
 
 class CelemError(Exception):
@@ -138,8 +141,11 @@ def figures(values, slew=SLEW_NS):
     for k, edge in DELAYS.items():
         out[f"delay_{edge}_ps"] = (values[f"mid{k}"] - (starts[k] + width / 2) * 1e-9) * 1e12
         out[f"slew_{edge}_ps"] = abs(values[f"high{k}"] - values[f"low{k}"]) * 1e12
-    for pin, edges in SWITCHING.items():
-        out[f"cap_{pin.lower()}_ff"] = sum(abs(values[f"q{k}"]) for k in edges) / len(edges) / vdd * 1e15
+    # charge over swing on the edges that move Y, as Liberty takes it, and on those that do not
+    for pin in ("A", "B"):
+        for suffix, edges in (("", SWITCHING[pin]), ("_hold", HOLDING[pin])):
+            charge = sum(abs(values[f"q{k}"]) for k in edges) / len(edges)
+            out[f"cap_{pin.lower()}{suffix}_ff"] = charge / vdd * 1e15
     out["energy_fj"] = -qdd * vdd / 2 * 1e15
     bad = [name for name in FIGURES if out[name] <= 0]
     if bad:
@@ -194,10 +200,11 @@ def _positive(figures, *names):
 
 
 def ratios(c2r, kit):
-    """C2R over the kit C-element: mean delay of the two edges, the larger input capacitance, energy."""
+    """C2R over the kit C-element: mean delay of the two edges, the largest input capacitance of
+    either pin on any edge, and energy."""
     out = {}
     for key, names, pick in (("delay_ratio", ("delay_rise_ps", "delay_fall_ps"), sum),
-                             ("input_cap_ratio", ("cap_a_ff", "cap_b_ff"), max),
+                             ("input_cap_ratio", CAPS, max),
                              ("energy_ratio", ("energy_fj",), sum)):
         out[key] = pick(_positive(c2r, *names)) / pick(_positive(kit, *names))
     return out

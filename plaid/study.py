@@ -21,6 +21,7 @@ TYP = "typ_1p20V_25C"
 CORNERS = (TYP, "slow_1p08V_125C", "fast_1p32V_m40C")
 BENCHES = ("qcrit_c2r", "hold_c2r", "half_flip_c2r", "function_c2r", "pairs_c2r", "celem_c2r")
 SITE_UM = 0.48
+ADOPTED = "base"
 
 # rows of the specification that every variant must meet, as (row, bound, least or greatest)
 LIMITS = (
@@ -33,7 +34,8 @@ LIMITS = (
     ("c2r_function_checked", 105, "min"),
 )
 CELEM_ROWS = {"b_to_y_rise": "delay_rise_ps", "b_to_y_fall": "delay_fall_ps", "y_slew_rise": "slew_rise_ps",
-              "y_slew_fall": "slew_fall_ps", "cap_a": "cap_a_ff", "cap_b": "cap_b_ff", "cycle_energy": "energy_fj"}
+              "y_slew_fall": "slew_fall_ps", "cap_a": "cap_a_ff", "cap_b": "cap_b_ff", "cap_a_hold": "cap_a_hold_ff",
+              "cap_b_hold": "cap_b_hold_ff", "cycle_energy": "energy_fj"}
 
 
 class StudyError(Exception):
@@ -55,11 +57,12 @@ def title(name):
     return first.lstrip("* ").strip()
 
 
-def _call(command, log):
+def _call(command, log, missed_ok=False):
+    """Run a command; `signoff sim` exits with 1 when a row is missed, which a study records."""
     started = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if done.returncode != 0 and not (missed_ok and done.returncode == 1):
         raise StudyError(f"{' '.join(command)} failed; see {log}")
     return time.monotonic() - started
 
@@ -78,6 +81,10 @@ def read_values(path):
     return out
 
 
+def _today():
+    return datetime.date.today().isoformat()
+
+
 class LayoutError(StudyError):
     pass
 
@@ -94,7 +101,7 @@ def build(name, folder, corners, cores):
         raise LayoutError(lines[-1].removeprefix("plaid: C2R: ") if lines else "the generator failed")
     return _call(["signoff", "sim", CONFIG, *BENCHES, "-D", f"build={folder}", "-D", f"source=study/c2r/{name}",
                       "--corner", ",".join(corners), "--out", str(folder / "sim"), "-j", str(cores)],
-                     folder / "sim.log")
+                 folder / "sim.log", missed_ok=True)
 
 
 def kit(folder, cores):
@@ -137,13 +144,18 @@ def judge(values):
     return failed
 
 
-def summary(name, values, corners, kit_figures, width, seconds):
+def summary(name, values, corners, kit_figures, width):
     ours = {figure: _row(values, f"c2r_{row}", TYP) for row, figure in CELEM_ROWS.items()}
     return dict(
-        variant=name, title=title(name), sites=width, date=datetime.date.today().isoformat(), corners=list(corners), seconds=round(seconds),
+        variant=name, title=title(name), sites=width, date=_today(), corners=list(corners),
         figures=ours, kit=kit_figures, ratios=celem.ratios(ours, kit_figures),
         least_fc=_row(values, "c2r_qcrit", TYP), output_flip_fc=_row(values, "c2r_output_flip", TYP),
         droop_pct=max(_row(values, "c2r_keeper_hold", corner) for corner in corners),
+        by_corner={corner: dict(delay_rise_ps=_row(values, "c2r_b_to_y_rise", corner),
+                                delay_fall_ps=_row(values, "c2r_b_to_y_fall", corner),
+                                output_flip_fc=_row(values, "c2r_output_flip", corner),
+                                droop_pct=_row(values, "c2r_keeper_hold", corner))
+                   for corner in corners},
         failed=judge(values))
 
 
@@ -168,7 +180,7 @@ def table(folder, names):
     header = ["variant", "sites", "B to Y rise ps", "B to Y fall ps", "delay ratio", "input cap fF", "cap ratio",
               "energy fJ", "energy ratio", "least fC", "output flip fC", "droop %", "limits"]
     rows = [["kit C-element", "", _cell(kit_figures["delay_rise_ps"]), _cell(kit_figures["delay_fall_ps"]), "1",
-             _cell(max(kit_figures["cap_a_ff"], kit_figures["cap_b_ff"])), "1", _cell(kit_figures["energy_fj"]), "1",
+             _cell(max(kit_figures[name] for name in celem.CAPS)), "1", _cell(kit_figures["energy_fj"]), "1",
              "", "", "", ""]]
     for result in results:
         if "figures" not in result:
@@ -178,7 +190,7 @@ def table(folder, names):
         least = ("> " if result["least_fc"] >= celem_bound() else "") + _cell(result["least_fc"], 4)
         rows.append([result["variant"], str(result["sites"]), _cell(ours["delay_rise_ps"]),
                      _cell(ours["delay_fall_ps"]), f"{ratios['delay_ratio']:.2f}",
-                     _cell(max(ours["cap_a_ff"], ours["cap_b_ff"])), f"{ratios['input_cap_ratio']:.2f}",
+                     _cell(max(ours[name] for name in celem.CAPS)), f"{ratios['input_cap_ratio']:.2f}",
                      _cell(ours["energy_fj"]), f"{ratios['energy_ratio']:.2f}", least,
                      _cell(result["output_flip_fc"], 4), f"{result['droop_pct']:.2f}",
                      "; ".join(result["failed"]) or "met"])
@@ -188,7 +200,19 @@ def table(folder, names):
     for row in [header] + rows:
         out.append(f"   * - {row[0]}")
         out += [f"     - {cell}" for cell in row[1:]]
-    out += ["", "Each variant differs from the released cell as follows.", ""]
+    adopted = next((result for result in results if result["variant"] == ADOPTED and "by_corner" in result), None)
+    if adopted is None:
+        raise StudyError(f"no figures of the adopted variant {ADOPTED}")
+    missing = [corner for corner in CORNERS if corner not in adopted["by_corner"]]
+    if missing:
+        raise StudyError(f"the adopted variant {ADOPTED} was not run at {', '.join(missing)}")
+    out += ["", f"The adopted variant, {ADOPTED}, at every corner:", "", ".. list-table::", "   :header-rows: 1", "",
+            "   * - corner", "     - B to Y rise ps", "     - B to Y fall ps", "     - output flip fC", "     - droop %"]
+    for corner in CORNERS:
+        figures = adopted["by_corner"][corner]
+        out += [f"   * - {corner}", f"     - {_cell(figures['delay_rise_ps'])}", f"     - {_cell(figures['delay_fall_ps'])}",
+                f"     - {_cell(figures['output_flip_fc'], 4)}", f"     - {figures['droop_pct']:.2f}"]
+    out += ["", "Each variant differs from the C2R of release 1 as follows.", ""]
     for result in results:
         out += [f"{result['variant']}", f"   {result['title']}", ""]
     return "\n".join(out).rstrip() + "\n"
@@ -199,12 +223,42 @@ def celem_bound():
     return HIGH
 
 
+def run_variant(name, folder, corners, cores, kit_figures):
+    """Build and run one variant and write its study.json; False when its benches did not run.
+    A variant that cannot be laid out, or that misses a limit, is a result of the study."""
+    started = time.monotonic()
+    result = dict(variant=name, title=title(name), corners=list(corners), date=_today())
+    try:
+        build(name, folder, corners, cores)
+    except LayoutError as error:
+        result.update(layout=str(error), failed=[f"layout: {error}"])
+        print(f"{name}: not laid out: {error}")
+    else:
+        try:
+            values = read_values(folder / "sim" / "spec" / "values.csv")
+            result = summary(name, values, corners, kit_figures, sites(folder))
+        except StudyError as error:
+            result.update(failed=[f"benches: {error}"])
+            print(f"{name}: {error}; see {folder / 'sim.log'}")
+    result["seconds"] = round(time.monotonic() - started)
+    (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
+    if "ratios" in result:
+        ratios = result["ratios"]
+        print(f"{name}: {result['sites']} sites, delay {ratios['delay_ratio']:.3f}, "
+              f"input cap {ratios['input_cap_ratio']:.3f}, energy {ratios['energy_ratio']:.3f}, "
+              f"least {result['least_fc']:.4g} fC, output flip {result['output_flip_fc']:.4g} fC, "
+              f"droop {result['droop_pct']:.3g} %, {result['seconds']} s; "
+              f"{'failed ' + '; '.join(result['failed']) if result['failed'] else 'every limit met'}")
+    return not any(item.startswith("benches:") for item in result.get("failed", []))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m plaid.study")
     parser.add_argument("variants", nargs="*", help="names under study/c2r (default: all)")
     parser.add_argument("--corners", default=TYP, help="corners, with commas between them")
     parser.add_argument("--out", default=str(ROOT / "build" / "study"))
     parser.add_argument("--cores", type=int, default=0, help="cores for signoff sim (default: all)")
+    parser.add_argument("--adopted", action="store_true", help=f"run the adopted variant, {ADOPTED}, at every corner")
     parser.add_argument("--table", action="store_true", help="print the variant table from the last runs")
     args = parser.parse_args(argv)
 
@@ -218,32 +272,16 @@ def main(argv=None):
 
     cores = args.cores or len(os.sched_getaffinity(0))
     out = Path(args.out)
-    corners = tuple(args.corners.split(","))
+    corners = CORNERS if args.adopted else tuple(args.corners.split(","))
     try:
-        names = args.variants or variants()
+        names = [ADOPTED] if args.adopted else args.variants or variants()
         kit_figures, _ = kit(out / "kit", cores)
-        for name in names:
-            folder = out / name
-            started = time.monotonic()
-            try:
-                seconds = build(name, folder, corners, cores)
-            except LayoutError as error:
-                result = dict(variant=name, title=title(name), corners=list(corners), layout=str(error),
-                              seconds=round(time.monotonic() - started), failed=[f"layout: {error}"])
-                (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
-                print(f"{name}: not laid out: {error}")
-                continue
-            values = read_values(folder / "sim" / "spec" / "values.csv")
-            result = summary(name, values, corners, kit_figures, sites(folder), time.monotonic() - started)
-            (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
-            ratios = result["ratios"]
-            print(f"{name}: {result['sites']} sites, delay {ratios['delay_ratio']:.3f}, "
-                  f"input cap {ratios['input_cap_ratio']:.3f}, energy {ratios['energy_ratio']:.3f}, "
-                  f"least {result['least_fc']:.4g} fC, output flip {result['output_flip_fc']:.4g} fC, "
-                  f"droop {result['droop_pct']:.3g} %, {round(seconds)} s; "
-                  f"{'failed ' + '; '.join(result['failed']) if result['failed'] else 'every limit met'}")
+        broken = [name for name in names if not run_variant(name, out / name, corners, cores, kit_figures)]
     except (StudyError, celem.CelemError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    if broken:
+        print(f"error: the benches did not run for {', '.join(broken)}", file=sys.stderr)
         return 1
     return 0
 

@@ -50,8 +50,9 @@ PREVIOUS = {"S0": "S3", "S2": "S1"}
 FOLLOWING = {"S0": "S1", "S2": "S3"}
 
 
-def planned(v):
-    """Whether each node's pull-up and pull-down should conduct, by the plan's terms."""
+def planned(v, conditional=False):
+    """Whether each node's pull-up and pull-down should conduct, by the plan's terms. A conditional
+    keeper holds Y only while S0 or S2 is at Y's inverse, so it never fights the guard stage."""
     a, b, r = v["A"], v["B"], v["RESET_B"]
     terms = {}
     for node in ("S0", "S2"):
@@ -60,7 +61,9 @@ def planned(v):
         terms[node] = (bool(up), bool(down))
     terms["S1"] = (v["S0"] == 0, v["S2"] == 1)
     terms["S3"] = (v["S2"] == 0, v["S0"] == 1)
-    terms["Y"] = (bool((not v["S0"] and not v["S2"]) or v["YK"] == 0), bool((v["S0"] and v["S2"]) or v["YK"] == 1))
+    keep_up = v["YK"] == 0 and (not conditional or not v["S0"] or not v["S2"])
+    keep_down = v["YK"] == 1 and (not conditional or v["S0"] or v["S2"])
+    terms["Y"] = (bool((not v["S0"] and not v["S2"]) or keep_up), bool((v["S0"] and v["S2"]) or keep_down))
     terms["YK"] = (v["Y"] == 0, v["Y"] == 1)
     return terms
 
@@ -68,9 +71,10 @@ def planned(v):
 def mismatches(devices):
     """Node values and nodes whose networks differ from the planned terms, over all 2^9 values."""
     found = []
+    conditional = any(d.name.startswith(("MPKE", "MNKE")) for d in devices)
     for bits in product((0, 1), repeat=len(NAMES)):
         v = dict(zip(NAMES, bits), VDD=1, VSS=0)
-        for node, (up, down) in planned(v).items():
+        for node, (up, down) in planned(v, conditional).items():
             if conducts(devices, v, node, "VDD", "p") != up or conducts(devices, v, node, "VSS", "n") != down:
                 found.append((node, v))
     return found

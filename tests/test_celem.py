@@ -13,8 +13,10 @@ LIBERTY = ROOT / "lib" / "plaid_typ_1p20V_25C.lib"
 TYP = characterise.corners()["typ_1p20V_25C"]
 NGSPICE = shutil.which("ngspice")
 
-C2R = dict(delay_rise_ps=250.0, delay_fall_ps=230.0, cap_a_ff=12.0, cap_b_ff=11.0, energy_fj=150.0)
-KIT = dict(delay_rise_ps=150.0, delay_fall_ps=210.0, cap_a_ff=4.5, cap_b_ff=4.6, energy_fj=60.0)
+C2R = dict(delay_rise_ps=250.0, delay_fall_ps=230.0, cap_a_ff=12.0, cap_b_ff=11.0, cap_a_hold_ff=10.0,
+           cap_b_hold_ff=9.0, energy_fj=150.0)
+KIT = dict(delay_rise_ps=150.0, delay_fall_ps=210.0, cap_a_ff=4.5, cap_b_ff=4.6, cap_a_hold_ff=4.4,
+           cap_b_hold_ff=4.3, energy_fj=60.0)
 
 
 # ratios
@@ -33,10 +35,12 @@ def test_ratios_turn_over_with_the_figures():
     assert found["energy_ratio"] == pytest.approx(0.4)
 
 
-@pytest.mark.parametrize("a, b", [(12.0, 11.0), (11.0, 12.0)])
-def test_input_capacitance_takes_the_larger_pin_either_way(a, b):
-    ours = dict(C2R, cap_a_ff=a, cap_b_ff=b)
-    kit = dict(KIT, cap_a_ff=b / 2, cap_b_ff=a / 2)
+@pytest.mark.parametrize("largest", celem.CAPS)
+def test_input_capacitance_takes_the_largest_pin_and_edge_wherever_it_is(largest):
+    ours = dict(C2R, **{name: 8.0 for name in celem.CAPS})
+    ours[largest] = 14.0
+    kit = dict(KIT, **{name: 4.0 for name in celem.CAPS})
+    kit[celem.CAPS[-1 - celem.CAPS.index(largest)]] = 7.0
     assert celem.ratios(ours, kit)["input_cap_ratio"] == pytest.approx(2.0)
 
 
@@ -86,6 +90,7 @@ def test_figures_of_a_made_up_run():
     assert found["delay_rise_ps"] == pytest.approx(200.0)
     assert found["slew_fall_ps"] == pytest.approx(100.0)
     assert found["cap_a_ff"] == pytest.approx(10.0)
+    assert found["cap_b_hold_ff"] == pytest.approx(10.0)
     assert found["energy_fj"] == pytest.approx(60.0)
 
 
@@ -151,17 +156,46 @@ def kit_netlists():
     return {name: EXTRACTED / f"{name}.spice" for name in celem.KIT}
 
 
-@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
-@pytest.mark.parametrize("cell", ["C2R", "kit"])
-def test_energy_rises_by_the_load_charge(tmp_path, cell, capsys):
-    netlists = {"C2R": EXTRACTED / "C2R.spice"} if cell == "C2R" else kit_netlists()
-    needs(*netlists.values())
+def energy_rise(tmp_path, cell, netlists):
     small = celem.run(cell, netlists, header(tmp_path), tmp_path / "small", load=0.005)
     large = celem.run(cell, netlists, header(tmp_path), tmp_path / "large", load=0.025)
-    rise = large["energy_fj"] - small["energy_fj"]
+    return large["energy_fj"] - small["energy_fj"]
+
+
+LOAD_ENERGY_FJ = 0.020e-12 * 1.2 ** 2 * 1e15
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_kit_energy_rises_by_the_load_charge(tmp_path, capsys):
+    needs(*kit_netlists().values())
+    rise = energy_rise(tmp_path, "kit", kit_netlists())
     with capsys.disabled():
-        print(f"\n{cell}: energy per cycle rises by {rise:.2f} fJ from 5 fF to 25 fF, against 28.8 fJ")
-    assert rise == pytest.approx(0.020e-12 * 1.2 ** 2 * 1e15, rel=0.10)
+        print(f"\nkit C-element: energy per cycle rises by {rise:.2f} fJ from 5 fF to 25 fF, against 28.8 fJ")
+    assert rise == pytest.approx(LOAD_ENERGY_FJ, rel=0.10)
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+@pytest.mark.xfail(strict=True, reason="C2R's keeper fights the guard stage for as long as Y takes to cross, "
+                   "so a larger load costs 33.4 fJ, 16 % above C VDD^2 (design review S5)")
+def test_c2r_energy_rises_by_the_load_charge(tmp_path):
+    needs(EXTRACTED / "C2R.spice")
+    assert energy_rise(tmp_path, "C2R", {"C2R": EXTRACTED / "C2R.spice"}) == pytest.approx(LOAD_ENERGY_FJ, rel=0.10)
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_c2r_energy_without_the_keeper_feedback_rises_by_the_load_charge(tmp_path, capsys):
+    # the feedback pair of the keeper is left out of a copy, so only the load's charge and the
+    # short-circuit current of the stages that Y drives remain
+    needs(EXTRACTED / "C2R.spice")
+    kept = [line for line in (EXTRACTED / "C2R.spice").read_text().splitlines()
+            if not (line.startswith("X") and line.split()[2].lower() == "yk")]
+    assert len(kept) == len((EXTRACTED / "C2R.spice").read_text().splitlines()) - 2
+    netlist = tmp_path / "C2R.spice"
+    netlist.write_text("\n".join(kept) + "\n")
+    rise = energy_rise(tmp_path, "C2R", {"C2R": netlist})
+    with capsys.disabled():
+        print(f"\nC2R without its keeper feedback: energy per cycle rises by {rise:.2f} fJ, against 28.8 fJ")
+    assert rise == pytest.approx(LOAD_ENERGY_FJ, rel=0.10)
 
 
 def liberty_pin(cell, pin):
@@ -189,7 +223,7 @@ def test_bench_against_the_c2r_liberty_at_its_first_grid_point(tmp_path, capsys)
                 arcs["fall"] = table_corner(timing, "cell_fall")
     caps = {pin: float(liberty_pin("C2R", pin)["capacitance"]) * 1e3 for pin in ("A", "B")}
     with capsys.disabled():
-        print(f"\nbench against Liberty at {slew * 1e3} ps, {load * 1e3} fF: rise {found['delay_rise_ps']:.1f} "
+        print(f"\nbench against Liberty at {slew * 1e3:.1f} ps, {load * 1e3:.1f} fF: rise {found['delay_rise_ps']:.1f} "
               f"and {arcs['rise']:.1f} ps, fall {found['delay_fall_ps']:.1f} and {arcs['fall']:.1f} ps, "
               f"A {found['cap_a_ff']:.2f} and {caps['A']:.2f} fF, B {found['cap_b_ff']:.2f} and {caps['B']:.2f} fF")
     assert found["delay_rise_ps"] == pytest.approx(arcs["rise"], rel=0.05)

@@ -72,18 +72,52 @@ def test_every_variant_says_what_it_changes():
         assert study.title(name)
 
 
-def test_table_keeps_a_variant_that_was_not_laid_out(tmp_path):
-    kit = dict(delay_rise_ps=155.8, delay_fall_ps=205.6, cap_a_ff=4.547, cap_b_ff=4.538, energy_fj=57.73)
+def results(tmp_path, corners=study.CORNERS):
+    kit = dict(delay_rise_ps=155.8, delay_fall_ps=205.6, cap_a_ff=4.547, cap_b_ff=4.538, cap_a_hold_ff=4.579,
+               cap_b_hold_ff=4.472, energy_fj=57.73)
     ours = dict(kit, delay_rise_ps=271.2, cap_a_ff=12.9, energy_fj=176.6)
-    name = study.variants()[0]
-    laid = dict(variant=name, title="laid out", sites=53, date="2026-12-20", figures=ours, kit=kit,
-                ratios=study.celem.ratios(ours, kit), least_fc=1000.0, output_flip_fc=161.1, droop_pct=2.12, failed=[])
+    by_corner = {corner: dict(delay_rise_ps=300.0, delay_fall_ps=310.0, output_flip_fc=120.0, droop_pct=2.0)
+                 for corner in corners}
+    laid = dict(variant=study.ADOPTED, title="laid out", sites=53, date="2026-12-20", figures=ours, kit=kit,
+                ratios=study.celem.ratios(ours, kit), least_fc=1000.0, output_flip_fc=161.1, droop_pct=2.12,
+                by_corner=by_corner, failed=[])
     lost = dict(variant="lost", title="not routed", date="2026-12-20", failed=["layout: no routing found"])
     for result in (laid, lost):
         (tmp_path / result["variant"]).mkdir()
         (tmp_path / result["variant"] / "study.json").write_text(json.dumps(result))
-    text = study.table(tmp_path, [name, "lost"])
+    return [study.ADOPTED, "lost"]
+
+
+def test_table_keeps_a_variant_that_was_not_laid_out(tmp_path):
+    text = study.table(tmp_path, results(tmp_path))
     assert "     - layout: no routing found" in text
     assert "     - > 1000" in text and "     - 161.1" in text
+    assert "   * - slow_1p08V_125C" in text
+
+
+def test_table_needs_every_variant_and_the_adopted_one_at_every_corner(tmp_path):
+    names = results(tmp_path, corners=("typ_1p20V_25C", "fast_1p32V_m40C"))
+    with pytest.raises(StudyError, match="not run at slow_1p08V_125C"):
+        study.table(tmp_path, names)
     with pytest.raises(StudyError, match="run make study first"):
-        study.table(tmp_path, [name, "absent"])
+        study.table(tmp_path, names + ["absent"])
+    with pytest.raises(StudyError, match="no kit figure"):
+        study.table(tmp_path, ["lost"])
+    adopted = json.loads((tmp_path / study.ADOPTED / "study.json").read_text())
+    (tmp_path / "other").mkdir()
+    (tmp_path / "other" / "study.json").write_text(json.dumps(dict(adopted, variant="other")))
+    with pytest.raises(StudyError, match="no figures of the adopted variant"):
+        study.table(tmp_path, ["other", "lost"])
+
+
+def test_the_released_cell_is_the_adopted_variant():
+    from plaid import netlist
+    from plaid.template import ROOT
+
+    def devices(path):
+        return sorted((d.name, d.drain, d.gate, d.source, d.bulk, d.kind, d.w, d.l, d.fingers)
+                      for d in netlist.read_cell(path, "C2R").devices)
+
+    adopted = ROOT / "study" / "c2r" / study.ADOPTED
+    assert devices(ROOT / "cells" / "C2R.cdl") == devices(adopted / "C2R.cdl")
+    assert (ROOT / "cells" / "C2R.toml").read_text() == (adopted / "C2R.toml").read_text()

@@ -39,7 +39,7 @@ MN1 S1 S2 VSS VSS sg13_lv_nmos w=740n l=130n
 MP3 S3 S2 VDD VDD sg13_lv_pmos w=300n l=130n
 MN3 S3 S0 VSS VSS sg13_lv_nmos w=740n l=130n
 
-* guard stage, three parallel stacks each side
+* guard stage, two parallel stacks each side
 MPGA0 Y S0 gpa VDD sg13_lv_pmos w=1.12u l=130n
 MPGA2 gpa S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
 MPGB0 Y S0 gpb VDD sg13_lv_pmos w=1.12u l=130n

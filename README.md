@@ -45,7 +45,10 @@ ones in lef/, cdl/, lib/ and verilog/. `make row`
 places and routes the row of flow/ring.v with OpenROAD and writes its database, DEF and GDS to
 build/block/. `make hardening` runs the hardening study of C2R and the kit latch at three pulse
 widths, the keeper hold bench at every corner and the Metal3 aggressor bench, and rewrites
-doc/hardening_figures.rst.
+doc/hardening_figures.rst. `make study` runs the C2R sizing study: every variant in study/c2r
+is built, extracted and run through the hardening, hold, half-flip, function, spacing and
+C-element benches beside the kit C-element, and doc/c2r_variants.rst is rewritten. It takes
+about an hour on 8 cores and is not part of `make test`.
 `bash .ci/run` does all of the above from a clean clone, as CI does.
 
 ## Sign-off
@@ -61,11 +64,12 @@ everything that failed is on signoff/pending.
 | path | holds |
 |---|---|
 | tech/template.toml | the row template and the kit rule values the stack is derived from |
-| plaid/ | the generator (template, primitives, netlist, placer, router, assemble, lef), the characteriser with its Liberty and Verilog writers (characterise, liberty, verilog), and the benches that signoff runs as commands (hardening, hold, pairs, aggressor, with spice) |
+| plaid/ | the generator (template, primitives, netlist, placer, router, assemble, lef), the characteriser with its Liberty and Verilog writers (characterise, liberty, verilog), the benches that signoff runs as commands (hardening, hold, pairs, aggressor, celem, with spice), and the C2R sizing study (study) |
 | flow/ | the routed row: ring.v, tracks.py, route.tcl (OpenROAD) and merge.py (KLayout) |
 | cells/ | NAME.cdl and NAME.toml of each cell, and LIBRARY, the list of cells |
 | lef/plaid.lef, cdl/plaid.cdl, lib/plaid_CORNER.lib, verilog/plaid.v | generated views, committed and compared with the rebuilt ones |
+| study/c2r/ | the variants of the C2R sizing study, each a C2R.cdl and C2R.toml whose first line says how it differs |
 | benches/ | ngspice decks of the project's own spec rows; benches/review2 holds the runs of the second review |
 | signoff/ | plaid.toml, the locked plaid.limits.toml, and pending |
 | tests/ | pytest; tests/gate holds the cocotb tests that pytest runs on Icarus, tests/cases the inputs written for the tests, tests/faults the planted faults |
-| doc/ | design_review.rst, characterisation.rst, hardening.rst and its generated tables hardening_figures.rst |
+| doc/ | design_review.rst, characterisation.rst, hardening.rst and its generated tables hardening_figures.rst, c2r.rst and its generated variant table c2r_variants.rst |
