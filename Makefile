@@ -51,10 +51,10 @@ hardening: extract
 	$(PYTHON) -m plaid.hardening_tables > build/hardening_figures.rst
 	cp build/hardening_figures.rst doc/hardening_figures.rst
 
-# C2R sizing study: every variant in study/c2r at typ, the adopted one at every corner, and the variant table
+# C2R sizing study: every variant in study/c2r at typ, those weighed for adoption at every corner, and the table
 study: cells
 	$(PYTHON) -m plaid.study
-	$(PYTHON) -m plaid.study --adopted
+	$(PYTHON) -m plaid.study --candidates
 	$(PYTHON) -m plaid.study --table > build/c2r_variants.rst
 	cp build/c2r_variants.rst doc/c2r_variants.rst
 

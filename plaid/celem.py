@@ -3,12 +3,11 @@ C2R, or the kit C-element of sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 with 
 
 import argparse
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from .spice import NUMBER, Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
+from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
 
 KIT_AND, KIT_OR, KIT_AO = "sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_a21o_1"
 KIT = (KIT_AND, KIT_OR, KIT_AO)
@@ -173,19 +172,6 @@ def run(cell, netlists, header, folder, slew=SLEW_NS, load=LOAD_PF):
     with Session(folder / "celem.sp", folder) as session:
         values = session.values(["run", *measures(slew)])
     return figures(values, slew)
-
-
-def parse(text):
-    """Figures from a bench's printed lines: every line that is not a comment must be 'name = number'."""
-    found = {}
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-        if not match:
-            raise CelemError(f"cannot read the bench line: {line}")
-        found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def _positive(figures, *names):

@@ -10,6 +10,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from . import celem
@@ -22,17 +23,13 @@ CORNERS = (TYP, "slow_1p08V_125C", "fast_1p32V_m40C")
 BENCHES = ("qcrit_c2r", "hold_c2r", "half_flip_c2r", "function_c2r", "pairs_c2r", "celem_c2r")
 SITE_UM = 0.48
 ADOPTED = "base"
+# the variants weighed for adoption, run at every corner
+CANDIDATES = (ADOPTED, "fb80", "p3n2", "even84")
 
-# rows of the specification that every variant must meet, as (row, bound, least or greatest)
-LIMITS = (
-    ("c2r_qcrit", 100, "min"),
-    ("c2r_output_flip", 100, "min"),
-    ("c2r_keeper_hold", 10, "max"),
-    ("c2r_spacing", 2.5, "min"),
-    ("c2r_half_flip", 0, "max"),
-    ("c2r_function", 0, "max"),
-    ("c2r_function_checked", 105, "min"),
-)
+SPECIFICATION = (ROOT / "signoff" / "plaid.limits.toml", ROOT / "signoff" / "plaid.toml")
+# the rows with limits that every variant is held to, at every corner it is run at
+JUDGED = ("c2r_qcrit", "c2r_output_flip", "c2r_keeper_hold", "c2r_spacing", "c2r_half_flip", "c2r_function",
+          "c2r_function_checked")
 CELEM_ROWS = {"b_to_y_rise": "delay_rise_ps", "b_to_y_fall": "delay_fall_ps", "y_slew_rise": "slew_rise_ps",
               "y_slew_fall": "slew_fall_ps", "cap_a": "cap_a_ff", "cap_b": "cap_b_ff", "cap_a_hold": "cap_a_hold_ff",
               "cap_b_hold": "cap_b_hold_ff", "cycle_energy": "energy_fj"}
@@ -100,17 +97,17 @@ def build(name, folder, corners, cores):
         lines = (done.stderr or done.stdout).strip().splitlines()
         raise LayoutError(lines[-1].removeprefix("plaid: C2R: ") if lines else "the generator failed")
     return _call(["signoff", "sim", CONFIG, *BENCHES, "-D", f"build={folder}", "-D", f"source=study/c2r/{name}",
-                      "--corner", ",".join(corners), "--out", str(folder / "sim"), "-j", str(cores)],
+                  "--corner", ",".join(corners), "--out", str(folder / "sim"), "-j", str(cores)],
                  folder / "sim.log", missed_ok=True)
 
 
 def kit(folder, cores):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    seconds = _call(["signoff", "sim", CONFIG, "celem_kit", "--corner", TYP, "--out", str(folder / "sim"),
-                     "-j", str(cores)], folder / "sim.log")
+    _call(["signoff", "sim", CONFIG, "celem_kit", "--corner", TYP, "--out", str(folder / "sim"), "-j", str(cores)],
+          folder / "sim.log")
     values = read_values(folder / "sim" / "spec" / "values.csv")
-    return {figure: _row(values, f"kitc_{row}", TYP) for row, figure in CELEM_ROWS.items()}, seconds
+    return {figure: _row(values, f"kitc_{row}", TYP) for row, figure in CELEM_ROWS.items()}
 
 
 def _row(values, row, corner):
@@ -131,10 +128,25 @@ def sites(folder):
     raise StudyError(f"no size of C2R in {folder}/lef/plaid.lef")
 
 
-def judge(values):
+def limits(paths=SPECIFICATION):
+    """(row, bound, 'min' or 'max') of each judged row, from the specification's files."""
+    found = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                for sense in ("min", "max"):
+                    if spec["name"] in JUDGED and sense in spec:
+                        found.setdefault(spec["name"], []).append((spec["name"], spec[sense], sense))
+    missing = [row for row in JUDGED if row not in found]
+    if missing:
+        raise StudyError(f"no limit for {', '.join(missing)} in {', '.join(str(path) for path in paths)}")
+    return tuple(limit for row in JUDGED for limit in found[row])
+
+
+def judge(values, bounds=None):
     """Every limit row at every corner that it was run at; the rows that fail, with the figure."""
     failed = []
-    for row, bound, sense in LIMITS:
+    for row, bound, sense in bounds or limits():
         found = sorted((corner, value) for (name, corner), value in values.items() if name == row)
         if not found:
             raise StudyError(f"no figure for {row}")
@@ -144,9 +156,22 @@ def judge(values):
     return failed
 
 
-def summary(name, values, corners, kit_figures, width):
+def strike_runs(folder):
+    """ngspice runs that the hardening bench made for a variant, over its corners."""
+    total = 0
+    for path in sorted(Path(folder).glob("sim/spec/qcrit_c2r/*/hardening.json")):
+        try:
+            total += int(json.loads(path.read_text())["figures"]["runs"])
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+            raise StudyError(f"cannot read the run count in {path}") from None
+    if not total:
+        raise StudyError(f"no hardening report under {folder}")
+    return total
+
+
+def summary(name, values, corners, kit_figures, width, runs=0):
     ours = {figure: _row(values, f"c2r_{row}", TYP) for row, figure in CELEM_ROWS.items()}
-    return dict(
+    return dict(runs=runs,
         variant=name, title=title(name), sites=width, date=_today(), corners=list(corners),
         figures=ours, kit=kit_figures, ratios=celem.ratios(ours, kit_figures),
         least_fc=_row(values, "c2r_qcrit", TYP), output_flip_fc=_row(values, "c2r_output_flip", TYP),
@@ -196,22 +221,35 @@ def table(folder, names):
                      "; ".join(result["failed"]) or "met"])
 
     out = [f".. generated by plaid/study.py from the runs of make study on {', '.join(dates)}; do not edit", "",
+           f"The rows below come from ``python3 -m plaid.study`` at {TYP}, and the corner table from "
+           "``python3 -m plaid.study --candidates``, both run by ``make study``. The ratios are over the kit "
+           "C-element in the same run, and the input capacitance is the largest of either pin on either edge.", "",
            ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         out.append(f"   * - {row[0]}")
         out += [f"     - {cell}" for cell in row[1:]]
-    adopted = next((result for result in results if result["variant"] == ADOPTED and "by_corner" in result), None)
-    if adopted is None:
-        raise StudyError(f"no figures of the adopted variant {ADOPTED}")
-    missing = [corner for corner in CORNERS if corner not in adopted["by_corner"]]
-    if missing:
-        raise StudyError(f"the adopted variant {ADOPTED} was not run at {', '.join(missing)}")
-    out += ["", f"The adopted variant, {ADOPTED}, at every corner:", "", ".. list-table::", "   :header-rows: 1", "",
-            "   * - corner", "     - B to Y rise ps", "     - B to Y fall ps", "     - output flip fC", "     - droop %"]
-    for corner in CORNERS:
-        figures = adopted["by_corner"][corner]
-        out += [f"   * - {corner}", f"     - {_cell(figures['delay_rise_ps'])}", f"     - {_cell(figures['delay_fall_ps'])}",
-                f"     - {_cell(figures['output_flip_fc'], 4)}", f"     - {figures['droop_pct']:.2f}"]
+    by_name = {result["variant"]: result for result in results}
+    out += ["", "The variants weighed for adoption, at every corner:", "", ".. list-table::", "   :header-rows: 1", "",
+            "   * - variant", "     - corner", "     - B to Y rise ps", "     - B to Y fall ps", "     - output flip fC",
+            "     - droop %"]
+    for name in CANDIDATES:
+        found = by_name.get(name, {}).get("by_corner")
+        if found is None:
+            raise StudyError(f"no figures of {name}, a variant weighed for adoption")
+        missing = [corner for corner in CORNERS if corner not in found]
+        if missing:
+            raise StudyError(f"{name} was not run at {', '.join(missing)}")
+        for corner in CORNERS:
+            figures = found[corner]
+            out += [f"   * - {name}", f"     - {corner}", f"     - {_cell(figures['delay_rise_ps'])}",
+                    f"     - {_cell(figures['delay_fall_ps'])}", f"     - {_cell(figures['output_flip_fc'], 4)}",
+                    f"     - {figures['droop_pct']:.2f}"]
+    run = [result for result in results if "figures" in result]
+    out += ["", f"{len(results)} variants, {len(run)} of them laid out and run. Their hardening benches made "
+            f"{sum(result.get('runs', 0) for result in run)} ngspice runs, and the variants took "
+            f"{sum(result.get('seconds', 0) for result in results) / 60:.0f} minutes of wall time on "
+            f"{max(result.get('cores', 0) for result in results)} cores, with the candidates' runs at every "
+            "corner counted in place of their runs at typ."]
     out += ["", "Each variant differs from the C2R of release 1 as follows.", ""]
     for result in results:
         out += [f"{result['variant']}", f"   {result['title']}", ""]
@@ -236,11 +274,11 @@ def run_variant(name, folder, corners, cores, kit_figures):
     else:
         try:
             values = read_values(folder / "sim" / "spec" / "values.csv")
-            result = summary(name, values, corners, kit_figures, sites(folder))
+            result = summary(name, values, corners, kit_figures, sites(folder), strike_runs(folder))
         except StudyError as error:
             result.update(failed=[f"benches: {error}"])
             print(f"{name}: {error}; see {folder / 'sim.log'}")
-    result["seconds"] = round(time.monotonic() - started)
+    result.update(seconds=round(time.monotonic() - started), cores=cores)
     (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
     if "ratios" in result:
         ratios = result["ratios"]
@@ -258,7 +296,8 @@ def main(argv=None):
     parser.add_argument("--corners", default=TYP, help="corners, with commas between them")
     parser.add_argument("--out", default=str(ROOT / "build" / "study"))
     parser.add_argument("--cores", type=int, default=0, help="cores for signoff sim (default: all)")
-    parser.add_argument("--adopted", action="store_true", help=f"run the adopted variant, {ADOPTED}, at every corner")
+    parser.add_argument("--candidates", action="store_true",
+                        help=f"run the variants weighed for adoption ({', '.join(CANDIDATES)}) at every corner")
     parser.add_argument("--table", action="store_true", help="print the variant table from the last runs")
     args = parser.parse_args(argv)
 
@@ -272,10 +311,10 @@ def main(argv=None):
 
     cores = args.cores or len(os.sched_getaffinity(0))
     out = Path(args.out)
-    corners = CORNERS if args.adopted else tuple(args.corners.split(","))
+    corners = CORNERS if args.candidates else tuple(args.corners.split(","))
     try:
-        names = [ADOPTED] if args.adopted else args.variants or variants()
-        kit_figures, _ = kit(out / "kit", cores)
+        names = list(CANDIDATES) if args.candidates else args.variants or variants()
+        kit_figures = kit(out / "kit", cores)
         broken = [name for name in names if not run_variant(name, out / name, corners, cores, kit_figures)]
     except (StudyError, celem.CelemError) as error:
         print(f"error: {error}", file=sys.stderr)

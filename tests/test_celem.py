@@ -57,19 +57,6 @@ def test_a_figure_that_is_not_positive_gives_no_ratio(value):
         celem.ratios(C2R, dict(KIT, energy_fj=value))
 
 
-# the bench's printed lines
-
-def test_printed_lines_are_read():
-    text = "delay_rise_ps = 271.2\n* a comment\n\ncap_a_ff = 1.29e+01\n"
-    assert celem.parse(text) == {"delay_rise_ps": 271.2, "cap_a_ff": 12.9}
-
-
-@pytest.mark.parametrize("line", ["delay_rise_ps = 27l.2", "delay_rise_ps 271.2", "delay_rise_ps = 271.2 ps"])
-def test_a_garbled_line_fails(line):
-    with pytest.raises(CelemError, match="cannot read"):
-        celem.parse(f"cap_a_ff = 12.9\n{line}\n")
-
-
 # figures from measured values
 
 def measured(vdd=1.2, **changes):

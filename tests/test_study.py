@@ -78,36 +78,36 @@ def results(tmp_path, corners=study.CORNERS):
     ours = dict(kit, delay_rise_ps=271.2, cap_a_ff=12.9, energy_fj=176.6)
     by_corner = {corner: dict(delay_rise_ps=300.0, delay_fall_ps=310.0, output_flip_fc=120.0, droop_pct=2.0)
                  for corner in corners}
-    laid = dict(variant=study.ADOPTED, title="laid out", sites=53, date="2026-12-20", figures=ours, kit=kit,
-                ratios=study.celem.ratios(ours, kit), least_fc=1000.0, output_flip_fc=161.1, droop_pct=2.12,
-                by_corner=by_corner, failed=[])
-    lost = dict(variant="lost", title="not routed", date="2026-12-20", failed=["layout: no routing found"])
-    for result in (laid, lost):
+    found = [dict(variant=name, title="laid out", sites=53, date="2026-12-20", figures=ours, kit=kit,
+                  ratios=study.celem.ratios(ours, kit), least_fc=1000.0, output_flip_fc=161.1, droop_pct=2.12,
+                  by_corner=by_corner, failed=[]) for name in study.CANDIDATES]
+    found.append(dict(variant="lost", title="not routed", date="2026-12-20", failed=["layout: no routing found"]))
+    for result in found:
         (tmp_path / result["variant"]).mkdir()
         (tmp_path / result["variant"] / "study.json").write_text(json.dumps(result))
-    return [study.ADOPTED, "lost"]
+    return [result["variant"] for result in found]
 
 
 def test_table_keeps_a_variant_that_was_not_laid_out(tmp_path):
     text = study.table(tmp_path, results(tmp_path))
     assert "     - layout: no routing found" in text
     assert "     - > 1000" in text and "     - 161.1" in text
-    assert "   * - slow_1p08V_125C" in text
+    assert text.count("     - slow_1p08V_125C") == len(study.CANDIDATES)
 
 
-def test_table_needs_every_variant_and_the_adopted_one_at_every_corner(tmp_path):
+def test_table_needs_every_variant_and_each_candidate_at_every_corner(tmp_path):
     names = results(tmp_path, corners=("typ_1p20V_25C", "fast_1p32V_m40C"))
-    with pytest.raises(StudyError, match="not run at slow_1p08V_125C"):
+    with pytest.raises(StudyError, match=f"{study.ADOPTED} was not run at slow_1p08V_125C"):
         study.table(tmp_path, names)
     with pytest.raises(StudyError, match="run make study first"):
         study.table(tmp_path, names + ["absent"])
     with pytest.raises(StudyError, match="no kit figure"):
         study.table(tmp_path, ["lost"])
-    adopted = json.loads((tmp_path / study.ADOPTED / "study.json").read_text())
-    (tmp_path / "other").mkdir()
-    (tmp_path / "other" / "study.json").write_text(json.dumps(dict(adopted, variant="other")))
-    with pytest.raises(StudyError, match="no figures of the adopted variant"):
-        study.table(tmp_path, ["other", "lost"])
+    complete = tmp_path / "complete"
+    complete.mkdir()
+    names = results(complete)
+    with pytest.raises(StudyError, match=f"no figures of {study.CANDIDATES[-1]}, a variant weighed"):
+        study.table(complete, names[:-2] + ["lost"])
 
 
 def test_the_released_cell_is_the_adopted_variant():
@@ -121,3 +121,12 @@ def test_the_released_cell_is_the_adopted_variant():
     adopted = ROOT / "study" / "c2r" / study.ADOPTED
     assert devices(ROOT / "cells" / "C2R.cdl") == devices(adopted / "C2R.cdl")
     assert (ROOT / "cells" / "C2R.toml").read_text() == (adopted / "C2R.toml").read_text()
+
+
+def test_limits_come_from_the_specification_and_a_missing_one_fails(tmp_path):
+    assert ("c2r_output_flip", 100, "min") in study.limits()
+    assert ("c2r_keeper_hold", 10, "max") in study.limits()
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[spec]]\nname = "c2r_qcrit"\nfigure = "qcrit_c2r.least_fc"\nmin = 100\n')
+    with pytest.raises(StudyError, match="no limit for c2r_output_flip"):
+        study.limits((partial,))

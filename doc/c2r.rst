@@ -1,0 +1,167 @@
+C2R
+===
+
+C2R is the library's Muller C-element with reset. Y rises when A and B are both 1, falls
+when both are 0, and holds otherwise. RESET_B = 0 forces Y to 0 from any inputs. The cell
+is 53 sites wide (25.44 um) and holds 44 devices.
+
+Design
+------
+
+The state is held in four interlocked nodes. S0 and S2 hold the inverse of Y, and S1 and
+S3 hold Y. Each even node is a static majority gate of A, B and its neighbours, so a write
+never fights a keeper. Each odd node is an inverter-like pair whose PMOS is gated by the
+previous even node and whose NMOS by the next. A guard stage drives Y from S0 and S2 and
+lets go of Y while they disagree, and a weak keeper holds Y for that time. Y feeds nothing
+but the keeper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - devices
+     - function
+     - PMOS w um
+     - NMOS w um
+   * - MP0R, MN0R (S2 alike)
+     - reset, a pull-up and a series pull-down
+     - 0.60
+     - 0.74
+   * - MP0A, MP0B, MN0A, MN0B
+     - input stacks of S0, two PMOS and three NMOS in series with reset
+     - 0.60
+     - 0.74
+   * - MP0F, MP0FA, MP0FB, MN0F, MN0FA, MN0FB
+     - feedback of S0 through S3 (pull-up) and S1 (pull-down)
+     - 0.60
+     - 0.74
+   * - MP1, MN1, MP3, MN3
+     - odd nodes S1 and S3
+     - 0.30
+     - 0.74
+   * - MPGA0 to MPGC2, MNGA0 to MNGC2
+     - guard stage, three two-high stacks each side
+     - 1.12
+     - 0.74
+   * - MPK, MNK
+     - keeper input stage, Y to YK
+     - 0.30
+     - 0.30
+   * - MPKF, MNKF
+     - keeper feedback, YK to Y, l = 0.5 um
+     - 0.30
+     - 0.30
+
+Every device is 0.13 um long but the keeper feedback. Every pull-down path of S0 and S2
+runs through its reset NMOS, so reset wins from any inputs without a ratioed fight. The
+hardening figures of the cell are in the hardening study.
+
+Against the kit C-element
+-------------------------
+
+The kit has no C-element, so C2R is compared with one made of kit cells: Y = A B + Y (A + B),
+with sg13g2_and2_1 and sg13g2_or2_1 on A and B, and sg13g2_a21o_1 taking the or on A1, Y on
+A2 and the and on B1 (30.84 um2). It has no reset and no hardening.
+
+The bench (plaid/celem.py, benches celem_c2r and celem_kit) drives A and B with straight
+ramps of 50 ps from 20 % to 80 % and loads Y with 5 fF, at typ_1p20V_25C. C2R starts from
+reset. Two cycles are run, with every input change 1.5 ns after the one before. In the first
+cycle A moves first and B moves Y, and in the second B moves first and A moves Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - taken as
+   * - delay
+     - B at 50 % to Y at 50 %, for Y rising and Y falling
+   * - slew
+     - Y from 20 % to 80 %
+   * - input capacitance
+     - charge drawn by the pin's source over the edge's window, over VDD, the mean of the
+       pin's two edges that move Y (as Liberty takes it), and separately of its two edges
+       that leave Y as it is
+   * - energy
+     - charge drawn from VDD over both cycles, times VDD, over two
+
+Y must end every window within 10 % of its rail, and the supply current at the end of the
+run must carry less than 1 % of the charge, or the bench fails. The kit's and2 and or2
+netlists come from ``signoff extract`` inside the bench, because a bench holds one cell.
+
+.. list-table:: Typical corner, from ``make study`` on 2026-12-20
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - C2R
+     - kit C-element
+     - ratio
+   * - B to Y delay, Y rising
+     - 271.2 ps
+     - 155.8 ps
+     -
+   * - B to Y delay, Y falling
+     - 401.8 ps
+     - 205.6 ps
+     - 1.86 (mean of both)
+   * - Y slew, rising and falling
+     - 111.9 and 111.0 ps
+     - 40.3 and 40.0 ps
+     - 2.8
+   * - input capacitance, A and B, edges that move Y
+     - 12.90 and 11.38 fF
+     - 4.55 and 4.54 fF
+     -
+   * - input capacitance, A and B, edges that leave Y
+     - 16.77 and 17.08 fF
+     - 4.58 and 4.47 fF
+     - 3.73 (largest of each)
+   * - energy per cycle
+     - 176.6 fJ
+     - 57.73 fJ
+     - 3.06
+
+The three ratios are the goals c2r_delay_ratio (at most 1.2), c2r_input_cap_ratio (at most
+2.0) and c2r_energy_ratio (at most 2.0) in signoff/plaid.toml, and none is met. Most of the
+difference lies in wiring. Magic finds 11.0 to 11.3 fF of wiring on A and B, of which 5.1 to
+6.7 fF couple them to S1 and S3, and 7.2 to 9.8 fF on each storage node. The trunks of A,
+B, S1 and S3 run along most of the cell's 25 um, because the state-holding pairs sit in
+opposite halves.
+
+Sizing study
+------------
+
+The study runs variants of C2R's schematic and placement hints, each in study/c2r/NAME as a
+C2R.cdl whose first line says how it differs and a C2R.toml. ``make study`` builds each with
+the generator, and ``signoff sim`` extracts it and runs the hardening, hold, half-flip,
+function, spacing and C-element benches at typ_1p20V_25C, beside the kit C-element in the
+same run. The variants weighed for adoption are then run at every corner.
+
+A variant was to be adopted if it met every limit of the specification at the corners its
+row names, kept an output-flip charge of at least 100 fC at the slow corner as well (the
+margin for which design review case C3 added the third guard stack), and was better than
+the released cell in all three ratios. None was, so the released cell stays. The study found
+the following.
+
+- The router, not the sizes, sets most of the input capacitance and energy. A change of
+  device widths that adds a diffusion break moves the cell from 53 to 56 sites or more, and
+  with it which trunks run side by side. The same devices then gave input capacitances from
+  10 fF to 24 fF, and in the wider placements B ran beside S2, which moves against it, and
+  S3 beside Y, which lifted the keeper droop from about 2 % to between 7 % and 8.5 %.
+- The output-flip charge follows the strength of the guard PMOS and the speed of the
+  second cell's write. Three PMOS stacks give 133 fC to 161 fC at typ and two give 100 fC to
+  111 fC. Two stacks with 0.8 um input PMOS (fb80) reach 1.49, 2.67 and 2.59 on the three
+  ratios (on the edges that move Y) with 106.5 fC at typ, but only 82.8 fC at the slow
+  corner. Three PMOS stacks with 1.12 um input PMOS (p3n2) keep 133 fC at typ but 100 fC at
+  the slow corner, in 56 sites and with 17.4 fF on B.
+- A keeper feedback 0.13 um long in place of 0.5 um lets a strike on YK glitch Y at
+  38.5 fC (kshort). A conditional keeper that lets go while S0 and S2 agree (ckeep) drew
+  within 1 % of the energy of its parent without it (speed2), in 5 more sites.
+- Wider input PMOS alone (even84) cut the mean delay ratio to 1.66, but raised the input
+  capacitance ratio and the energy.
+
+The figures point at the placement and the channel router as the next step, and the
+goals stay open on signoff/pending with the figures of the released cell.
+
+.. include:: c2r_variants.rst
