@@ -23,12 +23,12 @@ but the keeper.
      - function
      - PMOS w um
      - NMOS w um
-   * - MP0R, MN0R (S2 alike)
+   * - MP0R, MN0R
      - reset, a pull-up and a series pull-down
      - 0.60
      - 0.74
    * - MP0A, MP0B, MN0A, MN0B
-     - input stacks of S0, two PMOS and three NMOS in series with reset
+     - input stacks of S0, the NMOS pair in series with MN0R
      - 0.60
      - 0.74
    * - MP0F, MP0FA, MP0FB, MN0F, MN0FA, MN0FB
@@ -52,9 +52,10 @@ but the keeper.
      - 0.30
      - 0.30
 
-Every device is 0.13 um long but the keeper feedback. Every pull-down path of S0 and S2
-runs through its reset NMOS, so reset wins from any inputs without a ratioed fight. The
-hardening figures of the cell are in the hardening study.
+S2's devices (MP2R to MN2FB) are sized as S0's. Every device is 0.13 um long but the keeper
+feedback. Every pull-down path of S0 and S2 runs through its reset NMOS, so reset wins from
+any inputs without a ratioed fight. The hardening figures of the cell are in the hardening
+study.
 
 Against the kit C-element
 -------------------------
@@ -65,7 +66,7 @@ A2 and the and on B1 (30.84 um2). It has no reset and no hardening.
 
 The bench (plaid/celem.py, benches celem_c2r and celem_kit) drives A and B with straight
 ramps of 50 ps from 20 % to 80 % and loads Y with 5 fF, at typ_1p20V_25C. C2R starts from
-reset. Two cycles are run, with every input change 1.5 ns after the one before. In the first
+reset. Two cycles are run, with every input change 1.5 ns after the end of the one before. In the first
 cycle A moves first and B moves Y, and in the second B moves first and A moves Y.
 
 .. list-table::
@@ -138,30 +139,61 @@ the generator, and ``signoff sim`` extracts it and runs the hardening, hold, hal
 function, spacing and C-element benches at typ_1p20V_25C, beside the kit C-element in the
 same run. The variants weighed for adoption are then run at every corner.
 
-A variant was to be adopted if it met every limit of the specification at the corners its
-row names, kept an output-flip charge of at least 100 fC at the slow corner as well (the
-margin for which design review case C3 added the third guard stack), and was better than
-the released cell in all three ratios. None was, so the released cell stays. The study found
-the following.
+A variant was to replace the released cell only if it met three conditions:
 
-- The router, not the sizes, sets most of the input capacitance and energy. A change of
-  device widths that adds a diffusion break moves the cell from 53 to 56 sites or more, and
-  with it which trunks run side by side. The same devices then gave input capacitances from
-  10 fF to 24 fF, and in the wider placements B ran beside S2, which moves against it, and
-  S3 beside Y, which lifted the keeper droop from about 2 % to between 7 % and 8.5 %.
+- every limit of the specification at every corner, the output flip at the slow corner
+  included, because design review case C3 added the third guard stack for that corner
+- a margin on the keeper droop and the output flip wider than the spread that the study saw
+  among placements of the same devices, because the next change of the placer or router
+  moves it
+- a better figure than the released cell in all three ratios
+
+Two variants met the first and the last. fb80g3 (0.3 um feedback devices, 0.8 um input PMOS,
+three guard stacks) reached 1.76, 3.67 and 2.52 in 56 sites, and p3n2k2 (three PMOS and two
+NMOS guard stacks, 1.12 um input PMOS) reached 1.57, 3.61 and 2.47 in 58 sites. Their keeper
+droop at the slow corner, 8.5 % and 7.0 %, lies inside the spread of 3.4 % to 10.3 % that the
+eight placements of the p3n2 devices gave, two of which missed the 10 % limit, and p3n2k2
+keeps only 102.7 fC at the slow corner. The released cell therefore stays, and the goals
+stay open on signoff/pending with its figures. The study found the following.
+
+- The router, not the sizes, sets which trunks run side by side, and with them much of the
+  input capacitance, the energy and the keeper droop. A width change that breaks a shared
+  diffusion moves the cell from 53 to 56 sites or more. The eight placements of the p3n2
+  devices gave a largest input capacitance from 16.5 fF to 24.1 fF. In the wider
+  placements B ran beside S2, which moves against it, and S3 beside Y, whose kick on Y
+  raised the keeper droop.
 - The output-flip charge follows the strength of the guard PMOS and the speed of the
-  second cell's write. Three PMOS stacks give 133 fC to 161 fC at typ and two give 100 fC to
-  111 fC. Two stacks with 0.8 um input PMOS (fb80) reach 1.49, 2.67 and 2.59 on the three
-  ratios (on the edges that move Y) with 106.5 fC at typ, but only 82.8 fC at the slow
-  corner. Three PMOS stacks with 1.12 um input PMOS (p3n2) keep 133 fC at typ but 100 fC at
-  the slow corner, in 56 sites and with 17.4 fF on B.
-- A keeper feedback 0.13 um long in place of 0.5 um lets a strike on YK glitch Y at
+  second cell's write. Three PMOS stacks give 133 fC to 163 fC at typ and two give 100 fC
+  to 113 fC. Two stacks with 0.8 um input PMOS (fb80) reached 1.49, 3.36 and 2.59 on the
+  three ratios in 53 sites with 106.5 fC at typ, but the second cell stores a strike on Y
+  from 82.8 fC at the slow corner, where the released cell holds 126.3 fC.
+- A keeper feedback 0.13 um long in place of 0.5 um lets a strike on YK glitch Y from
   38.5 fC (kshort). A conditional keeper that lets go while S0 and S2 agree (ckeep) drew
   within 1 % of the energy of its parent without it (speed2), in 5 more sites.
 - Wider input PMOS alone (even84) cut the mean delay ratio to 1.66, but raised the input
-  capacitance ratio and the energy.
+  capacitance and energy ratios.
 
-The figures point at the placement and the channel router as the next step, and the
-goals stay open on signoff/pending with the figures of the released cell.
+The figures point at the placement and the channel router as the next step.
+
+.. list-table:: The released cell at every corner, from ``make study``
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - B to Y rise
+     - B to Y fall
+     - output flip
+   * - typ_1p20V_25C
+     - 271 ps
+     - 402 ps
+     - 161.1 fC
+   * - slow_1p08V_125C
+     - 431 ps
+     - 638 ps
+     - 126.3 fC
+   * - fast_1p32V_m40C
+     - 188 ps
+     - 255 ps
+     - 212.9 fC
 
 .. include:: c2r_variants.rst

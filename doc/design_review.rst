@@ -6,7 +6,7 @@ repository. R1 to R9 are the findings of the first review of the plan (three rev
 schematic-level runs and the kit's full DRC on planned rings, before any layout). L1 onward
 were found while the cells were built, A1 to A9 by the review of the generator and C2R,
 B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hardening
-study, K1 to K4 in characterisation with K5 to K11 by its review, and S1 to S7 in the C2R
+study, K1 to K4 in characterisation with K5 to K11 by its review, and Z1 to Z7 in the C2R
 sizing study and its review. C1 to C6 are the cases of the second review of the plan, which
 was made by reading only.
 
@@ -368,7 +368,7 @@ The figures are from those runs, made on the C2R of the row it names.
        counts its flip. Closed: a discharge of Y in driven1 is stored by the second cell
        above 161 fC at tt (row c2r_output_flip, at least 100 fC). Case 3 deck at tt, ss and
        ff. The C2R sizing study measured two stacks again on extracted cells, 82.8 fC at the
-       slow corner, and kept three (S1).
+       slow corner, and kept three (Z1).
    * - C4
      - medium
      - A strike lifts S0 in hold (Y = 1), S3's NMOS beats its PMOS, and S0 = 1 with S3 = 0
@@ -510,7 +510,7 @@ run (doc/hardening.rst).
        datapath that glitch is a false transition, although no row limits it, because
        c2r_output_flip counts only a stored flip (161 fC).
      - None yet. Y's strength comes from the guard stage, which the C2R sizing study kept at
-       three stacks (S1).
+       three stacks (Z1).
      - Open; the figure is in the table of doc/hardening.rst (make hardening).
    * - H2
      - low
@@ -527,7 +527,7 @@ run (doc/hardening.rst).
      - Closed for the measure; ``test_droop_is_toward_the_other_rail``,
        ``test_hold_pulls_every_node_toward_its_other_rail`` and the fault c2r_keeper_cut.
        The C2R sizing study kept the keeper (w = 0.3 um, l = 0.5 um), because a stronger one
-       lets a strike on YK glitch Y (S3).
+       lets a strike on YK glitch Y (Z3).
    * - H3
      - low
      - In a probe with ngspice's EXP source on a lone 10 fF node, a 50 ps transient step
@@ -688,33 +688,36 @@ part in it and was given the plan, the issue, the change and its figures.
      - failing case
      - fix
      - test or run, and state
-   * - S1
+   * - Z1
      - high
      - The first proposal (fb80) had two guard stacks, 0.3 um feedback and odd-node NMOS and
        0.8 um input PMOS. It met every limit at the corners its rows name, with 106.5 fC
        for the output flip at typ, but a strike on Y was stored by the second cell from
-       82.8 fC at the slow corner, the case for which C3 added the third stack. Its margin
-       at typ was also smaller than the spread of 100 fC to 111 fC among the two-stack
-       variants, so a placement change could fail the locked row.
-     - Not adopted. Adoption asks for at least 100 fC at the slow corner too and for a gain
-       in all three ratios, and no variant met both, so the released cell stays.
+       82.8 fC at the slow corner, where the released cell holds 126.3 fC. That is the
+       case for which C3 added the third stack. Its margin at typ was also smaller than the
+       spread of 100 fC to 111 fC among the two-stack variants, so a placement change could
+       fail the locked row.
+     - Not adopted. A variant must now meet every limit at every corner, the output flip at
+       the slow corner included, with a margin wider than the placement spread, and improve
+       all three ratios. None did (doc/c2r.rst), so the released cell stays.
      - The candidates' corner table in doc/c2r_variants.rst (``make study``). Closed.
-   * - S2
+   * - Z2
      - medium
-     - The router, not the sizes, sets which trunks run side by side. The same devices gave
-       input capacitances from 10 fF to 24 fF with placement alone. Placements of 56 sites
-       or more put B beside S2, which moves against it, and S3 beside Y, which lifted the
-       keeper droop to between 7 % and 8.5 %.
+     - The router, not the sizes, sets which trunks run side by side. The eight placements
+       of the p3n2 devices gave a largest input capacitance from 16.5 fF to 24.1 fF and a
+       keeper droop from 3.4 % to 10.3 % at typ, and two of them missed the 10 % limit. The
+       placements of 56 sites or more put B beside S2, which moves against it, and S3
+       beside Y.
      - None in this study, which keeps the generator. The placement and the channel router
        are the work of the next issue.
      - The variant table. Open, with the goals c2r_delay_ratio, c2r_input_cap_ratio and
        c2r_energy_ratio on signoff/pending.
-   * - S3
+   * - Z3
      - medium
      - A keeper feedback 0.13 um long (kshort) let a strike on YK glitch Y from 38.5 fC.
      - The keeper feedback stays 0.5 um long.
      - The kshort row of the variant table, which misses c2r_qcrit. Closed.
-   * - S4
+   * - Z4
      - medium
      - The C-element bench first took the input capacitance only on the edges that move Y,
        as Liberty does (12.9 and 11.4 fF for C2R). An edge that leaves Y draws more,
@@ -723,7 +726,7 @@ part in it and was given the plan, the issue, the change and its figures.
        either edge.
      - ``test_input_capacitance_takes_the_largest_pin_and_edge_wherever_it_is`` and
        ``test_bench_against_the_c2r_liberty_at_its_first_grid_point``. Closed.
-   * - S5
+   * - Z5
      - low
      - C2R's energy per cycle rises by 33.4 fJ from 5 fF to 25 fF of load, 16 % above
        20 fF times VDD squared, because the keeper fights the guard stage for as long as Y
@@ -732,15 +735,16 @@ part in it and was given the plan, the issue, the change and its figures.
      - None. The keeper is needed for the hold, and one twice as long (klong) drew 1 % more.
      - ``test_c2r_energy_rises_by_the_load_charge`` as an expected failure, and the two
        cases beside it. Open.
-   * - S6
-     - low
+   * - Z6
+     - medium
      - The hardening bench reached its states in input steps 1 ns apart. At the slow corner
        a faster variant's second cell had not finished its write when its other input
-       moved, and xsecond.s0 settled at 0.943 V, so the bench stopped.
-     - Steps 2 ns apart. The strike runs start from the settled levels, so their figures
-       at typ do not depend on the step.
-     - The candidates at the slow corner in ``make study``. Closed.
-   * - S7
+       moved, and xsecond.s0 settled at 0.943 V, so the bench stopped. The released cell ran,
+       and read 156.8 fC for the output flip at the slow corner with 1 ns steps against
+       126.3 fC with 2 ns steps, so the short steps changed the levels a strike starts from.
+     - Steps 2 ns apart. At typ the released cell reads 161.1 fC with either step.
+     - The candidates at the slow corner in ``make study``, and qcrit_c2r in CI. Closed.
+   * - Z7
      - low
      - The review noted that the 0.3 um devices of the first proposal are the most exposed
        to dose at the trench edges, and that odd-node NMOS of 0.3 um win their contentions

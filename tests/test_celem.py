@@ -163,7 +163,7 @@ def test_kit_energy_rises_by_the_load_charge(tmp_path, capsys):
 
 @pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
 @pytest.mark.xfail(strict=True, reason="C2R's keeper fights the guard stage for as long as Y takes to cross, "
-                   "so a larger load costs 33.4 fJ, 16 % above C VDD^2 (design review S5)")
+                   "so a larger load costs 33.4 fJ, 16 % above C VDD^2 (design review Z5)")
 def test_c2r_energy_rises_by_the_load_charge(tmp_path):
     needs(EXTRACTED / "C2R.spice")
     assert energy_rise(tmp_path, "C2R", {"C2R": EXTRACTED / "C2R.spice"}) == pytest.approx(LOAD_ENERGY_FJ, rel=0.10)

@@ -81,6 +81,7 @@ def results(tmp_path, corners=study.CORNERS):
     found = [dict(variant=name, title="laid out", sites=53, date="2026-12-20", figures=ours, kit=kit,
                   ratios=study.celem.ratios(ours, kit), least_fc=1000.0, output_flip_fc=161.1, droop_pct=2.12,
                   by_corner=by_corner, failed=[]) for name in study.CANDIDATES]
+    found[0]["by_corner"][study.TYP]["droop_pct"] = 2.12
     found.append(dict(variant="lost", title="not routed", date="2026-12-20", failed=["layout: no routing found"]))
     for result in found:
         (tmp_path / result["variant"]).mkdir()
@@ -91,7 +92,7 @@ def results(tmp_path, corners=study.CORNERS):
 def test_table_keeps_a_variant_that_was_not_laid_out(tmp_path):
     text = study.table(tmp_path, results(tmp_path))
     assert "     - layout: no routing found" in text
-    assert "     - > 1000" in text and "     - 161.1" in text
+    assert "     - > 1000" in text and "     - 161.1" in text and "     - 2.12" in text
     assert text.count("     - slow_1p08V_125C") == len(study.CANDIDATES)
 
 
