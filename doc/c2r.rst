@@ -66,8 +66,9 @@ A2 and the and on B1 (30.84 um2). It has no reset and no hardening.
 
 The bench (plaid/celem.py, benches celem_c2r and celem_kit) drives A and B with straight
 ramps of 50 ps from 20 % to 80 % and loads Y with 5 fF, at typ_1p20V_25C. C2R starts from
-reset. Two cycles are run, with every input change 1.5 ns after the end of the one before. In the first
-cycle A moves first and B moves Y, and in the second B moves first and A moves Y.
+reset. Two cycles are run, with every input change 1.5 ns after the end of the one before.
+In the first cycle A moves first and B moves Y, and in the second B moves first and A moves
+Y.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +169,9 @@ stay open on signoff/pending with its figures. The study found the following.
   three ratios in 53 sites with 106.5 fC at typ, but the second cell stores a strike on Y
   from 82.8 fC at the slow corner, where the released cell holds 126.3 fC.
 - A keeper feedback 0.13 um long in place of 0.5 um lets a strike on YK glitch Y from
-  38.5 fC (kshort). A conditional keeper that lets go while S0 and S2 agree (ckeep) drew
-  within 1 % of the energy of its parent without it (speed2), in 5 more sites.
+  38.5 fC (kshort). A conditional keeper, whose half that opposes the guard stage is cut off
+  once S0 and S2 agree on the new level (ckeep), drew within 1 % of the energy of its parent
+  without it (speed2), in 5 more sites.
 - Wider input PMOS alone (even84) cut the mean delay ratio to 1.66, but raised the input
   capacitance and energy ratios.
 
