@@ -47,8 +47,8 @@ build/block/. `make hardening` runs the hardening study of C2R and the kit latch
 widths, the keeper hold bench at every corner and the Metal3 aggressor bench, and rewrites
 doc/hardening_figures.rst. `make study` runs the C2R sizing study: every variant in study/c2r
 is built, extracted and run through the hardening, hold, half-flip, function, spacing and
-C-element benches beside the kit C-element, and doc/c2r_variants.rst is rewritten. It takes
-about an hour on 8 cores and is not part of `make test`.
+C-element benches beside the kit C-element, and doc/c2r_variants.rst is rewritten. Its run of
+2026-12-20 took about 50 minutes on 8 cores, and it is not part of `make test`.
 `bash .ci/run` does all of the above from a clean clone, as CI does.
 
 ## Sign-off
