@@ -7,18 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .characterise import BAND, RAMP, TAIL_COULOMBS, TAIL_SHARE
 from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
 
 KIT_AND, KIT_OR, KIT_AO = "sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_a21o_1"
 KIT = (KIT_AND, KIT_OR, KIT_AO)
 SLEW_NS = 0.05
 LOAD_PF = 0.005
-RAMP = 1 / 0.6
 START_NS = 1.0
 GAP_NS = 1.5
-BAND = 0.1
-TAIL_SHARE = 0.01
-TAIL_COULOMBS = 1e-15
 
 # in the first cycle A leads and B moves Y, in the second the other way round
 EVENTS = (("A", 1), ("B", 1), ("A", 0), ("B", 0), ("B", 1), ("A", 1), ("B", 0), ("A", 0))

@@ -14,15 +14,15 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import celem
+from . import celem, characterise, template
+from .hardening import HIGH
 from .template import ROOT
 
 VARIANTS = ROOT / "study" / "c2r"
 CONFIG = "signoff/plaid.toml"
-TYP = "typ_1p20V_25C"
-CORNERS = (TYP, "slow_1p08V_125C", "fast_1p32V_m40C")
+CORNERS = tuple(characterise.corners())
+TYP = CORNERS[0]
 BENCHES = ("qcrit_c2r", "hold_c2r", "half_flip_c2r", "function_c2r", "pairs_c2r", "celem_c2r")
-SITE_UM = 0.48
 ADOPTED = "base"
 # the variants weighed for adoption, run at every corner
 CANDIDATES = (ADOPTED, "fb80", "fb80g3", "p3n2", "p3n2k2", "even84")
@@ -57,12 +57,10 @@ def title(name):
 
 def _call(command, log, missed_ok=False):
     """Run a command; `signoff sim` exits with 1 when a row is missed, which a study records."""
-    started = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 and not (missed_ok and done.returncode == 1):
         raise StudyError(f"{' '.join(command)} failed; see {log}")
-    return time.monotonic() - started
 
 
 def read_values(path):
@@ -97,9 +95,9 @@ def build(name, folder, corners, cores):
         # a variant that the generator cannot lay out stays in the table with the reason
         lines = (done.stderr or done.stdout).strip().splitlines()
         raise LayoutError(lines[-1].removeprefix("plaid: C2R: ") if lines else "the generator failed")
-    return _call(["signoff", "sim", CONFIG, *BENCHES, "-D", f"build={folder}", "-D", f"source=study/c2r/{name}",
-                  "--corner", ",".join(corners), "--out", str(folder / "sim"), "-j", str(cores)],
-                 folder / "sim.log", missed_ok=True)
+    _call(["signoff", "sim", CONFIG, *BENCHES, "-D", f"build={folder}", "-D", f"source=study/c2r/{name}",
+           "--corner", ",".join(corners), "--out", str(folder / "sim"), "-j", str(cores)],
+          folder / "sim.log", missed_ok=True)
 
 
 def kit(folder, cores):
@@ -125,7 +123,7 @@ def sites(folder):
         if words[:2] == ["MACRO", "C2R"]:
             inside = True
         elif inside and words[:1] == ["SIZE"]:
-            return round(float(words[1]) / SITE_UM)
+            return round(float(words[1]) / template.load().site_width)
     raise StudyError(f"no size of C2R in {folder}/lef/plaid.lef")
 
 
@@ -170,10 +168,10 @@ def strike_runs(folder):
     return total
 
 
-def summary(name, values, corners, kit_figures, width, runs=0):
+def summary(name, values, corners, kit_figures, width, runs):
     ours = {figure: _row(values, f"c2r_{row}", TYP) for row, figure in CELEM_ROWS.items()}
-    return dict(runs=runs,
-        variant=name, title=title(name), sites=width, date=_today(), corners=list(corners),
+    return dict(
+        variant=name, title=title(name), sites=width, date=_today(), corners=list(corners), runs=runs,
         figures=ours, kit=kit_figures, ratios=celem.ratios(ours, kit_figures),
         least_fc=_row(values, "c2r_qcrit", TYP), output_flip_fc=_row(values, "c2r_output_flip", TYP),
         droop_pct=max(_row(values, "c2r_keeper_hold", corner) for corner in corners),
@@ -213,7 +211,7 @@ def table(folder, names):
             rows.append([result["variant"]] + [""] * 11 + ["; ".join(result["failed"])])
             continue
         ours, ratios = result["figures"], result["ratios"]
-        least = ("> " if result["least_fc"] >= celem_bound() else "") + _cell(result["least_fc"], 4)
+        least = ("> " if result["least_fc"] >= HIGH else "") + _cell(result["least_fc"], 4)
         rows.append([result["variant"], str(result["sites"]), _cell(ours["delay_rise_ps"]),
                      _cell(ours["delay_fall_ps"]), f"{ratios['delay_ratio']:.2f}",
                      _cell(max(ours[name] for name in celem.CAPS)), f"{ratios['input_cap_ratio']:.2f}",
@@ -258,11 +256,6 @@ def table(folder, names):
     for result in results:
         out += [f"{result['variant']}", f"   {result['title']}", ""]
     return "\n".join(out).rstrip() + "\n"
-
-
-def celem_bound():
-    from .hardening import HIGH
-    return HIGH
 
 
 def run_variant(name, folder, corners, cores, kit_figures):
