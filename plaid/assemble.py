@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import netlist, placer, primitives, rings, router
+from . import compact, netlist, placer, primitives, rings, router
 from .template import ROOT
 
 STAMP = datetime.datetime(2026, 1, 1)
@@ -53,17 +53,49 @@ class Unroutable(Exception):
 
 def build(name, template, cells_dir=None):
     subckt, spec = read_source(name, cells_dir)
+    limit = template.data["ring"]["contact_reach"]
+    ribs = []
+    # another rib goes where it brings the ring contact reach down most, until the reach holds;
+    # the pins are placed on Metal2 tracks afterwards, which moves the columns by little
+    cell = _trial(name, subckt, spec, template, ribs)
+    while cell.reach > limit + 1e-9:
+        best = None
+        for position in cell.placement.rib_positions():
+            if position in ribs:
+                continue
+            trial = _trial(name, subckt, spec, template, sorted(ribs + [position]))
+            if best is None or trial.reach < best.reach - 1e-9:
+                best, chosen = trial, position
+        if best is None or best.reach >= cell.reach - 1e-9:
+            raise CellError(f"{name}: ring Activ lies {cell.reach:.2f} um from a contact, past the reach of {limit} um, "
+                            f"and no rib between two groups brings it closer")
+        cell = best
+        ribs = sorted(ribs + [chosen])
+    cell = _with_pins(name, subckt, spec, template, ribs)
+    if cell.reach > limit + 1e-9:
+        raise CellError(f"{name}: ring Activ lies {cell.reach:.2f} um from a contact, past the reach of {limit} um")
+    return cell
+
+
+def _trial(name, subckt, spec, template, ribs):
+    try:
+        return _attempt(name, subckt, spec, template, {}, ribs)[0]
+    except Unroutable as error:
+        raise CellError(f"{name}: {error}") from None
+
+
+def _with_pins(name, subckt, spec, template, ribs):
     budget = template.data["router"]["pin_attempts"]
     tracks = template.data["pins"]["access_tracks"]
     choices = {}
     picked = {}
     order = []
-    # a pin with no Via1 site gets one of its columns moved onto a Metal2 track, with Metal2
-    # kept clear there; the candidates are tried in turn while the channel still routes
+    # a pin with no Via1 site gets one of its columns moved onto a Metal2 track, with a Via1 pad
+    # kept clear for it there; the candidates are tried in turn while the channel still routes
     for _ in range(budget):
         snap = {port: choices[port][picked[port]] for port in order}
         try:
-            cell, missing = _attempt(name, subckt, spec, template, snap)
+            cell, missing = _attempt(name, subckt, spec, template, snap, ribs)
         except Unroutable as error:
             if not order:
                 raise CellError(f"{name}: {error}") from None
@@ -81,7 +113,7 @@ def build(name, template, cells_dir=None):
         for port in new:
             choices[port] = [(column, k) for column in placer.pin_columns(rows, port) for k in tracks]
             if not choices[port]:
-                raise CellError(f"{name}: port {port} has no column shared by both rows to place on a Metal2 track")
+                raise CellError(f"{name}: port {port} has no column to place on a Metal2 track")
             picked[port] = 0
             order.append(port)
     else:
@@ -89,69 +121,141 @@ def build(name, template, cells_dir=None):
     raise CellError(f"{name}: no legal Via1 site on a Metal2 track for {', '.join(sorted(missing))}")
 
 
-def _attempt(name, subckt, spec, template, snap):
+def device_pins(template, placement, name):
+    """Router pins of every gate pad, contacted diffusion and rib strap, from the rows alone."""
     st = template.stack
+    r = template.rule
+    pins = []
+    for side, row in placement.rows.items():
+        for i, slot in enumerate(row):
+            if slot.kind == "gate":
+                cont = st.ngate_cont if side == "n" else st.pgate_cont
+                pins.append(router.Pin(i, side, slot.net, cont[0] - r("M1.c1"), cont[1] + r("M1.c1"), "gate"))
+            elif slot.kind == "sd" and slot.contacted:
+                activ = activ_span(template, side, slot.width)
+                lo, hi = primitives.strap(template, *activ, activ[0] if side == "n" else activ[1])
+                if slot.net == "VSS" and side == "n":
+                    lo = 0.0
+                elif slot.net == "VDD" and side == "p":
+                    hi = template.height
+                elif slot.net in ("VDD", "VSS"):
+                    raise CellError(f"{name}: {slot.net} on a {side.upper()}MOS diffusion")
+                pins.append(router.Pin(i, side, slot.net, lo, hi, "sd"))
+            elif slot.kind == "rib" and side == "n":
+                vss_top, vdd_bottom = rib_straps(template)
+                pins.append(router.Pin(i, "n", "VSS", 0.0, vss_top, "rib"))
+                pins.append(router.Pin(i, "p", "VDD", vdd_bottom, template.height, "rib"))
+    return pins
+
+
+def activ_span(template, side, width):
+    st = template.stack
+    if side == "n":
+        return st.nmos_activ[0], st.nmos_activ[0] + width
+    return st.pmos_activ[1] - width, st.pmos_activ[1]
+
+
+def rib_contacts(template):
+    """y of the contacts down a rib: on the ptap1 part from VSS up, on the ntap1 part from VDD down."""
+    r = template.rule
+    st = template.stack
+    pitch = r("Cnt.a") + r("Cnt.b")
+    top = st.ptap_inner[1] - r("Cnt.c") - r("Cnt.a") / 2
+    low = []
+    y = pitch
+    while y <= top + 1e-9:
+        low.append(y)
+        y = template.snap(y + pitch)
+    bottom = st.ntap_inner[0] + r("Cnt.c") + r("Cnt.a") / 2
+    high = []
+    y = template.snap(template.height - pitch)
+    while y >= bottom - 1e-9:
+        high.append(y)
+        y = template.snap(y - pitch)
+    return low, high
+
+
+def rib_straps(template):
+    """Top of a rib's VSS strap and bottom of its VDD strap."""
+    r = template.rule
+    low, high = rib_contacts(template)
+    reach = r("Cnt.a") / 2 + r("M1.c1")
+    return template.snap(low[-1] + reach), template.snap(high[-1] - reach)
+
+
+def _attempt(name, subckt, spec, template, snap, ribs=()):
     try:
-        placement = placer.place(subckt, spec, template, {port: column for port, (column, _) in snap.items()})
+        placement = placer.place(subckt, spec, template, ribs)
     except placer.PlaceError as error:
         raise CellError(str(error)) from None
+    fixed = spec.get("cell", {}).get("sites")
+    via = template.rule("V1.a") / 2 + template.rule("V1.c1")
+    pins = device_pins(template, placement, name)
+    for port, (column, k) in sorted(snap.items()):
+        y = template.snap(template.track_pitch * k)
+        pins.append(router.Pin(column, "a", port, y - via, y + via, "access"))
+    reserved = [(router.Track("metal2", template.snap(template.track_pitch * j)), column)
+                for column, k in snap.values() for j in (k - 1, k, k + 1)]
+    routing = route(template, pins, reserved)
+
+    if fixed:
+        width = template.snap(fixed * template.site_width)
+        count = len(placement.rows["n"])
+        placement.xs = [template.snap(width * (i + 1) / (count + 1)) for i in range(count)]
+        placement.width, placement.sites = width, fixed
+    else:
+        columns = {column for column, _ in snap.values()}
+        placement.xs, placement.width, placement.sites = compact.columns(placement, routing, pins, template, columns)
+    placement.snapped = {port: column for port, (column, _) in snap.items()}
     width = placement.width
     xs = placement.xs
+
     shapes = primitives.Shapes(template)
     taps, tap_contacts = _rings(shapes, template, width, placement)
+    _draw_devices(shapes, template, placement)
+    _draw_routes(shapes, template, xs, routing, pins)
+    _draw_pmos_psd(shapes, template, width, placement)
+    anchors, missing = _pins(shapes, template, width, subckt)
 
-    pins = []
+    shapes.add("prBoundary", 0, 0, width, template.height)
+    measured = rings.reach(taps, tap_contacts, template.data["ring"]["reach_step"])
+    cell = Cell(name, subckt, spec, placement, routing, shapes, width, list(subckt.ports), measured, anchors)
+    return cell, missing
+
+
+def route(template, pins, reserved=()):
+    """Route on GatPoly and Metal1 alone, and with Metal2 trunks only if that fails."""
+    steps = template.data["router"]["steps"]
+    try:
+        return router.Router(template, pins, steps, reserved, layers=("poly", "metal1")).route()
+    except router.RouteError:
+        pass
+    try:
+        return router.Router(template, pins, steps, reserved).route()
+    except router.RouteError as error:
+        raise Unroutable(str(error)) from None
+
+
+def _draw_devices(shapes, template, placement):
+    st = template.stack
+    xs = placement.xs
+    half = template.columns["sd_half"]
     for side, row in placement.rows.items():
         chains = {}
         for i, slot in enumerate(row):
             if slot.kind in ("sd", "gate"):
                 chains.setdefault(slot.chain, []).append(i)
-        for chain, members in chains.items():
-            w = row[members[0]].width
-            activ = (st.nmos_activ[0], st.nmos_activ[0] + w) if side == "n" else (st.pmos_activ[1] - w, st.pmos_activ[1])
-            half = template.columns["sd_half"]
+        for chain, members in sorted(chains.items()):
+            activ = activ_span(template, side, row[members[0]].width)
             shapes.add("Activ", xs[members[0]] - half, activ[0], xs[members[-1]] + half, activ[1])
             for i in members:
                 slot = row[i]
                 if slot.kind == "gate":
                     poly = st.ngate_poly if side == "n" else st.pgate_poly
                     cont = st.ngate_cont if side == "n" else st.pgate_cont
-                    lo, hi = primitives.gate(shapes, xs[i], slot.length, activ, poly, cont)
-                    pins.append(router.Pin(i, side, slot.net, lo, hi, "gate"))
+                    primitives.gate(shapes, xs[i], slot.length, activ, poly, cont)
                 elif slot.contacted:
-                    lo, hi = primitives.source_drain(shapes, xs[i], activ[0], activ[1])
-                    if slot.net == "VSS" and side == "n":
-                        lo = 0.0
-                    elif slot.net == "VDD" and side == "p":
-                        hi = template.height
-                    elif slot.net in ("VDD", "VSS"):
-                        raise CellError(f"{name}: {slot.net} on a {side.upper()}MOS diffusion")
-                    pins.append(router.Pin(i, side, slot.net, lo, hi, "sd"))
-
-    reserved = [r for port, (column, k) in sorted(snap.items()) for r in _reserve(template, xs, column, k)]
-    try:
-        routing = router.Router(template, xs, pins, limit=template.data["router"]["steps"], reserved=reserved).route()
-    except router.RouteError as error:
-        raise Unroutable(str(error)) from None
-    _draw_routes(shapes, template, xs, routing)
-    _draw_pmos_psd(shapes, template, width, placement)
-    anchors, missing = _pins(shapes, template, width, subckt)
-
-    shapes.add("prBoundary", 0, 0, width, template.height)
-    limit = template.data["ring"]["contact_reach"]
-    measured = rings.reach(taps, tap_contacts, template.data["ring"]["reach_step"])
-    if measured > limit + 1e-9:
-        raise CellError(f"{name}: ring Activ lies {measured:.2f} um from a contact, past the reach of {limit} um; add a rib")
-    cell = Cell(name, subckt, spec, placement, routing, shapes, width, list(subckt.ports), measured, anchors)
-    return cell, missing
-
-
-def _reserve(template, xs, column, k):
-    """Keep all Metal2 clear of a Via1 site on a snapped pin column, on track k and the two beside it."""
-    r = template.rule
-    half = r("V1.a") / 2 + r("M2.c1")
-    x = xs[column]
-    return [("", router.Track("metal2", template.snap(template.track_pitch * j)), x - half, x + half) for j in (k - 1, k, k + 1)]
+                    primitives.source_drain(shapes, xs[i], activ[0], activ[1], activ[0] if side == "n" else activ[1])
 
 
 def _rings(shapes, template, width, placement):
@@ -195,30 +299,19 @@ def _rings(shapes, template, width, placement):
     ribs = [placement.xs[i] for i, slot in enumerate(placement.rows["n"]) if slot.kind == "rib"]
     rib_half = template.data["ring"]["rib_activ"] / 2
     cont = r("Cnt.a")
-    pitch = cont + r("Cnt.b")
+    low, high = rib_contacts(template)
+    vss_top, vdd_bottom = rib_straps(template)
     for x in ribs:
         # a rib closer than Act.b to a ring side is merged with it
         left = x - rib_half if x - rib_half - half >= r("Act.b") - 1e-9 else -half
         right = x + rib_half if width - half - x - rib_half >= r("Act.b") - 1e-9 else width + half
         strip(left, st.ptap_outer[0], right, st.ptap_inner[1], "p")
         strip(left, st.ntap_inner[0], right, st.ntap_outer[1], "n")
-        top = st.ptap_inner[1] - r("Cnt.c") - cont / 2
-        y = pitch
-        last = None
-        while y <= top + 1e-9:
+        for y in low + high:
             primitives.contact(shapes, x, y)
             contacts.append(shapes.rects["Cont"][-1])
-            last = y
-            y = template.snap(y + pitch)
-        shapes.add("Metal1", x - cont / 2, 0, x + cont / 2, last + cont / 2 + r("M1.c1"), "VSS")
-        bottom = st.ntap_inner[0] + r("Cnt.c") + cont / 2
-        y = template.snap(template.height - pitch)
-        while y >= bottom - 1e-9:
-            primitives.contact(shapes, x, y)
-            contacts.append(shapes.rects["Cont"][-1])
-            last = y
-            y = template.snap(y - pitch)
-        shapes.add("Metal1", x - cont / 2, last - cont / 2 - r("M1.c1"), x + cont / 2, template.height, "VDD")
+        shapes.add("Metal1", x - cont / 2, 0, x + cont / 2, vss_top, "VSS")
+        shapes.add("Metal1", x - cont / 2, vdd_bottom, x + cont / 2, template.height, "VDD")
 
     # contacts under the rails, clear of the ribs
     step = template.data["ring"]["contact_pitch"]
@@ -250,17 +343,20 @@ def _draw_pmos_psd(shapes, template, width, placement):
             shapes.add("pSD", x0, st.pmos_psd[0], x1, st.pmos_psd[1])
 
 
-def _draw_routes(shapes, template, xs, routing):
+def _draw_routes(shapes, template, xs, routing, pins):
     r = template.rule
     lane = r("M1.a") / 2
-    min_length = r("M1.d") / r("M1.a")
-    for (column, side), (net, lo, hi) in sorted(routing.lanes.items()):
-        if hi - lo < min_length:
-            if side == "n":
-                lo = hi - min_length
-            else:
-                hi = lo + min_length
-        shapes.add("Metal1", xs[column] - lane, lo, xs[column] + lane, hi, net)
+    ribs = {(p.column, p.net) for p in pins if p.kind == "rib"}
+    for (column, net), path in sorted(routing.lanes.items()):
+        x = xs[column]
+        if (column, net) not in ribs:
+            for lo, hi in path.metal1:
+                shapes.add("Metal1", x - lane, lo, x + lane, hi, net)
+        for y in path.vias:
+            primitives.via1(shapes, x, y, net)
+        if path.metal2:
+            half = r("M2.a") / 2
+            shapes.add("Metal2", x - half, path.metal2[0], x + half, path.metal2[1], net)
 
     spans = {}
     for seg in routing.segments:
@@ -278,13 +374,13 @@ def _draw_routes(shapes, template, xs, routing):
             if track.layer == "metal2":
                 half = r("M2.a") / 2
                 shapes.add("Metal2", lo, track.y - half, hi, track.y + half, net)
+            elif track.layer == "metal1":
+                shapes.add("Metal1", lo, track.y - lane, hi, track.y + lane, net)
             else:
                 half = r("Cnt.a") / 2 + r("Cnt.d")
                 shapes.add("GatPoly", lo, track.y - half, hi, track.y + half)
     for column, net, track in routing.landings:
-        if track.layer == "metal2":
-            primitives.via1(shapes, xs[column], track.y, net)
-        else:
+        if track.layer == "poly":
             primitives.contact(shapes, xs[column], track.y)
 
 

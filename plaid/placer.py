@@ -1,7 +1,8 @@
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .netlist import Device
+
 
 class PlaceError(Exception):
     pass
@@ -21,10 +22,16 @@ class Slot:
 @dataclass
 class Placement:
     rows: dict  # "n" and "p": list of Slot, equal lengths
-    xs: list  # x of every slot column
-    width: float
-    sites: int
-    snapped: dict  # port -> column placed on a Metal2 track
+    boundaries: list  # first column after each boundary between two entries of the order
+    xs: list = field(default_factory=list)  # x of every column, set by the compactor
+    width: float = 0.0
+    sites: int = 0
+    snapped: dict = field(default_factory=dict)  # port -> column placed on a Metal2 track
+    order: list = field(default_factory=list)  # ("group", (index, mirrored)) or ("rib", None), as placed
+
+    def rib_positions(self):
+        """Positions in the order before which another rib can go: between two groups."""
+        return [k for k in range(1, len(self.order)) if self.order[k][0] == self.order[k - 1][0] == "group"]
 
 
 def _fingers(device):
@@ -66,8 +73,8 @@ def _breaks(order):
 def _open_side(device, order, index):
     """Orientation for a device after a break: face the next device where possible."""
     if index + 1 < len(order):
-        nxt = order[index + 1]
-        if device.source in (nxt.source, nxt.drain):
+        following = order[index + 1]
+        if device.source in (following.source, following.drain):
             return (device.drain, device.source)
     return (device.source, device.drain)
 
@@ -104,124 +111,197 @@ def _row_slots(devices, sides, chain_base):
     return slots, chain + 1
 
 
-def place(subckt, spec, template, snap=None):
+def _mirror(slots):
+    return list(reversed(slots))
+
+
+def _group_slots(subckt, group, index, by_name, used):
+    """The n and p slot sequences of one group, each in its own chain numbering from 0."""
+    seqs = {}
+    for side in ("n", "p"):
+        devices = []
+        for name in group.get(side, []):
+            if name not in by_name:
+                raise PlaceError(f"{subckt.name}: group {index + 1} names {name}, which is not in the schematic")
+            if name in used:
+                raise PlaceError(f"{subckt.name}: {name} is placed twice")
+            if by_name[name].kind != side:
+                raise PlaceError(f"{subckt.name}: {name} is not an {side.upper()}MOS device")
+            used.add(name)
+            devices.append(by_name[name])
+        if devices:
+            ordered, sides = order_chain(devices, group.get("order") == "euler")
+            seqs[side], _ = _row_slots(ordered, sides, 0)
+        else:
+            seqs[side] = []
+    return seqs
+
+
+def _append(row, seq, chain):
+    """Add a group's slots to a row. Where the row ends on the diffusion that the group starts
+    with, of the same net and width, the two share it. Returns the next free chain number."""
+    if not seq:
+        return chain
+    shared = bool(row) and row[-1].kind == "sd" and seq[0].kind == "sd" and row[-1].net == seq[0].net \
+        and abs(row[-1].width - seq[0].width) < 1e-9
+    if not shared and row and row[-1].kind not in ("gap", "rib"):
+        row.append(Slot("gap"))
+    numbers = {seq[0].chain: row[-1].chain} if shared else {}
+    for slot in seq[1:] if shared else seq:
+        copy = Slot(**vars(slot))
+        if copy.kind != "gap":
+            if slot.chain not in numbers:
+                numbers[slot.chain] = chain
+                chain += 1
+            copy.chain = numbers[slot.chain]
+        row.append(copy)
+    return chain
+
+
+def _assemble(parts, order, ribs):
+    """Rows from the groups' slot sequences in the given order. A rib goes before each group
+    position listed in ribs. Returns the rows and the column of every group boundary."""
+    rows = {"n": [], "p": []}
+    chains = {"n": 0, "p": 0}
+    boundaries = []
+    for position, entry in enumerate(order):
+        kind, value = entry
+        if position:
+            boundaries.append(max(len(rows["n"]), len(rows["p"])))
+        if kind == "rib" or position in ribs:
+            _pad(rows)
+            for side in rows:
+                if rows[side] and rows[side][-1].kind not in ("gap", "rib"):
+                    rows[side].append(Slot("gap"))
+            _pad(rows)
+            for side in rows:
+                rows[side].append(Slot("rib"))
+            if kind == "rib":
+                continue
+        index, mirrored = value
+        seqs = parts[index]
+        for side in rows:
+            seq = _mirror(seqs[side]) if mirrored else seqs[side]
+            chains[side] = _append(rows[side], seq, chains[side])
+        _pad(rows)
+    return rows, boundaries
+
+
+def _pad(rows):
+    size = max(len(rows["n"]), len(rows["p"]))
+    for side in rows:
+        rows[side] += [Slot("gap") for _ in range(size - len(rows[side]))]
+
+
+def _score(rows):
+    """Trunk length in columns, summed over nets, then the column count."""
+    spans = {}
+    for row in rows.values():
+        for i, slot in enumerate(row):
+            if slot.kind in ("sd", "gate") and slot.net not in ("VDD", "VSS") and (slot.kind == "gate" or slot.contacted):
+                lo, hi = spans.get(slot.net, (i, i))
+                spans[slot.net] = (min(lo, i), max(hi, i))
+    return sum(hi - lo for lo, hi in spans.values()), len(rows["n"])
+
+
+def place(subckt, spec, template, ribs=()):
+    """Rows of slots for a cell. With order = "search" in [cell], the groups between two rib
+    groups of the source are placed in the order, and each one either way round, that gives the
+    shortest trunks; else as the source lists them. ribs lists the positions in the order before
+    which another rib goes."""
     by_name = {d.name: d for d in subckt.devices}
     used = set()
-    rows = {"n": [], "p": []}
-    chain = 0
     groups = spec.get("group", [])
     if not groups and subckt.devices:
         raise PlaceError(f"{subckt.name}: the cell source has no [[group]]")
-    for index, group in enumerate(groups):
-        if group.get("rib"):
-            # a cell with no devices needs no gaps around its rib
-            padding = [Slot("gap")] if subckt.devices else []
-            for side in rows:
-                rows[side] += padding + [Slot("rib")] + padding
-            continue
-        seqs = {}
-        for side in ("n", "p"):
-            names = group.get(side, [])
-            devices = []
-            for name in names:
-                if name not in by_name:
-                    raise PlaceError(f"{subckt.name}: group {index + 1} names {name}, which is not in the schematic")
-                if name in used:
-                    raise PlaceError(f"{subckt.name}: {name} is placed twice")
-                if by_name[name].kind != side:
-                    raise PlaceError(f"{subckt.name}: {name} is not an {side.upper()}MOS device")
-                used.add(name)
-                devices.append(by_name[name])
-            if devices:
-                ordered, sides = order_chain(devices, group.get("order") == "euler")
-                seqs[side], chain = _row_slots(ordered, sides, chain)
-            else:
-                seqs[side] = []
-        length = max(len(s) for s in seqs.values())
-        for side in ("n", "p"):
-            seq = seqs[side] + [Slot("gap") for _ in range(length - len(seqs[side]))]
-            if rows[side] and rows[side][-1].kind != "gap" and seq and seq[0].kind != "gap":
-                rows[side].append(Slot("gap"))
-            rows[side] += seq
-        # keep both rows the same length after the break
-        size = max(len(rows["n"]), len(rows["p"]))
-        for side in rows:
-            rows[side] += [Slot("gap") for _ in range(size - len(rows[side]))]
-    missing = set(by_name) - used
-    if missing:
-        raise PlaceError(f"{subckt.name}: devices not placed: {', '.join(sorted(missing))}")
-
-    _mark_contacts(rows, subckt)
-    snap = dict(snap or {})
-    for port, column in snap.items():
-        if column not in pin_columns(rows, port):
-            raise PlaceError(f"{subckt.name}: column {column} is not shared by both rows on {port}")
     fixed = spec.get("cell", {}).get("sites")
     if subckt.devices and fixed:
         raise PlaceError(f"{subckt.name}: a cell with devices takes its width from its columns, not from [cell] sites")
     if not subckt.devices and not fixed:
         raise PlaceError(f"{subckt.name}: a cell without devices needs [cell] sites")
-    xs, width, sites = _columns(rows, template, set(snap.values()), fixed)
-    return Placement(rows=rows, xs=xs, width=width, sites=sites, snapped=snap)
+
+    parts = {}
+    fences = [[]]
+    for index, group in enumerate(groups):
+        if group.get("rib"):
+            fences.append(("rib", None))
+            fences.append([])
+            continue
+        parts[index] = _group_slots(subckt, group, index, by_name, used)
+        fences[-1].append(index)
+    missing = set(by_name) - used
+    if missing:
+        raise PlaceError(f"{subckt.name}: devices not placed: {', '.join(sorted(missing))}")
+    terminals = _terminals(subckt)
+    for seqs in parts.values():
+        for seq in seqs.values():
+            _mark_contacts(seq, terminals, set(subckt.ports))
+
+    budget = template.data["placer"]["orders"]
+    search = spec.get("cell", {}).get("order") == "search"
+    choices = []
+    for fence in fences:
+        if isinstance(fence, tuple):
+            choices.append([[fence]])
+            continue
+        if not search:
+            choices.append([[("group", (index, False)) for index in fence]])
+            continue
+        options = []
+        for perm in itertools.permutations(fence):
+            for flips in itertools.product((False, True), repeat=len(perm)):
+                options.append([("group", (index, flip)) for index, flip in zip(perm, flips)])
+                if len(options) >= budget:
+                    break
+            if len(options) >= budget:
+                break
+        choices.append(options or [[]])
+    # each fenced stretch is chosen on its own, the stretches before it as already chosen
+    order = []
+    for options in choices:
+        best = None
+        for option in options:
+            rows, _ = _assemble(parts, order + option, ())
+            _mark_all(rows, terminals, subckt)
+            score = _score(rows)
+            if best is None or score < best[0]:
+                best = (score, option)
+        order += best[1]
+
+    rows, boundaries = _assemble(parts, order, set(ribs))
+    _mark_all(rows, terminals, subckt)
+    return Placement(rows=rows, boundaries=boundaries, order=order)
 
 
-def pin_columns(rows, net):
-    """Columns where both rows carry the net, gate columns first."""
-    shared = []
-    for i, (n, p) in enumerate(zip(rows["n"], rows["p"])):
-        if n.net == net and p.net == net and n.kind == p.kind and (n.kind == "gate" or (n.contacted and p.contacted)):
-            shared.append((n.kind != "gate", i))
-    return [i for _, i in sorted(shared)]
-
-
-def _mark_contacts(rows, subckt):
-    """A shared diffusion needs no contact when it is a series node between its two neighbours only."""
+def _terminals(subckt):
     terminals = {}
     for d in subckt.devices:
         for net in (d.drain, d.source):
             terminals[net] = terminals.get(net, 0) + d.fingers
         terminals[d.gate] = terminals.get(d.gate, 0) + 100
-    ports = set(subckt.ports)
-    for side, row in rows.items():
-        for i, slot in enumerate(row):
-            if slot.kind != "sd":
-                continue
-            inner = 0 < i < len(row) - 1 and row[i - 1].kind == "gate" and row[i + 1].kind == "gate"
-            series = inner and terminals.get(slot.net, 0) == 2 and slot.net not in ports
-            slot.contacted = not series
+    return terminals
 
 
-def _columns(rows, template, snap, fixed=None):
-    """Column positions, cell width and sites. A fixed site count (cells without devices) spreads
-    the columns evenly."""
-    r = template.rule
-    pitch = template.pitch
-    count = len(rows["n"])
-    margin = template.columns["sd_margin"]
-    if fixed:
-        width = template.snap(fixed * template.site_width)
-        xs = [template.snap(width * (i + 1) / (count + 1)) for i in range(count)]
-        return xs, width, fixed
-    track_pitch = template.data["pins"]["metal2_pitch"]
-    track_offset = template.data["pins"]["metal2_offset"]
-    xs = [margin]
-    for i in range(1, count):
-        need = pitch
-        for row in rows.values():
-            a, b = row[i - 1], row[i]
-            for gate, other in ((a, b), (b, a)):
-                if gate.kind == "gate" and other.kind == "sd":
-                    need = max(need, gate.length / 2 + r("Cnt.f") + r("Cnt.a") / 2)
-        x = template.snap(xs[-1] + need)
-        if i in snap:
-            steps = -(-(x - track_offset - 1e-9) // track_pitch)
-            x = template.snap(track_offset + steps * track_pitch)
-        xs.append(x)
-    span = xs[-1] - xs[0]
-    sites = int(-(-(xs[-1] + margin - 1e-9) // template.site_width))
-    width = template.snap(sites * template.site_width)
-    if snap:
-        return xs, width, sites
-    # with nothing snapped, centre the columns in the cell
-    offset = template.snap((width - span) / 2 - xs[0])
-    return [template.snap(x + offset) for x in xs], width, sites
+def _mark_contacts(row, terminals, ports):
+    """A shared diffusion needs no contact when it is a series node between its two neighbours only."""
+    for i, slot in enumerate(row):
+        if slot.kind != "sd":
+            continue
+        inner = 0 < i < len(row) - 1 and row[i - 1].kind == "gate" and row[i + 1].kind == "gate"
+        series = inner and terminals.get(slot.net, 0) == 2 and slot.net not in ports
+        slot.contacted = not series
+
+
+def _mark_all(rows, terminals, subckt):
+    for row in rows.values():
+        _mark_contacts(row, terminals, set(subckt.ports))
+
+
+def pin_columns(rows, net):
+    """Columns with a pin of the net: those where both rows carry it first, then gates, then diffusions."""
+    found = []
+    for i, (n, p) in enumerate(zip(rows["n"], rows["p"])):
+        carried = [s for s in (n, p) if s.net == net and (s.kind == "gate" or (s.kind == "sd" and s.contacted))]
+        if carried:
+            found.append((len(carried) < 2, carried[0].kind != "gate", i))
+    return [i for *_, i in sorted(found)]

@@ -50,14 +50,31 @@ def via1(shapes, x, y, net):
     shapes.add("Metal1", x - side, y - cap, x + side, y + cap, net)
 
 
-def source_drain(shapes, x, lo, hi):
-    """Contacts down a source/drain diffusion from lo to hi, with their Metal1 strap. Returns the strap."""
-    r = shapes.template.rule
-    half = r("Cnt.a") / 2
+def diffusion_contacts(template, lo, hi, outer):
+    """Centres of the contacts down a source/drain diffusion from lo to hi, as many as fit, packed
+    at its outer end (lo or hi), so that a narrow device leaves room for Metal1 over its inner end."""
+    r = template.rule
     ys = contacts_along(lo, hi, r("Cnt.a"), r("Cnt.b"), r("Cnt.c"))
-    for y in ys:
-        contact(shapes, x, y)
+    pitch = r("Cnt.a") + r("Cnt.b")
+    if outer == lo:
+        first = lo + r("Cnt.c") + r("Cnt.a") / 2
+        return [template.snap(first + k * pitch) for k in range(len(ys))]
+    last = hi - r("Cnt.c") - r("Cnt.a") / 2
+    return [template.snap(last - k * pitch) for k in reversed(range(len(ys)))]
+
+
+def strap(template, lo, hi, outer):
+    """Metal1 span of the contacts down a source/drain diffusion from lo to hi."""
+    r = template.rule
+    half = r("Cnt.a") / 2
+    ys = diffusion_contacts(template, lo, hi, outer)
     return (ys[0] - half - r("M1.c1"), ys[-1] + half + r("M1.c1"))
+
+
+def source_drain(shapes, x, lo, hi, outer):
+    """Contacts down a source/drain diffusion from lo to hi. Their Metal1 is the router's lane."""
+    for y in diffusion_contacts(shapes.template, lo, hi, outer):
+        contact(shapes, x, y)
 
 
 def gate(shapes, x, length, activ, pad_poly, pad_cont):

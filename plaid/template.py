@@ -47,7 +47,6 @@ class Template:
         self.track_pitch = data["row"]["track_pitch"]
         self.site_width = data["site"]["width"]
         self.rail_width = data["rails"]["width"]
-        self.pitch = data["columns"]["pitch"]
         self.layers = {name: tuple(v) for name, v in data["layers"].items()}
         self.stack = self._derive_stack()
         self.columns = self._derive_columns()
@@ -125,6 +124,16 @@ class Template:
                 raise TemplateError(f"poly track at {y} um leaves the channel by Gat.d")
             if y - r("Cnt.a") / 2 - channel_bottom < r("Cnt.e") - 1e-9 or channel_top - y - r("Cnt.a") / 2 < r("Cnt.e") - 1e-9:
                 raise TemplateError(f"contact on poly track {y} um lies under Cnt.e from the ring")
+        # a Metal1 track lies between the two rows of gate pads, or above the PMOS ones
+        n_pad = ncont_top + r("M1.c1")
+        p_pad = (pcont_bottom - r("M1.c1"), pcont_top + r("M1.c1"))
+        vdd_rail = self.height - self.rail_width / 2
+        for y in st["metal1_tracks"]:
+            lo, hi = y - r("M1.a") / 2, y + r("M1.a") / 2
+            between = lo - n_pad >= r("M1.b") - 1e-9 and p_pad[0] - hi >= r("M1.b") - 1e-9
+            above = lo - p_pad[1] >= r("M1.b") - 1e-9 and vdd_rail - hi >= r("M1.b") - 1e-9
+            if not (between or above):
+                raise TemplateError(f"Metal1 track at {y} um lies under M1.b from a gate pad or the VDD rail")
 
         return Stack(
             ptap_outer=ptap_outer,
@@ -159,12 +168,6 @@ class Template:
         p_psd = max(ring_half + r("pSD.d1"), r("pSD.b") / 2)
         p_sd = p_psd + r("pSD.c") + sd_half
         p_gate = p_psd + r("pSD.i")
-        landing = r("V1.a") / 2 + r("V1.c")
-        lane = r("M1.a") / 2
-        if self.pitch < lane + r("M1.b") + landing - 1e-9:
-            raise TemplateError(f"column pitch {self.pitch} um is too small for a Via1 landing beside a lane (M1.b)")
-        if self.pitch < sd_half - r("Cnt.c") + r("Cnt.f") + r("Gat.a") / 2 - 1e-9:
-            raise TemplateError(f"column pitch {self.pitch} um puts a contact under Cnt.f from its gate")
         return {
             "sd_margin": self.snap(max(n_sd, p_sd)),
             "gate_margin": self.snap(max(n_gate, p_gate)),
