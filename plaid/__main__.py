@@ -38,8 +38,10 @@ def main(argv=None):
 
     for cell in built:
         assemble.write_gds(cell, tech, out / "gds" / f"{cell.name}.gds")
+        across, up = assemble.metal2_area(cell)
         print(f"{cell.name}: {cell.placement.sites} sites, {len(cell.subckt.devices)} devices, "
-              f"ring reach {cell.reach:.2f} um, {cell.routing.steps} routing steps")
+              f"ring reach {cell.reach:.2f} um, {cell.routing.steps} routing steps, "
+              f"Metal2 {across:.3f} um2 across and {up:.3f} um2 up")
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / "plaid.lef").write_text(lef.library(built, tech))
     (out / "cdl").mkdir(parents=True, exist_ok=True)

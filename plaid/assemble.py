@@ -479,6 +479,18 @@ def _covers(box, x, y):
     return box[0] <= x + 1e-9 and x <= box[2] + 1e-9 and box[1] <= y + 1e-9 and y <= box[3] + 1e-9
 
 
+def metal2_area(cell):
+    """Metal2 area in um2 of the cell's shapes longer across than up, and of the others."""
+    across = up = 0.0
+    for box in cell.shapes.rects.get("Metal2", []):
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        if box[2] - box[0] > box[3] - box[1]:
+            across += area
+        else:
+            up += area
+    return round(across, 4), round(up, 4)
+
+
 def write_gds(cell, template, path):
     library = gdstk.Library("PLAID", unit=1e-6, precision=1e-9)
     top = library.new_cell(cell.name)

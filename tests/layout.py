@@ -7,6 +7,7 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1_pin": (8, 2),
     "Metal1_text": (8, 25),
+    "Metal2": (10, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
 }

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from plaid import rings
+from plaid import assemble, rings
 from plaid.__main__ import library_cells, main
 
 from layout import Layout
@@ -163,18 +163,52 @@ def test_reach_without_activ_fails():
         rings.reach([], [])
 
 
-def test_cell_without_ribs_is_refused(tmp_path, capsys):
-    # C2R's own source with its rib groups taken out
+def test_ribs_are_added_where_the_reach_needs_them(tmp_path, tech):
+    # C2R's own source with its rib group taken out
     root = Path(__file__).resolve().parent.parent / "cells"
     cells = tmp_path / "cells"
     cells.mkdir()
     (cells / "C2R.cdl").write_text((root / "C2R.cdl").read_text())
     blocks = (root / "C2R.toml").read_text().split("\n\n")
     (cells / "C2R.toml").write_text("\n\n".join(b for b in blocks if "rib = true" not in b))
+    cell = assemble.build("C2R", tech, cells)
+    assert cell.reach <= tech.data["ring"]["contact_reach"]
+    assert sum(1 for slot in cell.placement.rows["n"] if slot.kind == "rib") >= 2
+
+
+def test_cell_with_no_room_for_a_rib_is_refused(tmp_path, capsys):
     out = tmp_path / "out"
-    assert main(["C2R", "--cells-dir", str(cells), "--out", str(out)]) == 1
-    assert "past the reach" in capsys.readouterr().err
+    cases = Path(__file__).resolve().parent / "cases" / "long"
+    assert main(["LONG", "--cells-dir", str(cases), "--out", str(out)]) == 1
+    assert "past the reach of 5.0 um, and no rib between two groups brings it closer" in capsys.readouterr().err
     assert not out.exists()
+
+
+def metal2(gds):
+    """Metal2 area in um2 of shapes longer across than up, and of the others."""
+    across = up = 0.0
+    for box in gds.boxes(gds.region("Metal2")):
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        if box[2] - box[0] > box[3] - box[1]:
+            across += area
+        else:
+            up += area
+    return round(across, 4), round(up, 4)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_metal2_counted_from_the_gds(built, name):
+    cell = built[1][name]
+    assert metal2(read(built, name)) == pytest.approx(assemble.metal2_area(cell), abs=1e-3)
+
+
+# held so that a change of the cells' Metal2 shows in review
+HELD_METAL2 = {"INV_X1": (0.0, 0.0), "C2R": (18.406, 0.34)}
+
+
+@pytest.mark.parametrize("name", sorted(HELD_METAL2))
+def test_metal2_held(built, name):
+    assert metal2(read(built, name)) == pytest.approx(HELD_METAL2[name], abs=1e-3)
 
 
 def test_builds_are_byte_equal(built, tmp_path):

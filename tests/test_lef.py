@@ -93,8 +93,9 @@ def test_gate_area_is_the_sum_of_the_driven_gates():
 
 
 def test_inverter_diffusion_area_by_hand():
-    # Y of INV_X1: one contact column each side, from the gate edge to the Activ end
+    # Y of INV_X1: one contact column each side, from the gate edge to the Activ end; the Y and A
+    # lanes both cross the channel, so their columns lie a lane, M1.b and a lane apart
     found = macros(LEF)["INV_X1"]["antenna"]
-    length = 0.40 - 0.13 / 2 + 0.15
+    length = (0.08 + 0.18 + 0.08) - 0.13 / 2 + 0.15
     assert found[("Y", "ANTENNADIFFAREA")] == pytest.approx(length * (0.74 + 1.12), abs=1e-4)
     assert ("A", "ANTENNADIFFAREA") not in found

@@ -81,62 +81,78 @@ def test_series_node_is_not_contacted(tech):
     slots = [s for row in placement.rows.values() for s in row if s.kind == "sd"]
     assert not [s for s in slots if s.net == "s0n" and s.contacted]
     assert all(s.contacted for s in slots if s.net in ("S0", "Y", "VDD", "VSS"))
-    assert len(placement.rows["n"]) == len(placement.rows["p"]) == len(placement.xs)
+    assert len(placement.rows["n"]) == len(placement.rows["p"])
 
 
-def test_snapped_columns_land_on_metal2_tracks(tech):
+def test_snapped_column_lands_on_a_metal2_track(tech):
     cell, spec = c2r_source()
     rows = placer.place(cell, spec, tech).rows
-    snap = {"A": placer.pin_columns(rows, "A")[0], "Y": placer.pin_columns(rows, "Y")[0]}
-    placement = placer.place(cell, spec, tech, snap)
+    column = placer.pin_columns(rows, "A")[0]
+    built, missing = assemble._attempt("C2R", cell, spec, tech, {"A": (column, 5)})
     pins = tech.data["pins"]
-    for port, column in placement.snapped.items():
-        x = placement.xs[column]
-        steps = (x - pins["metal2_offset"]) / pins["metal2_pitch"]
-        assert abs(steps - round(steps)) < 1e-6
-        assert placement.rows["n"][column].net == placement.rows["p"][column].net == port
-    for a, b in zip(placement.xs, placement.xs[1:]):
-        assert b - a >= tech.pitch - 1e-9
+    steps = (built.placement.xs[column] - pins["metal2_offset"]) / pins["metal2_pitch"]
+    assert abs(steps - round(steps)) < 1e-6
+    assert "A" not in missing and built.anchors["A"] == pytest.approx((built.placement.xs[column], 2.1))
 
 
-def test_gate_columns_come_first(tech):
+def test_pin_columns_put_both_rows_first_then_gates(tech):
     cell, spec = c2r_source()
     rows = placer.place(cell, spec, tech).rows
-    kinds = [rows["n"][i].kind for i in placer.pin_columns(rows, "Y")]
-    assert kinds == sorted(kinds, key=lambda kind: kind != "gate") and "gate" in kinds and "sd" in kinds
+    found = placer.pin_columns(rows, "Y")
+    both = [i for i in found if rows["n"][i].net == rows["p"][i].net == "Y"]
+    assert found[:len(both)] == both and both
+    rest = [rows["n"][i] if rows["n"][i].net == "Y" else rows["p"][i] for i in found[len(both):]]
+    kinds = [slot.kind for slot in rest]
+    assert kinds == sorted(kinds, key=lambda kind: kind != "gate")
+    assert placer.pin_columns(rows, "s0n") == []
 
 
-def test_column_not_shared_cannot_snap(tech):
+def test_group_shares_the_diffusion_it_starts_with(inverter, tech):
+    # the two inverter devices as two groups: the second starts on Y, where the first ends
+    one = placer.place(inverter, source([{"n": ["MN0"], "p": ["MP0"]}]), tech).rows
+    two = netlist.Subckt("INV2", ["A", "Y", "VDD", "VSS"], [
+        nmos("MN0", "Y", "A", "VSS"), nmos("MN1", "Z", "B", "Y")])
+    for side in ("p",):
+        two.devices += [Device("MP0", "Y", "A", "VDD", "VDD", "p", 1.12, 0.13)]
+    rows = placer.place(two, source([{"n": ["MN0"], "p": ["MP0"]}, {"n": ["MN1"]}]), tech).rows
+    assert [s.kind for s in rows["n"]] == ["sd", "gate", "sd", "gate", "sd"]
+    assert len({s.chain for s in rows["n"] if s.kind != "gap"}) == 1
+    assert [s.kind for s in one["n"]] == ["sd", "gate", "sd"]
+
+
+def test_order_search_shortens_the_trunks(tech):
+    # three inverters of a chain listed out of order: the search puts them in chain order
+    devices = []
+    for k, (a, y) in enumerate((("A", "X1"), ("X2", "Y"), ("X1", "X2"))):
+        devices += [nmos(f"MN{k}", y, a, "VSS"), Device(f"MP{k}", y, a, "VDD", "VDD", "p", 1.12, 0.13)]
+    chain = netlist.Subckt("CHAIN", ["A", "Y", "VDD", "VSS"], devices)
+    groups = [{"n": [f"MN{k}"], "p": [f"MP{k}"]} for k in range(3)]
+    spec = source(groups)
+    listed = placer._score(placer.place(chain, spec, tech).rows)
+    spec["cell"]["order"] = "search"
+    searched = placer.place(chain, spec, tech)
+    assert placer._score(searched.rows) < listed
+    assert [entry[1][0] for entry in searched.order] in ([0, 2, 1], [1, 2, 0])
+
+
+def test_rib_goes_before_the_position_asked_for(tech):
     cell, spec = c2r_source()
-    rows = placer.place(cell, spec, tech).rows
-    assert placer.pin_columns(rows, "s0r") == []
-    with pytest.raises(PlaceError, match="not shared"):
-        placer.place(cell, spec, tech, {"s0r": 2})
-
-
-def test_snapped_pins_keep_their_sites(tech):
-    from plaid import assemble
-
-    cell, spec = c2r_source()
-    rows = placer.place(cell, spec, tech).rows
-    snap = {"A": (placer.pin_columns(rows, "A")[0], 5), "Y": (placer.pin_columns(rows, "Y")[1], 6)}
-    built, missing = assemble._attempt("C2R", cell, spec, tech, snap)
-    assert not missing
-    metal2 = [box for box, _ in built.shapes.nets["Metal2"]]
-    for port, (column, k) in snap.items():
-        x, y = built.placement.xs[column], tech.track_pitch * k
-        assert not [b for b in metal2 if b[0] < x + 0.355 and b[2] > x - 0.355 and b[1] < y + 0.355 and b[3] > y - 0.355]
+    plain = placer.place(cell, spec, tech)
+    position = plain.rib_positions()[0]
+    ribbed = placer.place(cell, spec, tech, [position])
+    count = lambda rows: sum(1 for slot in rows["n"] if slot.kind == "rib")
+    assert count(ribbed.rows) == count(plain.rows) + 1
+    column = next(i for i, slot in enumerate(ribbed.rows["n"]) if slot.kind == "rib")
+    assert column <= plain.boundaries[position - 1] + 2
 
 
 def test_unroutable_candidate_moves_to_the_next(tech, monkeypatch):
-    from plaid import assemble
-
     seen = []
     real = assemble._attempt
 
-    def fake(name, subckt, spec, template, snap):
+    def fake(name, subckt, spec, template, snap, ribs=()):
         seen.append(dict(snap))
-        cell, missing = real(name, subckt, spec, template, snap)
+        cell, missing = real(name, subckt, spec, template, snap, ribs)
         if not snap:
             return cell, {"Y"}
         if snap["Y"][0] == placer.pin_columns(cell.placement.rows, "Y")[0]:
@@ -144,36 +160,37 @@ def test_unroutable_candidate_moves_to_the_next(tech, monkeypatch):
         return cell, set()
 
     monkeypatch.setattr(assemble, "_attempt", fake)
-    built = assemble.build("C2R", tech)
+    cell, spec = c2r_source()
+    built = assemble._with_pins("C2R", cell, spec, tech, [])
     columns = placer.pin_columns(built.placement.rows, "Y")
     assert [s.get("Y", (None,))[0] for s in seen] == [None, columns[0], columns[0], columns[0], columns[0], columns[1]]
     assert built.placement.snapped == {"Y": columns[1]}
 
 
 def test_pin_search_gives_up_after_its_budget(tech, monkeypatch):
-    from plaid import assemble
-
     real = assemble._attempt
 
-    def fake(name, subckt, spec, template, snap):
-        cell, missing = real(name, subckt, spec, template, snap)
+    def fake(name, subckt, spec, template, snap, ribs=()):
+        cell, missing = real(name, subckt, spec, template, snap, ribs)
         if not snap:
             return cell, {"Y"}
         raise assemble.Unroutable("planted")
 
     monkeypatch.setattr(assemble, "_attempt", fake)
-    # Y has 16 candidates, so the budget of 16 attempts runs out before them
+    cell, spec = c2r_source()
+    # Y has 16 candidates and the first attempt snaps nothing, so the 16 attempts run out first
+    assert len(placer.pin_columns(placer.place(cell, spec, tech).rows, "Y")) * 4 >= 16
     with pytest.raises(assemble.CellError, match="no pin placement found within 16 attempts"):
-        assemble.build("C2R", tech)
+        assemble._with_pins("C2R", cell, spec, tech, [])
 
 
 def test_cell_without_devices_takes_its_sites(tech):
     empty = netlist.Subckt("FILL", ["VDD", "VSS"])
-    placement = placer.place(empty, {"cell": {"sites": 3}}, tech)
-    assert placement.sites == 3 and placement.width == pytest.approx(1.44)
-    tap = placer.place(empty, {"cell": {"sites": 1}, "group": [{"rib": True}]}, tech)
-    assert [slot.kind for slot in tap.rows["n"]] == ["rib"]
-    assert tap.xs == [pytest.approx(0.24)]
+    fill, _ = assemble._attempt("FILL", empty, {"cell": {"sites": 3}}, tech, {})
+    assert fill.placement.sites == 3 and fill.width == pytest.approx(1.44)
+    tap, _ = assemble._attempt("TAP", empty, {"cell": {"sites": 1}, "group": [{"rib": True}]}, tech, {})
+    assert [slot.kind for slot in tap.placement.rows["n"]] == ["rib"]
+    assert tap.placement.xs == [pytest.approx(0.24)]
 
 
 def test_cell_without_devices_needs_sites(tech):

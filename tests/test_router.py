@@ -1,66 +1,135 @@
 import pytest
 
-from plaid.router import Pin, RouteError, Router
+from plaid import assemble
+from plaid.router import Pin, RouteError, Router, Track
 
 N_PAD = (1.31, 1.57)
 P_PAD = (3.09, 3.35)
+P_STRAP = (4.28, 4.54)
 
 
-def columns(count, pitch=0.40):
-    return [0.5 + pitch * i for i in range(count)]
+def rib(tech, column):
+    vss_top, vdd_bottom = assemble.rib_straps(tech)
+    return [Pin(column, "n", "VSS", 0.0, vss_top, "rib"), Pin(column, "p", "VDD", vdd_bottom, tech.height, "rib")]
+
+
+def apart(tech, routing):
+    """Every column's Metal1 and Metal2 of different nets keep M1.b and M2.b."""
+    spans = {}
+    for (column, net), lane in routing.lanes.items():
+        spans.setdefault((column, "metal1"), []).extend((net, lo, hi) for lo, hi in lane.metal1)
+        if lane.metal2:
+            spans.setdefault((column, "metal2"), []).append((net, *lane.metal2))
+    for seg in routing.segments:
+        if seg.track.layer == "metal1":
+            for column in range(seg.left + 1, seg.right):
+                spans.setdefault((column, "metal1"), []).append((seg.net, seg.track.y - 0.08, seg.track.y + 0.08))
+    space = {"metal1": tech.rule("M1.b"), "metal2": tech.rule("M2.b")}
+    for (column, layer), found in spans.items():
+        for i, (net, lo, hi) in enumerate(found):
+            for other, olo, ohi in found[i + 1:]:
+                if other != net:
+                    assert olo >= hi + space[layer] - 1e-9 or lo >= ohi + space[layer] - 1e-9, (column, net, other)
 
 
 def test_lower_net_goes_below_upper_net(tech):
-    # column 2 has net a at the bottom and net b at the top, so a's trunk must lie below b's
+    # column 2 has net a at the bottom and net b at the top
     pins = [
         Pin(0, "n", "a", *N_PAD, "gate"),
         Pin(2, "n", "a", *N_PAD, "gate"),
         Pin(2, "p", "b", *P_PAD, "gate"),
         Pin(4, "p", "b", *P_PAD, "gate"),
     ]
-    routing = Router(tech, columns(5), pins).route()
-    tracks = {seg.net: seg.track.y for seg in routing.segments}
-    assert tracks["a"] < tracks["b"]
-    low = routing.lanes[(2, "n")]
-    high = routing.lanes[(2, "p")]
-    assert high[1] - low[2] >= tech.rule("M1.b") - 1e-9
+    routing = Router(tech, pins).route()
+    apart(tech, routing)
+    assert all(seg.track.layer == "poly" for seg in routing.segments)
 
 
-def test_crossed_constraints_dogleg_at_own_pins(tech):
-    # a must lie below b at column 2 and above it at column 4; a's pin at column 3 takes the dogleg
-    pins = [
-        Pin(0, "n", "a", *N_PAD, "gate"),
-        Pin(2, "n", "a", *N_PAD, "gate"),
-        Pin(3, "n", "a", *N_PAD, "gate"),
-        Pin(4, "p", "a", *P_PAD, "gate"),
-        Pin(2, "p", "b", *P_PAD, "gate"),
-        Pin(4, "n", "b", *N_PAD, "gate"),
-    ]
-    routing = Router(tech, columns(5), pins).route()
-    for column in (2, 4):
-        low = routing.lanes[(column, "n")]
-        high = routing.lanes[(column, "p")]
-        assert high[1] - low[2] >= tech.rule("M1.b") - 1e-9
-    heights = {(seg.net, seg.left): seg.track.y for seg in routing.segments}
-    assert heights[("a", 2)] < heights[("b", 2)] < heights[("a", 3)]
+def test_shared_gate_lane_jumps_a_metal1_trunk(tech):
+    # columns 1 to 3 join an NMOS and a PMOS gate of nets x, y and z; net a can only cross them on
+    # Metal1 if their lanes jump it on Metal2
+    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(4, "n", "a", *N_PAD, "gate")]
+    for column, net in ((1, "x"), (2, "y"), (3, "z")):
+        pins += [Pin(column, "n", net, *N_PAD, "gate"), Pin(column, "p", net, *P_PAD, "gate")]
+    router = Router(tech, pins)
+    router.tracks = [Track("metal1", 2.17)]
+    routing = router.route()
+    apart(tech, routing)
+    assert [key for key in routing.jumps()] == [(1, "x"), (2, "y"), (3, "z")]
+    for column in (1, 2, 3):
+        lane = next(lane for (c, _), lane in routing.lanes.items() if c == column)
+        assert len(lane.vias) == 2 and lane.metal2[0] < 2.17 < lane.metal2[1]
 
 
-def test_cycle_without_a_pin_between_fails(tech):
-    # the same cycle with no pin of either net between the two columns: no dogleg column
-    pins = [
-        Pin(0, "n", "a", *N_PAD, "gate"),
-        Pin(2, "n", "a", *N_PAD, "gate"),
-        Pin(4, "p", "a", *P_PAD, "gate"),
-        Pin(2, "p", "b", *P_PAD, "gate"),
-        Pin(4, "n", "b", *N_PAD, "gate"),
-    ]
+def test_metal1_trunk_across_an_uncontacted_ring_side(tech):
+    # the rib in column 2 carries no contact between its straps, so Metal1 crosses it there
+    pins = [Pin(0, "p", "a", *P_STRAP, "sd"), Pin(4, "p", "a", *P_STRAP, "sd")] + rib(tech, 2)
+    router = Router(tech, pins)
+    router.tracks = [Track("metal1", 1.83)]
+    routing = router.route()
+    assert [(seg.track.layer, seg.track.y) for seg in routing.segments] == [("metal1", 1.83)]
+    apart(tech, routing)
+
+
+def test_metal1_crossing_refused_where_the_ring_has_a_contact(tech):
+    # the same crossing above the PMOS gate pads meets the rib's VDD strap and its contacts
+    pins = [Pin(0, "p", "a", *P_STRAP, "sd"), Pin(4, "p", "a", *P_STRAP, "sd")] + rib(tech, 2)
+    router = Router(tech, pins)
+    router.tracks = [Track("metal1", 3.61)]
+    with pytest.raises(RouteError, match="net a cannot be routed"):
+        router.route()
+
+
+def test_net_falls_back_to_metal2(tech):
+    # in columns 3 to 5 a gate joins a full-width PMOS diffusion, and a Via1 pad kept for the
+    # block router stops the lane from jumping, so no Metal1 trunk crosses them; three nets
+    # cross, two on the poly tracks and one on Metal2
+    pins = []
+    for column in (3, 4, 5):
+        net = f"x{column}"
+        pins += [Pin(column, "n", net, *N_PAD, "gate"), Pin(column, "p", net, 3.46, 4.54, "sd"),
+                 Pin(column, "a", net, 2.52 - 0.145, 2.52 + 0.145, "access")]
+    pins += [Pin(0, "n", "a", *N_PAD, "gate"), Pin(6, "n", "a", *N_PAD, "gate")]
+    pins += [Pin(0, "p", "b", *P_PAD, "gate"), Pin(6, "p", "b", *P_PAD, "gate")]
+    pins += [Pin(1, "n", "c", *N_PAD, "gate"), Pin(7, "n", "c", *N_PAD, "gate")]
     with pytest.raises(RouteError, match="cannot be routed"):
-        Router(tech, columns(5), pins).route()
+        Router(tech, pins, layers=("poly", "metal1")).route()
+    routing = assemble.route(tech, pins)
+    apart(tech, routing)
+    assert [seg.track.layer for seg in routing.segments].count("metal2") == 1
 
 
-def test_same_track_segments_keep_apart(tech):
+def test_unroutable_net_is_named(tech):
+    # two nets overlap and there is one track
+    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(2, "n", "a", *N_PAD, "gate"),
+            Pin(1, "n", "b", *N_PAD, "gate"), Pin(3, "n", "b", *N_PAD, "gate")]
+    router = Router(tech, pins)
+    router.tracks = [Track("poly", 2.13)]
+    with pytest.raises(RouteError, match="net b cannot be routed from column 1 to column 3 on any track"):
+        router.route()
+
+
+def test_overlapping_pins_are_unroutable(tech):
+    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(0, "a", "b", 1.4, 1.69, "access"), Pin(2, "n", "b", *N_PAD, "gate")]
+    with pytest.raises(assemble.Unroutable, match="pins of a, b overlap on Metal1 in column 0"):
+        assemble.route(tech, pins)
+
+
+def test_step_limit_fails(tech):
+    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(3, "n", "a", *N_PAD, "gate")]
+    with pytest.raises(RouteError, match="steps"):
+        Router(tech, pins, limit=0).route()
+
+
+def test_two_nets_in_one_column_side_fail(tech):
+    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(0, "n", "b", *N_PAD, "gate")]
+    with pytest.raises(RouteError, match="holds pins"):
+        Router(tech, pins)
+
+
+def test_same_track_segments_do_not_share_a_column(tech):
     pins = [Pin(i, "n", f"n{i // 2}", *N_PAD, "gate") for i in range(8)]
-    routing = Router(tech, columns(8), pins).route()
+    routing = Router(tech, pins).route()
     by_track = {}
     for seg in routing.segments:
         by_track.setdefault(seg.track, []).append(seg)
@@ -68,26 +137,3 @@ def test_same_track_segments_keep_apart(tech):
         segs.sort(key=lambda s: s.left)
         for a, b in zip(segs, segs[1:]):
             assert b.left > a.right
-
-
-def test_unroutable_channel_fails(tech):
-    # more nets crossing one column than there are tracks
-    count = 14
-    pins = []
-    for k in range(count):
-        pins.append(Pin(k, "n", f"n{k}", *N_PAD, "gate"))
-        pins.append(Pin(2 * count - k, "n", f"n{k}", *N_PAD, "gate"))
-    with pytest.raises(RouteError):
-        Router(tech, columns(2 * count + 1), pins).route()
-
-
-def test_step_limit_fails(tech):
-    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(3, "n", "a", *N_PAD, "gate")]
-    with pytest.raises(RouteError, match="steps"):
-        Router(tech, columns(4), pins, limit=0).route()
-
-
-def test_two_nets_in_one_column_side_fail(tech):
-    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(0, "n", "b", *N_PAD, "gate")]
-    with pytest.raises(RouteError, match="holds pins"):
-        Router(tech, columns(1), pins)
