@@ -65,3 +65,11 @@ def test_no_columns_fail(tech):
     placement = Placement(rows={"n": [], "p": []}, boundaries=[])
     with pytest.raises(compact.CompactError, match="no columns"):
         compact.columns(placement, Routing(segments=[]), [], tech)
+
+
+def test_lanes_of_one_net_in_two_columns_keep_apart(tech):
+    # their contacts would otherwise come under Cnt.b
+    rows = {"n": [Slot("gap"), Slot("gap")], "p": [Slot("gap"), Slot("gap")]}
+    routing = Routing(segments=[], lanes={(0, "a"): Lane(((1.0, 2.0),)), (1, "a"): Lane(((1.5, 3.0),))})
+    xs, _, _ = compact.columns(Placement(rows=rows, boundaries=[]), routing, [], tech)
+    assert xs[1] - xs[0] == pytest.approx(0.34)

@@ -87,6 +87,18 @@ def test_route_refuses_a_floating_pin(tmp_path, old, new, message):
     assert f"route: {message}" in result.stdout
 
 
+@pytest.mark.parametrize("utilisation, message", [
+    ("0", "route: ROW_UTILISATION must be a percentage above 0 and at most 100, not 0"),
+    ("100.01", "route: ROW_UTILISATION must be a percentage above 0 and at most 100, not 100.01"),
+    ("eighty", "route: ROW_UTILISATION must be a percentage above 0 and at most 100, not eighty"),
+    ("100", "sites for 100 % utilisation, cells take"),
+])
+def test_route_sizes_the_pipeline_core(tmp_path, utilisation, message):
+    # the pipeline links with every pin connected before its core is sized
+    result = route(tmp_path, ROW_NETLIST="flow/pipeline.v", ROW_TOP="pipeline", ROW_UTILISATION=utilisation)
+    assert message in result.stdout
+
+
 def tap_reach(text, height):
     """Farthest distance in um from a site's centre to a TAP's centre, along its own row or a neighbouring one."""
     units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
