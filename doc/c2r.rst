@@ -3,7 +3,7 @@ C2R
 
 C2R is the library's Muller C-element with reset. Y rises when A and B are both 1, falls
 when both are 0, and holds otherwise. RESET_B = 0 forces Y to 0 from any inputs. The cell
-is 53 sites wide (25.44 um) and holds 44 devices.
+is 42 sites wide (20.16 um) and holds 44 devices.
 
 Design
 ------
@@ -175,7 +175,10 @@ stay open on signoff/pending with its figures. The study found the following.
 - Wider input PMOS alone (even84) cut the mean delay ratio to 1.66, but raised the input
   capacitance and energy ratios.
 
-The figures point at the placement and the channel router as the next step.
+The figures point at the placement and the channel router as the next step. The study ran
+on the generator of commit 86a98fe, which drew the released cell in 53 sites. The generator
+now packs the columns from their shapes and routes on Metal1 too, so the widths in the
+variant table are those of that generator, not of the cell as it is drawn now.
 
 .. list-table:: The released cell at every corner, from ``make study``
    :header-rows: 1

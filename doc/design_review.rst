@@ -6,8 +6,8 @@ repository. R1 to R9 are the findings of the first review of the plan (three rev
 schematic-level runs and the kit's full DRC on planned rings, before any layout). L1 onward
 were found while the cells were built, A1 to A9 by the review of the generator and C2R,
 B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hardening
-study, K1 to K4 in characterisation with K5 to K11 by its review, and Z1 to Z7 in the C2R
-sizing study and its review. C1 to C6 are the cases of the second review of the plan, which
+study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in the C2R
+sizing study and its review, and G1 onward in the rework of the generator. C1 to C6 are the cases of the second review of the plan, which
 was made by reading only.
 
 A finding is closed when the test or run named in its row passes in CI. An open finding
@@ -136,37 +136,41 @@ Found while building
        sides only, the 5.0 um reach of the template is passed from 12 sites (ntap1 ring,
        5.005 um at 12 sites, 5.245 um at 13 and 5.96 um at 16, which is where the kit's
        6.0 um bites).
-     - The generator decides by the measured reach, not by a site count, and refuses a
-       cell that needs a rib it does not have. A cell source places its ribs. The measure
-       is an upper bound within one raster step (0.02 um, in tech/template.toml).
+     - The generator decides by the measured reach, not by a site count. A cell source
+       may place ribs of its own, and the generator adds one between two groups, where it
+       brings the reach down most, until the reach holds (G3). A cell with no such place is
+       refused. The measure is an upper bound within one raster step (0.02 um, in
+       tech/template.toml).
      - ``test_plain_ring_needs_a_rib_from_twelve_sites``,
-       ``test_cell_without_ribs_is_refused`` and ``test_reach_is_an_upper_bound``; the
-       figures come from rings.reach on plain rings at a 0.005 um step.
+       ``test_ribs_are_added_where_the_reach_needs_them``,
+       ``test_cell_with_no_room_for_a_rib_is_refused`` and ``test_reach_is_an_upper_bound``;
+       the figures come from rings.reach on plain rings at a 0.005 um step.
    * - L3
      - medium
      - The plan routes inside a cell on GatPoly and Metal1 trunks in the channel, with
        Metal2 only where that fails. Every gate and every contacted diffusion needs its
        own vertical Metal1 lane through the channel, so a Metal1 trunk would cross the
        lanes, and the channel holds two poly tracks.
-     - The router puts trunks on the two poly tracks first and then on Metal2 tracks 2 to
-       10, which are OBS in the LEF. Nets dogleg at their own pin columns only, so a
-       vertical constraint cycle with no pin of either net between its two columns does
-       not route, and the cell source must order the devices otherwise. INV_X1 uses no
-       Metal2, and C2R uses Metal2 for 25 of its 33 trunk segments. C2R does not route on the
-       two poly tracks alone, nor with Metal2 held to the four tracks over the channel.
+     - The router first put trunks on the two poly tracks and then on Metal2 tracks 2 to
+       10, which are OBS in the LEF, and C2R used Metal2 for 25 of its 33 trunk segments.
+       It now routes on GatPoly and Metal1 (G1), and a lane jumps a Metal1 trunk on a
+       vertical piece of Metal2. Nets dogleg at their own pin columns only, so a vertical
+       constraint cycle with no pin of either net between its two columns does not route.
+       INV_X1, BUF_X4 and TIE use no Metal2. C2R still needs horizontal Metal2 (G1).
      - signoff routed passes on the row of flow/ring.v (three C2R among 93 instances in
        five rows, at about a third of the core's area), which the detailed router closed
        after five iterations (4, 1, 1, 1 and 0 violations). A dense block is not shown yet.
    * - L4
      - low
-     - C2R is 53 sites wide (25.44 um, 128.2 um2); the first review had estimated about 20
-       sites. The column pitch is 0.40 um, set by a Via1 landing beside a lane (V1.c and
-       M1.b), and every gate takes two columns so that series nodes leave a free column
-       for the other row's lanes. Three ribs take nine more columns, and the third guard
-       stack of C3 four more.
-     - None yet. No limit applies to C2R's area, and the state-pair spacing gains from the
-       width.
-     - signoff lvs reports C2R.area_um2.
+     - C2R was 53 sites wide (25.44 um, 128.2 um2); the first review had estimated about 20
+       sites. The column pitch was a fixed 0.40 um, set by a Via1 landing beside a lane
+       (V1.c and M1.b), a diffusion break took a whole column, and three ribs took nine.
+     - The columns are now packed from the shapes on them (G2), so a gate and a contact
+       sit 0.34 um apart where both lanes cross the channel and a break takes Act.b. C2R
+       is 42 sites (101.6 um2) with three ribs. The goal c2r_area_ratio, at most 3.0
+       (38 sites), is not met.
+     - signoff lvs reports C2R.area_um2, and the goal c2r_area_ratio reads it. Open, on
+       signoff/pending with its figure.
    * - L5
      - low
      - The guard stage of the plan has two series devices of double width each side.
@@ -751,3 +755,91 @@ part in it and was given the plan, the issue, the change and its figures.
        only by mobility (C4).
      - The released widths stay, with the odd nodes' NMOS at 0.74 um.
      - None needed while the released cell stays. Closed.
+
+Generator rework
+----------------
+
+Found while the router, the placer and the compactor were rebuilt to leave Metal2 to the block
+router and to pack C2R tighter. The figures of C2R are from ``python -m plaid`` on this
+generator, and those of the blocks from ``make routing`` (doc/routing.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - G1
+     - high
+     - C2R ran its trunks on horizontal Metal2 across most of its width (19.1 um2 of
+       Metal2), against the vertical Metal2 of the kit's technology LEF, so a block router
+       could not cross a C2R on Metal2. About six nets (A, B, RESET_B, S1, S3 and S0 or
+       S2) run from one majority network to the other, and the S0 network adds its own
+       s0r, s0m and s0q, so nine nets cross one column there. The channel holds two poly
+       tracks and three Metal1 tracks, and two more Metal1 tracks lie above the PMOS gate
+       pads where the PMOS diffusions are 0.6 um wide. A poly landing's contact pad and a
+       jumping lane's Via1 pad each close the Metal1 tracks beside them in their column.
+     - Trunks run on GatPoly and Metal1, and a lane jumps another net's Metal1 trunk on a
+       vertical piece of Metal2 with a Via1 at each stop (a Via1 may sit on a poly
+       landing's contact). Horizontal Metal2 is used only when GatPoly and Metal1 cannot
+       close the cell. INV_X1, BUF_X4 and TIE use none. C2R does not route without it, and
+       the router still gives it to long nets: 18.4 um2 across and 0.34 um2 of vertical
+       jumps.
+     - ``test_metal2_held`` holds the figures of INV_X1 and C2R, counted from the GDS, and
+       the router cases in ``tests/test_router.py``. Open: the placement of the majority
+       networks and a search that gives Metal2 only to short local nets are the next step.
+   * - G2
+     - medium
+     - Every column sat on a 0.40 um grid, and a diffusion break or the space beside a rib
+       took whole columns, so C2R was 53 sites.
+     - The compactor places each column as close to the columns before it as their Metal1,
+       poly, Activ and Metal2 allow, with Cnt.f between a gate and a contacted diffusion,
+       and then centres the columns in whole sites. C2R is 42 sites.
+     - ``tests/test_compact.py`` and signoff drc, abutment and lvs on every cell. The goal
+       c2r_area_ratio (3.29 against 3.0) is open on signoff/pending.
+   * - G3
+     - low
+     - The cell source placed every rib, three in C2R, whether the reach needed it or not.
+     - The source of C2R keeps the rib that separates the state pairs, and the generator
+       adds ribs between groups until the reach holds. C2R gets two more, so it still has
+       three.
+     - ``test_ribs_are_added_where_the_reach_needs_them`` and
+       ``test_cell_with_no_room_for_a_rib_is_refused``. Closed.
+   * - G4
+     - medium
+     - A jumping lane's Metal1 at a pin was first grown to the least Metal1 area away from
+       the channel, into the VDD rail, so signoff lvs found s0q and s2q of C2R on VDD.
+     - A span grows away from the channel only to M1.b from the rail, and the other way for
+       the rest.
+     - ``test_short_span_stops_short_of_the_rails`` and signoff lvs. Closed.
+   * - G5
+     - medium
+     - The compactor first let the lanes of one net in neighbouring columns come together,
+       so TIE had poly landing contacts of TD under Cnt.b and Metal1 under M1.b.
+     - Metal1 in two columns keeps M1.b whatever its net.
+     - ``test_lanes_of_one_net_in_two_columns_keep_apart`` and signoff drc. Closed.
+   * - G6
+     - low
+     - The placer can order the groups between two ribs, each either way round, for the
+       shortest trunks in columns. On C2R that order gave 46 sites and 15.8 um2 of
+       horizontal Metal2, against 42 sites and 18.4 um2 for the source's order.
+     - A cell source asks for the search with ``order = "search"``. C2R does not.
+     - ``test_order_search_shortens_the_trunks``. Closed; the C2R figures are from
+       ``python -m plaid`` on both sources.
+   * - G7
+     - medium
+     - The aggressor bench (A6) bounds the coupling of block wires on Metal3 along the
+       storage nodes' Metal2 trunks. Parts of S0 to S3 now run on Metal1, where block Metal2
+       crosses them and block Metal3 runs along them with Metal2 free between.
+     - None yet. The bench still measures Metal2 only.
+     - Open.
+   * - G8
+     - medium
+     - The 4 by 8 C2R pipeline does not place at 80 % utilisation on either LEF. tapcell
+       leaves 41 sites between the taps of the first and last rows, and C2R is 53 sites
+       before and 42 after, so too few C2R fit.
+     - None in the cells yet. C2R at 38 sites or fewer would fit those gaps.
+     - ``make routing`` (doc/routing.rst). Open.
