@@ -6,7 +6,7 @@ module BUF_X4 (A, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.126585, 0.137218);
+    (A => Y) = (0.13046, 0.141917);
   endspecify
 endmodule
 
@@ -30,14 +30,14 @@ module C2R (A, B, RESET_B, Y);
   output Y;
   C2R_state state (Y, A, B, RESET_B);
   specify
-    $recrem(posedge RESET_B, negedge A &&& (B), 0.476074, -0.401016);
-    $recrem(posedge RESET_B, negedge B &&& (A), 0.456543, -0.390686);
-    if (B) (A => Y) = (0.341887, 0.341887);
-    if (~B) (A => Y) = (0.477563, 0.477563);
-    if (A) (B => Y) = (0.343524, 0.343524);
-    if (~A) (B => Y) = (0.468743, 0.468743);
-    (RESET_B => Y) = (0.381467, 0.34465);
-    if (A&B) (RESET_B => Y) = (0.381467, 0.381467);
+    $recrem(posedge RESET_B, negedge A &&& (B), 0.45166, -0.406131);
+    $recrem(posedge RESET_B, negedge B &&& (A), 0.432129, -0.386934);
+    if (B) (A => Y) = (0.349324, 0.349324);
+    if (~B) (A => Y) = (0.493098, 0.493098);
+    if (A) (B => Y) = (0.359185, 0.359185);
+    if (~A) (B => Y) = (0.49414, 0.49414);
+    (RESET_B => Y) = (0.381927, 0.347428);
+    if (A&B) (RESET_B => Y) = (0.381927, 0.381927);
   endspecify
 endmodule
 
@@ -58,7 +58,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.117728, 0.104904);
+    (A => Y) = (0.118417, 0.105477);
   endspecify
 endmodule
 
