@@ -130,6 +130,10 @@ class Router:
 
         self.at = {}
         for pin in pins:
+            if pin.side not in ("n", "p", "a") or pin.kind not in ("sd", "gate", "rib", "access") \
+                    or not pin.lo < pin.hi or pin.column < 0:
+                raise RouteError(f"pin of {pin.net} in column {pin.column} is not a pin: side {pin.side}, "
+                                 f"kind {pin.kind}, from {pin.lo} to {pin.hi} um")
             self.at.setdefault(pin.column, {}).setdefault(pin.net, []).append(pin)
         for column, nets in self.at.items():
             for side in ("n", "p"):

@@ -1,7 +1,12 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from plaid import assemble
 from plaid.router import Pin, RouteError, Router, Track
+
+CASES = Path(__file__).resolve().parent / "cases" / "router"
 
 N_PAD = (1.31, 1.57)
 P_PAD = (3.09, 3.35)
@@ -61,54 +66,6 @@ def test_shared_gate_lane_jumps_a_metal1_trunk(tech):
         assert len(lane.vias) == 2 and lane.metal2[0] < 2.17 < lane.metal2[1]
 
 
-def test_metal1_trunk_across_an_uncontacted_ring_side(tech):
-    # the rib in column 2 carries no contact between its straps, so Metal1 crosses it there
-    pins = [Pin(0, "p", "a", *P_STRAP, "sd"), Pin(4, "p", "a", *P_STRAP, "sd")] + rib(tech, 2)
-    router = Router(tech, pins)
-    router.tracks = [Track("metal1", 1.83)]
-    routing = router.route()
-    assert [(seg.track.layer, seg.track.y) for seg in routing.segments] == [("metal1", 1.83)]
-    apart(tech, routing)
-
-
-def test_metal1_crossing_refused_where_the_ring_has_a_contact(tech):
-    # the same crossing above the PMOS gate pads meets the rib's VDD strap and its contacts
-    pins = [Pin(0, "p", "a", *P_STRAP, "sd"), Pin(4, "p", "a", *P_STRAP, "sd")] + rib(tech, 2)
-    router = Router(tech, pins)
-    router.tracks = [Track("metal1", 3.61)]
-    with pytest.raises(RouteError, match="net a cannot be routed"):
-        router.route()
-
-
-def test_net_falls_back_to_metal2(tech):
-    # in columns 3 to 5 a gate joins a full-width PMOS diffusion, and a Via1 pad kept for the
-    # block router stops the lane from jumping, so no Metal1 trunk crosses them; three nets
-    # cross, two on the poly tracks and one on Metal2
-    pins = []
-    for column in (3, 4, 5):
-        net = f"x{column}"
-        pins += [Pin(column, "n", net, *N_PAD, "gate"), Pin(column, "p", net, 3.46, 4.54, "sd"),
-                 Pin(column, "a", net, 2.52 - 0.145, 2.52 + 0.145, "access")]
-    pins += [Pin(0, "n", "a", *N_PAD, "gate"), Pin(6, "n", "a", *N_PAD, "gate")]
-    pins += [Pin(0, "p", "b", *P_PAD, "gate"), Pin(6, "p", "b", *P_PAD, "gate")]
-    pins += [Pin(1, "n", "c", *N_PAD, "gate"), Pin(7, "n", "c", *N_PAD, "gate")]
-    with pytest.raises(RouteError, match="cannot be routed"):
-        Router(tech, pins, layers=("poly", "metal1")).route()
-    routing = assemble.route(tech, pins)
-    apart(tech, routing)
-    assert [seg.track.layer for seg in routing.segments].count("metal2") == 1
-
-
-def test_unroutable_net_is_named(tech):
-    # two nets overlap and there is one track
-    pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(2, "n", "a", *N_PAD, "gate"),
-            Pin(1, "n", "b", *N_PAD, "gate"), Pin(3, "n", "b", *N_PAD, "gate")]
-    router = Router(tech, pins)
-    router.tracks = [Track("poly", 2.13)]
-    with pytest.raises(RouteError, match="net b cannot be routed from column 1 to column 3 on any track"):
-        router.route()
-
-
 def test_overlapping_pins_are_unroutable(tech):
     pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(0, "a", "b", 1.4, 1.69, "access"), Pin(2, "n", "b", *N_PAD, "gate")]
     with pytest.raises(assemble.Unroutable, match="pins of a, b overlap on Metal1 in column 0"):
@@ -147,3 +104,46 @@ def test_short_span_stops_short_of_the_rails(tech):
     assert hi <= rail + 1e-9 and hi - lo == pytest.approx(tech.rule("M1.d") / tech.rule("M1.a"))
     lo, hi = router._stretch(0.5, 0.79, down=True)
     assert lo >= tech.rail_width / 2 + tech.rule("M1.b") - 1e-9
+
+
+def case(name):
+    with open(CASES / f"{name}.toml", "rb") as handle:
+        data = tomllib.load(handle)
+    pins = [Pin(*entry) for entry in data["pin"]]
+    tracks = [Track(layer, y) for layer, y in data.get("tracks", [])]
+    return pins, tracks, data["expect"]
+
+
+def route_case(tech, name):
+    pins, tracks, expect = case(name)
+    if not tracks:
+        return assemble.route(tech, pins), expect
+    router = Router(tech, pins)
+    router.tracks = tracks
+    return router.route(), expect
+
+
+@pytest.mark.parametrize("name", ["uncontacted_rib", "metal2_fallback"])
+def test_router_case_routes(tech, name):
+    routing, expect = route_case(tech, name)
+    apart(tech, routing)
+    layers = [seg.track.layer for seg in routing.segments]
+    if expect == "one metal2":
+        assert layers.count("metal2") == 1
+        pins, _, _ = case(name)
+        with pytest.raises(RouteError, match="cannot be routed"):
+            Router(tech, pins, layers=("poly", "metal1")).route()
+    else:
+        assert expect == "routes" and "metal2" not in layers
+
+
+@pytest.mark.parametrize("name", ["contacted_rib", "unroutable"])
+def test_router_case_names_the_net(tech, name):
+    _, _, expect = case(name)
+    with pytest.raises(RouteError, match=expect):
+        route_case(tech, name)
+
+
+def test_garbled_pin_fails(tech):
+    with pytest.raises(assemble.Unroutable, match="side q"):
+        route_case(tech, "garbled")
