@@ -7,7 +7,7 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
 
-.PHONY: all cells extract lib views row hardening study test pytest signoff clean
+.PHONY: all cells extract lib views row routing hardening study test pytest signoff clean
 
 all: cells extract lib row
 
@@ -41,6 +41,34 @@ row: cells
 	$(PYTHON) flow/tracks.py build/block/tracks.tcl
 	$(OPENROAD) -threads $(THREADS) -exit -no_init -log build/block/route.log flow/route.tcl
 	$(PYTHON) flow/merge.py
+
+# the row and the 4 by 8 C2R pipeline routed on the LEF of ROUTING_BEFORE and on the rebuilt one, and doc/routing.rst
+# each run leaves its exit status beside its log, so that one failed run still gets into the report
+# the pipeline does not place at ROUTING_UTILISATION, so it is routed again at ROUTING_LOW_UTILISATION.
+# No utilisation of 70, 60 and 50 % places it on both LEFs, and 50 % is the one where the before LEF places.
+ROUTING_BEFORE = 86a98fe
+ROUTING_UTILISATION = 80
+ROUTING_LOW_UTILISATION = 50
+routing_run = mkdir -p build/routing/$(1)/$(2) && $(PYTHON) flow/tracks.py build/routing/$(1)/$(2)/tracks.tcl && \
+	{ ROW_LEF=build/routing/$(1).lef ROW_NETLIST=flow/$(3).v ROW_TOP=$(3) ROW_OUT=build/routing/$(1)/$(2) $(4) \
+	$(OPENROAD) -threads $(THREADS) -exit -no_init flow/route.tcl > build/routing/$(1)/$(2)/route.log 2>&1; \
+	echo $$? > build/routing/$(1)/$(2)/status; }
+
+routing: cells
+	rm -rf build/routing
+	mkdir -p build/routing
+	git show $(ROUTING_BEFORE):lef/plaid.lef > build/routing/before.lef
+	cp build/lef/plaid.lef build/routing/after.lef
+	$(call routing_run,before,ring,ring)
+	$(call routing_run,before,pipeline,pipeline,ROW_UTILISATION=$(ROUTING_UTILISATION) ROW_REQUIRED=TAP)
+	$(call routing_run,before,pipeline_$(ROUTING_LOW_UTILISATION),pipeline,ROW_UTILISATION=$(ROUTING_LOW_UTILISATION) ROW_REQUIRED=TAP)
+	$(call routing_run,after,ring,ring)
+	$(call routing_run,after,pipeline,pipeline,ROW_UTILISATION=$(ROUTING_UTILISATION) ROW_REQUIRED=TAP)
+	$(call routing_run,after,pipeline_$(ROUTING_LOW_UTILISATION),pipeline,ROW_UTILISATION=$(ROUTING_LOW_UTILISATION) ROW_REQUIRED=TAP)
+	$(PYTHON) flow/route_figures.py report build/routing --block ring --block pipeline \
+		--block pipeline_$(ROUTING_LOW_UTILISATION)=pipeline --before $(ROUTING_BEFORE) \
+		--json build/routing/figures.json > build/routing/routing.rst
+	cp build/routing/routing.rst doc/routing.rst
 
 # hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, Metal3 aggressors, and their tables
 hardening: extract

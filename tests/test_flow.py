@@ -99,6 +99,19 @@ def test_route_sizes_the_pipeline_core(tmp_path, utilisation, message):
     assert message in result.stdout
 
 
+def test_route_gives_the_gaps_between_taps(tmp_path):
+    # a TAP is one site wide, and tapcell spaces those of the first and last rows by the 20 um tap distance
+    subprocess.run([sys.executable, "flow/tracks.py", str(tmp_path / "tracks.tcl")], cwd=ROOT, check=True)
+    result = route(tmp_path, ROW_NETLIST="flow/pipeline.v", ROW_TOP="pipeline", ROW_UTILISATION="80")
+    core = re.search(r"route: core of (\d+) rows by (\d+) sites", result.stdout)
+    assert core, result.stdout
+    gaps = [[int(gap) for gap in line.split()]
+            for line in re.findall(r"^route: tap gaps of row \d+, in sites: ([\d ]+)$", result.stdout, re.M)]
+    assert len(gaps) == int(core[1])
+    assert all(sum(row) + len(row) - 1 == int(core[2]) for row in gaps)
+    assert max(gaps[0] + gaps[-1]) == 41
+
+
 def tap_reach(text, height):
     """Farthest distance in um from a site's centre to a TAP's centre, along its own row or a neighbouring one."""
     units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)

@@ -177,3 +177,107 @@ def test_report_refuses_a_missing_run(tmp_path, capsys):
 
 def test_failure_without_a_reason():
     assert route_figures.failure("route: 3 TAP\n", 139) == "exit status 139, and the log gives no reason"
+
+
+def crowd(tmp_path):
+    """Runs of crowd that miss placement at 80 % on both LEFs and route at 50 %, where INV_X2 is 5 sites after."""
+    shutil.copy(CASES / "cells.lef", tmp_path / "before.lef")
+    (tmp_path / "after.lef").write_text((CASES / "cells.lef").read_text().replace("SIZE 2.88 BY", "SIZE 2.40 BY"))
+    for lef in route_figures.LEFS:
+        for folder, log, status in (("crowd", "crowd_log.txt", 1), ("crowd_50", "crowd_low_log.txt", 0)):
+            run = tmp_path / lef / folder
+            run.mkdir(parents=True)
+            shutil.copy(CASES / log, run / "route.log")
+            (run / "status").write_text(f"{status}\n")
+        shutil.copy(CASES / "routed_def.txt", tmp_path / lef / "crowd_50" / "crowd.def")
+    log = tmp_path / "after" / "crowd" / "route.log"
+    log.write_text(log.read_text().replace("following 2 instances", "following 1 instances"))
+    return tmp_path
+
+
+def crowd_report(capsys, root, *blocks):
+    code = route_figures.main(["report", str(root), "--netlists", str(CASES), "--before", "86a98fe",
+                               *[argument for block in blocks for argument in ("--block", block)]])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def section(text, title):
+    start = text.index(f"{title}\n{'-' * len(title)}\n")
+    return " ".join(text[start:text.index(".. list-table::", start)].split()[len(title.split()) + 1:])
+
+
+def test_report_explains_a_rerun_on_a_larger_core(tmp_path, capsys):
+    code, out, err = crowd_report(capsys, crowd(tmp_path), "crowd", "crowd_50=crowd")
+    assert code == 0, err
+
+    # INV_X2 is 6 sites before and 5 after, against edge gaps of 4, and the middle row at 80 % has gaps of
+    # 10 and 8 (2 before, 3 after), the middle rows at 50 % gaps of 12 and 11 twice (6 before, 8 after)
+    assert section(out, "crowd at 50 %") == (
+        "The crowd netlist (tests/cases/route_figures/crowd.v) is placed here on a core sized for 50 % utilisation "
+        "instead of 80 %, because at 80 % it did not place on either LEF. Detailed placement could not place "
+        "2 instances before and 1 after (DPL-0036). INV_X2 (6 sites before and 5 after) is wider than any gap "
+        "that tapcell leaves in the first and last rows (4 sites), so every INV_X2 must be placed in the other "
+        "rows. At 80 % their gaps hold 2 INV_X2 before and 3 after, fewer than the 4 in the netlist. At 50 % "
+        "they hold 6 INV_X2 before and 8 after.")
+    assert "* crowd on the after LEF in a core of 3 rows by 19 sites sized for 80 % utilisation" in out
+    assert "   * - core, rows by sites\n     - 4 by 24\n     - 4 by 24\n" in out
+
+
+def test_report_of_a_rerun_without_its_first_run(tmp_path, capsys):
+    code, out, err = crowd_report(capsys, crowd(tmp_path), "crowd_50=crowd")
+    assert code == 0, err
+    assert section(out, "crowd at 50 %") == ("The crowd netlist (tests/cases/route_figures/crowd.v) is placed "
+                                             "here on a core sized for 50 % utilisation.")
+
+
+def test_report_of_a_rerun_that_the_gaps_do_not_explain(tmp_path, capsys):
+    # a gap of 6 sites in the first row takes INV_X2 before
+    log = crowd(tmp_path) / "before" / "crowd" / "route.log"
+    log.write_text(log.read_text().replace("row 1, in sites: 4 4 4 4", "row 1, in sites: 6 2 4 4"))
+    code, out, err = crowd_report(capsys, tmp_path, "crowd", "crowd_50=crowd")
+    assert code == 0, err
+    assert section(out, "crowd at 50 %").endswith("could not place 2 instances before and 1 after (DPL-0036).")
+
+
+def test_report_of_a_rerun_that_misses_placement_again(tmp_path, capsys):
+    # no gap of the after core at 50 % takes an INV_X2 of 5 sites
+    run = crowd(tmp_path) / "after" / "crowd_50"
+    text = (CASES / "crowd_low_log.txt").read_text()
+    text = text[:text.index("[INFO DRT-0194]")].replace("12 11", "4 4 4 4 4").replace("11 12", "4 4 4 4 4")
+    (run / "route.log").write_text(text + "[INFO DPL-0034] Detailed placement failed on the following 4 instances:\n"
+                                   "[ERROR DPL-0036] Detailed placement failed.\n"
+                                   "route: detailed placement failed: DPL-0036\n")
+    (run / "status").write_text("1\n")
+    code, out, err = crowd_report(capsys, tmp_path, "crowd", "crowd_50=crowd")
+    assert code == 0, err
+    assert section(out, "crowd at 50 %").endswith(
+        "At 50 % they hold 6 INV_X2 before and 0 after, so on the after LEF it does not place there either.")
+    assert ("* crowd on the after LEF in a core of 4 rows by 24 sites sized for 50 % utilisation: detailed\n"
+            "  placement failed: DPL-0036 (4 instances could not be placed).") in out
+
+
+@pytest.mark.parametrize("folder, old, new, message", [
+    ("crowd_50", "row 2, in sites: 12 11", "row 2, in sites: 12 eleven", "route.log:4: cannot read the tap gaps"),
+    ("crowd_50", "tap gaps of row 3", "tap gaps of row 4", "route.log:5: row 4 follows 2 rows"),
+    ("crowd_50", "route: tap gaps of row 4, in sites: 4 4 4 4 4\n", "", "tap gaps of 3 rows in a core of 4 rows"),
+    ("crowd_50", "route: tap gaps of row", "route: gaps of row", "crowd_50/route.log: no tap gaps"),
+    ("crowd", "route: tap gaps of row", "route: gaps of row",
+     "crowd on the before LEF did not place, and its log gives no tap gaps"),
+    ("crowd_50", "for 50 % utilisation", "for 60 % utilisation",
+     "crowd_50: the runs do not give one utilisation that their cores were sized for"),
+])
+def test_report_refuses_broken_tap_gaps(tmp_path, capsys, folder, old, new, message):
+    log = crowd(tmp_path) / "before" / folder / "route.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    code, out, err = crowd_report(capsys, tmp_path, "crowd", "crowd_50=crowd")
+    assert code == 1
+    assert message in err
+    assert out == ""
+
+
+def test_report_refuses_a_garbled_block(tmp_path, capsys):
+    code, _, err = crowd_report(capsys, crowd(tmp_path), "crowd", "crowd_50=")
+    assert code == 1
+    assert "cannot read the block 'crowd_50='" in err
