@@ -3,7 +3,7 @@ C2R
 
 C2R is the library's Muller C-element with reset. Y rises when A and B are both 1, falls
 when both are 0, and holds otherwise. RESET_B = 0 forces Y to 0 from any inputs. The cell
-is 42 sites wide (20.16 um) and holds 44 devices.
+is 41 sites wide (19.68 um) and holds 44 devices.
 
 Design
 ------

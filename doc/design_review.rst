@@ -167,8 +167,7 @@ Found while building
        (V1.c and M1.b), a diffusion break took a whole column, and three ribs took nine.
      - The columns are now packed from the shapes on them (G2), so a gate and a contact
        sit 0.34 um apart where both lanes cross the channel and a break takes Act.b. C2R
-       is 42 sites (101.6 um2) with three ribs. The goal c2r_area_ratio, at most 3.0
-       (38 sites), is not met.
+       is 41 sites (99.2 um2). The goal c2r_area_ratio, at most 3.0 (38 sites), is not met.
      - signoff lvs reports C2R.area_um2, and the goal c2r_area_ratio reads it. Open, on
        signoff/pending with its figure.
    * - L5
@@ -786,8 +785,8 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        vertical piece of Metal2 with a Via1 at each stop (a Via1 may sit on a poly
        landing's contact). Horizontal Metal2 is used only when GatPoly and Metal1 cannot
        close the cell. INV_X1, BUF_X4 and TIE use none. C2R does not route without it, and
-       the router still gives it to long nets: 18.4 um2 across and 0.34 um2 of vertical
-       jumps.
+       the router still gives it to long nets: 12.2 um2 across and 0.42 um2 of vertical
+       jumps, against 19.1 um2 across before.
      - ``test_metal2_held`` holds the figures of INV_X1 and C2R, counted from the GDS, and
        the router cases in ``tests/test_router.py``. Open: the placement of the majority
        networks and a search that gives Metal2 only to short local nets are the next step.
@@ -797,15 +796,14 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        took whole columns, so C2R was 53 sites.
      - The compactor places each column as close to the columns before it as their Metal1,
        poly, Activ and Metal2 allow, with Cnt.f between a gate and a contacted diffusion,
-       and then centres the columns in whole sites. C2R is 42 sites.
+       and then centres the columns in whole sites. C2R is 41 sites, BUF_X4 9 and TIE 8.
      - ``tests/test_compact.py`` and signoff drc, abutment and lvs on every cell. The goal
-       c2r_area_ratio (3.29 against 3.0) is open on signoff/pending.
+       c2r_area_ratio (3.22 against 3.0) is open on signoff/pending.
    * - G3
      - low
      - The cell source placed every rib, three in C2R, whether the reach needed it or not.
      - The source of C2R keeps the rib that separates the state pairs, and the generator
-       adds ribs between groups until the reach holds. C2R gets two more, so it still has
-       three.
+       adds ribs between groups until the reach holds.
      - ``test_ribs_are_added_where_the_reach_needs_them`` and
        ``test_cell_with_no_room_for_a_rib_is_refused``. Closed.
    * - G4
@@ -825,10 +823,15 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
      - low
      - The placer can order the groups between two ribs, each either way round, for the
        shortest trunks in columns. On C2R that order gave 46 sites and 15.8 um2 of
-       horizontal Metal2, against 42 sites and 18.4 um2 for the source's order.
-     - A cell source asks for the search with ``order = "search"``. C2R does not.
+       horizontal Metal2, against 42 sites and 18.4 um2 for the order of the first source
+       (S0 network, odd1 and guard, then keeper, odd3 and S2 network). All 168 orders that
+       keep each state pair across the rib were then built once by a script that is not kept
+       in the repository: the least was 41 sites, reached by five, and the least Metal2 among
+       those 12.2 um2, with the guard and keeper first.
+     - A cell source asks for the search with ``order = "search"``. C2R does not, and lists
+       the order that the sweep found.
      - ``test_order_search_shortens_the_trunks``. Closed; the C2R figures are from
-       ``python -m plaid`` on both sources.
+       ``python -m plaid`` on each source.
    * - G7
      - medium
      - The aggressor bench (A6) bounds the coupling of block wires on Metal3 along the
@@ -839,7 +842,8 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
    * - G8
      - medium
      - The 4 by 8 C2R pipeline does not place at 80 % utilisation on either LEF. tapcell
-       leaves 41 sites between the taps of the first and last rows, and C2R is 53 sites
-       before and 42 after, so too few C2R fit.
-     - None in the cells yet. C2R at 38 sites or fewer would fit those gaps.
+       leaves gaps of at most 41 sites in the first and last rows and no inner gap holds two
+       C2R, so too few C2R fit (53 sites before, 41 after).
+     - None in the cells yet. The pipeline is also routed at a lower utilisation where both
+       LEFs place.
      - ``make routing`` (doc/routing.rst). Open.

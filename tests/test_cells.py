@@ -203,7 +203,7 @@ def test_metal2_counted_from_the_gds(built, name):
 
 
 # held so that a change of the cells' Metal2 shows in review
-HELD_METAL2 = {"INV_X1": (0.0, 0.0), "C2R": (18.406, 0.34)}
+HELD_METAL2 = {"INV_X1": (0.0, 0.0), "C2R": (12.224, 0.42)}
 
 
 @pytest.mark.parametrize("name", sorted(HELD_METAL2))

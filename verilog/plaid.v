@@ -30,14 +30,14 @@ module C2R (A, B, RESET_B, Y);
   output Y;
   C2R_state state (Y, A, B, RESET_B);
   specify
-    $recrem(posedge RESET_B, negedge A &&& (B), 0.45166, -0.406131);
-    $recrem(posedge RESET_B, negedge B &&& (A), 0.432129, -0.386934);
-    if (B) (A => Y) = (0.349324, 0.349324);
-    if (~B) (A => Y) = (0.493098, 0.493098);
-    if (A) (B => Y) = (0.359185, 0.359185);
-    if (~A) (B => Y) = (0.49414, 0.49414);
-    (RESET_B => Y) = (0.381927, 0.347428);
-    if (A&B) (RESET_B => Y) = (0.381927, 0.381927);
+    $recrem(posedge RESET_B, negedge A &&& (B), 0.437012, -0.397479);
+    $recrem(posedge RESET_B, negedge B &&& (A), 0.427246, -0.387862);
+    if (B) (A => Y) = (0.334898, 0.334898);
+    if (~B) (A => Y) = (0.460827, 0.460827);
+    if (A) (B => Y) = (0.332902, 0.332902);
+    if (~A) (B => Y) = (0.4498, 0.4498);
+    (RESET_B => Y) = (0.37091, 0.342875);
+    if (A&B) (RESET_B => Y) = (0.37091, 0.37091);
   endspecify
 endmodule
 

@@ -22,7 +22,7 @@ contact. `python -m plaid` prints each cell's width, ring reach and Metal2 area.
 | INV_X1 | Y = !A | 4 |
 | BUF_X4 | Y = A, four output fingers each side | 9 |
 | TIE | HI = 1 and LO = 0, each driven through a gate | 8 |
-| C2R | Muller C-element: Y rises when A = B = 1, falls when A = B = 0, else holds; RESET_B = 0 forces Y = 0 | 42 |
+| C2R | Muller C-element: Y rises when A = B = 1, falls when A = B = 0, else holds; RESET_B = 0 forces Y = 0 | 41 |
 | TAP | a contacted rib joining both rings to the rails | 1 |
 | FILL_X1, FILL_X2, FILL_X4, FILL_X8 | rings only | 1, 2, 4, 8 |
 
