@@ -91,7 +91,7 @@ Y must end every window within 10 % of its rail, and the supply current at the e
 run must carry less than 1 % of the charge, or the bench fails. The kit's and2 and or2
 netlists come from ``signoff extract`` inside the bench, because a bench holds one cell.
 
-.. list-table:: Typical corner, from ``make study`` on 2026-12-20
+.. list-table:: Typical corner, the 41-site cell, from the ``signoff run`` of 2026-12-20 at 16:05
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -100,36 +100,37 @@ netlists come from ``signoff extract`` inside the bench, because a bench holds o
      - kit C-element
      - ratio
    * - B to Y delay, Y rising
-     - 271.2 ps
+     - 258.0 ps
      - 155.8 ps
      -
    * - B to Y delay, Y falling
-     - 401.8 ps
+     - 392.1 ps
      - 205.6 ps
-     - 1.86 (mean of both)
+     - 1.80 (mean of both)
    * - Y slew, rising and falling
-     - 111.9 and 111.0 ps
+     - 108.0 and 99.0 ps
      - 40.3 and 40.0 ps
-     - 2.8
+     - 2.6
    * - input capacitance, A and B, edges that move Y
-     - 12.90 and 11.38 fF
+     - 14.06 and 11.69 fF
      - 4.55 and 4.54 fF
-     -
+     - 3.07 (largest pin and edge of each)
    * - input capacitance, A and B, edges that leave Y
-     - 16.77 and 17.08 fF
+     - 12.02 and 11.80 fF
      - 4.58 and 4.47 fF
-     - 3.73 (largest of each)
+     -
    * - energy per cycle
-     - 176.6 fJ
+     - 140.4 fJ
      - 57.73 fJ
-     - 3.06
+     - 2.43
 
 The three ratios are the goals c2r_delay_ratio (at most 1.2), c2r_input_cap_ratio (at most
 2.0) and c2r_energy_ratio (at most 2.0) in signoff/plaid.toml, and none is met. Most of the
-difference lies in wiring. Magic finds 11.0 to 11.3 fF of wiring on A and B, of which 5.1 to
-6.7 fF couple them to S1 and S3, and 7.2 to 9.8 fF on each storage node. The trunks of A,
-B, S1 and S3 run along most of the cell's 25 um, because the state-holding pairs sit in
-opposite halves.
+difference lies in wiring. In the 53-site cell of commit 86a98fe, whose ratios were 1.86,
+3.73 and 3.06, Magic found 11.0 to 11.3 fF of wiring on A and B, of which 5.1 to 6.7 fF
+coupled them to S1 and S3, and 7.2 to 9.8 fF on each storage node, because the trunks of A,
+B, S1 and S3 ran along most of its 25 um. The 41-site cell is 19.7 um wide, and its wiring
+has not been taken apart in the same way.
 
 Sizing study
 ------------
@@ -180,7 +181,7 @@ on the generator of commit 86a98fe, which drew the released cell in 53 sites. Th
 now packs the columns from their shapes and routes on Metal1 too, so the widths in the
 variant table are those of that generator, not of the cell as it is drawn now.
 
-.. list-table:: The released cell at every corner, from ``make study``
+.. list-table:: The 53-site cell of commit 86a98fe at every corner, from ``make study``
    :header-rows: 1
    :widths: 28 24 24 24
 

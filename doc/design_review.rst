@@ -35,7 +35,8 @@ First review
      - ``tests/test_c2r_schematic.py`` holds the schematic to this, and signoff lvs holds
        the layout to the schematic. The bench qcrit_c2r strikes Y in all six states
        (``test_every_state_strikes_y_and_never_a_net_its_diffusion_cannot_move``), and the
-       row c2r_output_flip holds its flip charge to 100 fC. Closed: 161 fC at tt.
+       row c2r_output_flip holds its flip charge to 100 fC. Closed: 146 fC at tt on the
+       41-site cell (``make hardening``, 2026-12-20), 161 fC on the 53-site one.
    * - R2
      - high
      - Uncontacted inner ring sides failed LU.d from 18 sites in the kit's maximal deck.
@@ -369,7 +370,8 @@ The figures are from those runs, made on the C2R of the row it names.
        bench must count a flip of a second C2R that Y drives, in its hold state.
      - The hardening bench loads Y with a second C2R that stores Y, and output_flip_fc
        counts its flip. Closed: a discharge of Y in driven1 is stored by the second cell
-       above 161 fC at tt (row c2r_output_flip, at least 100 fC). Case 3 deck at tt, ss and
+       above 146 fC at tt on the 41-site cell, 161 fC on the 53-site one (row
+       c2r_output_flip, at least 100 fC). Case 3 deck at tt, ss and
        ff. The C2R sizing study measured two stacks again on extracted cells, 82.8 fC at the
        slow corner, and kept three (Z1).
    * - C4
@@ -508,10 +510,10 @@ run (doc/hardening.rst).
      - test or run, and state
    * - H1
      - medium
-     - A discharge of Y in driven1 crosses VDD/2 above 99.1 fC (charge above 139 fC in the
-       states with Y = 0), under the 100 fC that every internal net holds. In a self-timed
+     - A discharge of Y in driven1 crosses VDD/2 above 92.2 fC on the 41-site cell (99.1 fC
+       on the 53-site one), under the 100 fC that every internal net holds. In a self-timed
        datapath that glitch is a false transition, although no row limits it, because
-       c2r_output_flip counts only a stored flip (161 fC).
+       c2r_output_flip counts only a stored flip (146 fC).
      - None yet. Y's strength comes from the guard stage, which the C2R sizing study kept at
        three stacks (Z1).
      - Open; the figure is in the table of doc/hardening.rst (make hardening).

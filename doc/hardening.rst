@@ -136,16 +136,18 @@ above 13.6 fC when qint is discharged while it stores 1. The node net9, between 
 NMOS of qint's feedback, shares that figure. The gain of C2R over the latch is at least
 73.6.
 
-Y itself is the weak point. A discharge of Y in driven1 crosses VDD/2 above 99.1 fC, which
-the datapath would take as a transition, and above 161 fC the glitch is stored by the
+Y itself is the weak point. A discharge of Y in driven1 crosses VDD/2 above 92.2 fC, which
+the datapath would take as a transition, and above 146 fC the glitch is stored by the
 second C2R, whose four nodes and Y are then out of band. The struck cell itself recovers.
-The figure falls to 132 fC for the 50 ps pulse.
+The figure falls to 113 fC for the 50 ps pulse. These are the figures of the 41-site cell
+from ``make hardening`` on 2026-12-20. The 53-site cell of commit 86a98fe held 99.1 fC,
+161 fC and 132 fC.
 
-Eleven nets of C2R are never struck. The inner nodes of the guard stacks carry only one kind
+Twelve nets of C2R are never struck. The inner nodes of the guard stacks carry only one kind
 of diffusion and sit at the rail that diffusion cannot pull further: the NMOS inner nodes
 are at 0 V, or at -0.2 V in the states with Y = 1, where the falling S0 and S2 coupled them
 below VSS, and the PMOS inner nodes are at or near VDD. The same holds for the stack nodes
-s0m, s0q, s0r, s2m and s2r.
+s0m, s0q, s0r, s2m, s2q and s2r.
 
 .. include:: hardening_figures.rst
 
@@ -163,10 +165,10 @@ the nets are named by matching the result against the netlist from ``signoff ext
 the diffusion shapes of each named net are compared. The kit latch is read from the kit's
 library GDS. The pairs are (S0, S2) and (S1, S3) in C2R and (qint, qint_b) in the latch.
 
-C2R puts each pair on opposite sides of a contacted rib, so its least spacing is 9.995 um
-(S1 to S3), against 0.795 um between the p+ drains of qint and qint_b in the latch. The
-placement gives the same C2R distances by hand: S1 spans x = 7.545 to 8.030 um and S3
-spans 18.025 to 18.510 um in both rows.
+C2R puts each pair on opposite sides of a contacted rib, so its least spacing is 5.405 um
+(the n+ drains of S1 and S3), against 0.795 um between the p+ drains of qint and qint_b in
+the latch. The placement gives the same C2R distance by hand: the n+ drain of S1 spans
+x = 12.265 to 12.715 um and that of S3 spans 18.120 to 18.570 um.
 
 Keeper hold
 -----------
@@ -235,21 +237,22 @@ Cross-checks
      - 1.2 fC
      - 1.20 fC (same test)
    * - C2R spacing of S1 and S3
-     - 9.995 um from the placement
-     - 9.995 um (pairs_c2r)
+     - 5.405 um from the placement
+     - 5.405 um (pairs_c2r)
 
 Metal3 aggressors
 -----------------
 
-Block nets on Metal3 run along the Metal2 trunks that carry S1, S2 and S3 across the cell,
+Block nets on Metal3 run along the Metal2 trunks that carry storage nodes across the cell,
 so a switching block net couples into a storage node (design review A6). The bench
 aggressor_c2r (plaid/aggressor.py) bounds that coupling and simulates it. The Metal2 length
 of each storage net is measured from the GDS with the same extraction and net naming as the
 spacing measurement. The coupling of a minimum-width (0.20 um) Metal3 wire lying along a
 trunk is bounded by its overlap and the fringe of both its edges, from the kit's Magic
 extraction rules in the high-capacitance variant: 0.20 x 73.947 + 2 x 54.480 = 123.7 aF per
-um. S0 has no Metal2, and S1, S2 and S3 carry 19.06, 17.86 and 19.06 um, which the router's
-trunk spans give too.
+um. In the 41-site cell S0 and S2 have no Metal2, and S1 and S3 carry 6.38 and 9.83 um,
+which the router's trunk spans give too. The parts of the storage nodes on Metal1 are not
+counted (design review G7).
 
 Each storage node with a trunk gets its own aggressor, a wire that switches rail to rail in
 20 ps against the node, all at once, from every state of the study. The coupling is scaled
@@ -257,8 +260,10 @@ by a factor found by the same bisection as the charge, and the bench's figure is
 factor that glitches Y or flips the cell. The project's row c2r_aggressor holds it to at
 least 1, so that C2R survives the bound coupling on all its trunks at once.
 
-The least factor is 10.1, in hold1_a0b1, where Y glitches and the cell flips at the same
-coupling (the table of the Metal3 aggressors above). The bound assumes the worst track and
+The least factor is 38.5 on the 41-site cell (``make hardening``, 2026-12-20), in
+hold1_a0b1, where Y glitches and the cell flips at the same coupling (the table of the
+Metal3 aggressors above). The 53-site cell of commit 86a98fe, with its longer trunks, gave
+10.1 in the same state. The bound assumes the worst track and
 the worst edge on every trunk at once, so a routed block stays further from it.
 
 Not covered
