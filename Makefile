@@ -44,8 +44,8 @@ row: cells
 
 # the row and the 4 by 8 C2R pipeline routed on the LEF of ROUTING_BEFORE and on the rebuilt one, and doc/routing.rst
 # each run leaves its exit status beside its log, so that one failed run still gets into the report
-# the pipeline does not place at ROUTING_UTILISATION, so it is routed again at ROUTING_LOW_UTILISATION.
-# No utilisation of 70, 60 and 50 % places it on both LEFs, and 50 % is the one where the before LEF places.
+# the pipeline does not place at ROUTING_UTILISATION on either LEF, so it is routed again at
+# ROUTING_LOW_UTILISATION, the highest of 70, 60 and 50 % at which both LEFs place it
 ROUTING_BEFORE = 86a98fe
 ROUTING_UTILISATION = 80
 ROUTING_LOW_UTILISATION = 50

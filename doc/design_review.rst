@@ -790,8 +790,11 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        the router still gives it to long nets: 12.2 um2 across and 0.42 um2 of vertical
        jumps, against 19.1 um2 across before.
      - ``test_metal2_held`` holds the figures of INV_X1 and C2R, counted from the GDS, and
-       the router cases in ``tests/test_router.py``. Open: the placement of the majority
-       networks and a search that gives Metal2 only to short local nets are the next step.
+       the router cases in ``tests/test_router.py``. ``make routing`` routed the 4 by 8
+       pipeline at 50 % on both LEFs: 6 % less wirelength, 25 % less Metal4 and 1 % fewer
+       vias after, but the first detailed-route pass left 101 violations (Metal2 spacing and
+       shorts) against 36 before, and closed after eight passes against four. Open: the
+       remaining Metal2 of C2R, and a search that gives Metal2 only to short local nets.
    * - G2
      - medium
      - Every column sat on a 0.40 um grid, and a diffusion break or the space beside a rib
