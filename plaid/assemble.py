@@ -481,8 +481,12 @@ def _covers(box, x, y):
 
 def metal2_area(cell):
     """Metal2 area in um2 of the cell's shapes longer across than up, and of the others."""
+    return split_area(cell.shapes.rects.get("Metal2", []))
+
+
+def split_area(boxes):
     across = up = 0.0
-    for box in cell.shapes.rects.get("Metal2", []):
+    for box in boxes:
         area = (box[2] - box[0]) * (box[3] - box[1])
         if box[2] - box[0] > box[3] - box[1]:
             across += area

@@ -185,15 +185,8 @@ def test_cell_with_no_room_for_a_rib_is_refused(tmp_path, capsys):
 
 
 def metal2(gds):
-    """Metal2 area in um2 of shapes longer across than up, and of the others."""
-    across = up = 0.0
-    for box in gds.boxes(gds.region("Metal2")):
-        area = (box[2] - box[0]) * (box[3] - box[1])
-        if box[2] - box[0] > box[3] - box[1]:
-            across += area
-        else:
-            up += area
-    return round(across, 4), round(up, 4)
+    """Metal2 area in um2 of the GDS shapes longer across than up, and of the others."""
+    return assemble.split_area(gds.boxes(gds.region("Metal2")))
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -278,3 +271,9 @@ def test_tap_contacts_strapped_to_their_rail(built, tech, name):
 def test_cut_tap_strap_is_found(built, tech):
     # 0.1 um of TAP's VSS strap taken out above the rail
     assert unstrapped(read(built, "TAP"), tech.height, cut=(0.0, 0.5, 0.48, 0.6)).count() > 0
+
+
+@pytest.mark.parametrize("boxes", [[(0, 0, 2, 0.2), (0, 0, 0.2, 1)], [(0, 0, 0.2, 1), (0, 0, 2, 0.2)]])
+def test_metal2_split_by_hand(boxes):
+    assert assemble.split_area(boxes) == (0.4, 0.2)
+    assert assemble.split_area([]) == (0.0, 0.0)
