@@ -775,7 +775,7 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
      - test or run, and state
    * - G1
      - high
-     - C2R ran its trunks on horizontal Metal2 across most of its width (19.1 um2 of
+     - C2R ran its trunks on horizontal Metal2 across most of its width (23.9 um2 of
        Metal2), against the vertical Metal2 of the kit's technology LEF, so a block router
        could not cross a C2R on Metal2. About six nets (A, B, RESET_B, S1, S3 and S0 or
        S2) run from one majority network to the other, and the S0 network adds its own
@@ -788,7 +788,7 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        landing's contact). Horizontal Metal2 is used only when GatPoly and Metal1 cannot
        close the cell. INV_X1, BUF_X4 and TIE use none. C2R does not route without it, and
        the router still gives it to long nets: 12.2 um2 across and 0.42 um2 of vertical
-       jumps, against 19.1 um2 across before.
+       jumps, against 23.9 um2 across before (the Metal2 OBS of the LEF of 86a98fe).
      - ``test_metal2_held`` holds the figures of INV_X1 and C2R, counted from the GDS, and
        the router cases in ``tests/test_router.py``. ``make routing`` routed the 4 by 8
        pipeline at 50 % on both LEFs: 6 % less wirelength, 25 % less Metal4 and 1 % fewer
