@@ -299,7 +299,8 @@ C2R, and read the rest. The review found no high-severity failure.
        once from every state.
      - The project's row c2r_aggressor (at least 1 times the bound) and
        ``test_trunks_from_the_gds_equal_the_router_spans``; ``test_kit_coupling_by_hand``.
-       Closed: C2R holds to 10.1 times the bound (doc/hardening.rst).
+       Closed: the 53-site C2R held to 10.1 times the bound, and the 41-site one, with its
+       Metal1 counted too (G7), holds to 27.4 (doc/hardening.rst).
    * - A7
      - low
      - The reach raster rounded the 12-site plain ring (5.005 um) to 5.00 um and passed it.
@@ -839,11 +840,14 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        ``python -m plaid`` on each source.
    * - G7
      - medium
-     - The aggressor bench (A6) bounds the coupling of block wires on Metal3 along the
-       storage nodes' Metal2 trunks. Parts of S0 to S3 now run on Metal1, where block Metal2
-       crosses them and block Metal3 runs along them with Metal2 free between.
-     - None yet. The bench still measures Metal2 only.
-     - Open.
+     - The aggressor bench (A6) bounded the coupling of block wires on Metal3 along the
+       storage nodes' Metal2 trunks only. Parts of S0 to S3 now run on Metal1, which block
+       Metal3 can run over with Metal2 free between.
+     - The bench adds, for each storage node, the widths of its merged Metal1 shapes times
+       the bound of a minimum Metal3 wire over Metal1 from the kit's Magic rules
+       (0.20 x 25.434 + 2 x 40.688 = 86.5 aF/um). The least factor fell from 38.5 to 27.4.
+     - The row c2r_aggressor, ``test_metal1_across_from_the_gds_equals_the_generator_shapes``
+       and ``test_kit_coupling_by_hand``. Closed.
    * - G8
      - medium
      - The 4 by 8 C2R pipeline does not place at 80 % utilisation on either LEF. tapcell

@@ -251,8 +251,9 @@ spacing measurement. The coupling of a minimum-width (0.20 um) Metal3 wire lying
 trunk is bounded by its overlap and the fringe of both its edges, from the kit's Magic
 extraction rules in the high-capacitance variant: 0.20 x 73.947 + 2 x 54.480 = 123.7 aF per
 um. In the 41-site cell S0 and S2 have no Metal2, and S1 and S3 carry 6.38 and 9.83 um,
-which the router's trunk spans give too. The parts of the storage nodes on Metal1 are not
-counted (design review G7).
+which the router's trunk spans give too. A Metal3 wire can also run over a storage node's
+Metal1 for the width of each of its merged Metal1 shapes, 0.63 to 1.12 um a node, at
+0.20 x 25.434 + 2 x 40.688 = 86.5 aF per um, which the bench adds.
 
 Each storage node with a trunk gets its own aggressor, a wire that switches rail to rail in
 20 ps against the node, all at once, from every state of the study. The coupling is scaled
@@ -260,10 +261,10 @@ by a factor found by the same bisection as the charge, and the bench's figure is
 factor that glitches Y or flips the cell. The project's row c2r_aggressor holds it to at
 least 1, so that C2R survives the bound coupling on all its trunks at once.
 
-The least factor is 38.5 on the 41-site cell (``make hardening``, 2026-12-20), in
-hold1_a0b1, where Y glitches and the cell flips at the same coupling (the table of the
-Metal3 aggressors above). The 53-site cell of commit 86a98fe, with its longer trunks, gave
-10.1 in the same state. The bound assumes the worst track and
+The least factor is 27.4 on the 41-site cell (``signoff sim`` of aggressor_c2r,
+2026-12-20), in hold1_a0b1, where Y glitches and the cell flips at the same coupling (the
+table of the Metal3 aggressors above). The 53-site cell of commit 86a98fe, with its longer
+Metal2 trunks and its Metal1 not counted, gave 10.1 in the same state. The bound assumes the worst track and
 the worst edge on every trunk at once, so a routed block stays further from it.
 
 Not covered

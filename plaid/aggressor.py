@@ -1,4 +1,4 @@
-"""Block wires on Metal3 along the storage trunks of C2R, switching against every storage node at once."""
+"""Block wires on Metal3 along the storage nodes of C2R, switching against every storage node at once."""
 
 import argparse
 import json
@@ -18,23 +18,24 @@ EDGE = 20e-12
 MAGIC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 
 
-def coupling_per_um(tech, width=WIDTH, variant=VARIANT):
-    """aF per um from a Metal3 wire of the given width lying along a Metal2 trunk: its overlap
-    and the fringe of both its edges, from the kit's Magic rules at high capacitance. For a
-    wire no wider than the trunk this is an upper bound."""
+def coupling_per_um(tech, width=WIDTH, variant=VARIANT, lower="metal2"):
+    """aF per um from a Metal3 wire of the given width lying along a wire on the lower layer: its
+    overlap and the fringe of both its edges, from the kit's Magic rules at high capacitance.
+    For a wire no wider than the lower one this is an upper bound."""
     tech = Path(tech)
     if not tech.is_file():
         raise SpiceError(f"no Magic extraction rules at {tech}")
+    pair = ["allm3", "metal3", f"allm{lower[-1]}", lower]
     found, inside = {}, False
     for line in tech.read_text().splitlines():
         words = line.split()
         if words[:1] == ["variants"]:
             inside = " ".join(words[1:]) == variant
-        elif inside and words[1:5] == ["allm3", "metal3", "allm2", "metal2"] and len(words) == 6:
+        elif inside and words[1:5] == pair and len(words) == 6:
             found.setdefault(words[0], float(words[5]))
     missing = {"defaultoverlap", "defaultsideoverlap"} - set(found)
     if missing:
-        raise SpiceError(f"{tech}: no {', '.join(sorted(missing))} of metal3 over metal2 in variant {variant}")
+        raise SpiceError(f"{tech}: no {', '.join(sorted(missing))} of metal3 over {lower} in variant {variant}")
     return width * found["defaultoverlap"] + 2 * found["defaultsideoverlap"]
 
 
@@ -47,6 +48,18 @@ def trunk_lengths(gds, cell, reference, nodes=NODES):
         region = lvs.shapes_of_net(lookup(node), layers["metal2"], True).merged()
         lengths[node] = sum(max(box.width(), box.height()) for box in (p.bbox() for p in region.each())) * dbu
     return lengths
+
+
+def metal1_across(gds, cell, reference, nodes=NODES):
+    """Metal1 of each named net as far across the cell as a Metal3 wire can run over it: the
+    widths of its merged shapes summed."""
+    lvs, layers, lookup = pairs.named_nets(gds, cell, reference)
+    dbu = lvs.internal_layout().dbu
+    across = {}
+    for node in nodes:
+        region = lvs.shapes_of_net(lookup(node), layers["metal1"], True).merged()
+        across[node] = sum(p.bbox().width() for p in region.each()) * dbu
+    return across
 
 
 def aggressors(subckt, couplings, levels):
@@ -87,8 +100,10 @@ def state_run(job):
 def run(netlist, header, gds, tech, folder, vdd):
     subckt = read_subckt(netlist, "C2R")
     per_um = coupling_per_um(tech)
+    per_um_metal1 = coupling_per_um(tech, lower="metal1")
     lengths = trunk_lengths(gds, "C2R", netlist)
-    couplings = {node: length * per_um * 1e-18 for node, length in lengths.items()}
+    across = metal1_across(gds, "C2R", netlist)
+    couplings = {node: (lengths[node] * per_um + across[node] * per_um_metal1) * 1e-18 for node in lengths}
     folder = Path(folder)
     base = dict(cell="C2R", netlist=str(netlist), header=str(header), vdd=vdd)
     workers = min(len(C2R.states), len(os.sched_getaffinity(0)))
@@ -96,7 +111,8 @@ def run(netlist, header, gds, tech, folder, vdd):
     jobs = [dict(base, state=state.name, rails=watched[state.name], initial=initial[state.name], couplings=couplings,
                  folder=str(folder / f"{state.name}-aggressor")) for state in C2R.states]
     results = hardening._pool(state_run, jobs, workers)
-    return dict(per_um_af=per_um, lengths_um=lengths, couplings_ff={k: v * 1e15 for k, v in couplings.items()},
+    return dict(per_um_af=per_um, per_um_metal1_af=per_um_metal1, lengths_um=lengths, metal1_um=across,
+                couplings_ff={k: v * 1e15 for k, v in couplings.items()},
                 states=results)
 
 
@@ -135,6 +151,8 @@ def main(argv=None):
     print(f"runs = {sum(r['runs'] for r in report['states'])}")
     lengths = ", ".join(f"{node} {length:.2f} um" for node, length in report["lengths_um"].items())
     print(f"* Metal2 trunks: {lengths}; {report['per_um_af']:.1f} aF/um")
+    across = ", ".join(f"{node} {length:.2f} um" for node, length in report["metal1_um"].items())
+    print(f"* Metal1 across: {across}; {report['per_um_metal1_af']:.1f} aF/um")
     print(f"* least: {state}, {kind}")
     return 0
 

@@ -156,8 +156,9 @@ def write(reports, holds, spacings, aggressors):
     out += ["Metal3 aggressors", "-----------------", ""]
     rows = []
     for node, length in aggressors["lengths_um"].items():
-        rows.append([node, f"{length:.2f}", f"{aggressors['couplings_ff'][node]:.2f}"])
-    out += table(["node", "Metal2 um", "bound coupling fF"], rows, (20, 20, 20))
+        rows.append([node, f"{length:.2f}", f"{aggressors['metal1_um'][node]:.2f}",
+                     f"{aggressors['couplings_ff'][node]:.2f}"])
+    out += table(["node", "Metal2 um", "Metal1 across um", "bound coupling fF"], rows, (16, 16, 20, 20))
     rows = []
     for state in aggressors["states"]:
         rows.append([state["state"], charge(state["glitch"]["fc"], state["glitch"]["bound"]),

@@ -128,6 +128,7 @@ def extract(gds_path, cell):
     }
     for name, region in layers.items():
         lvs.register(region, name)
+    layers["metal1"] = metals[0]
     layers["metal2"] = metals[2]
     substrate = lvs.make_layer("substrate")
 

@@ -16,6 +16,15 @@ def test_coupling_reads_the_named_variant():
     assert aggressor.coupling_per_um(CASES / "extract.tech", width=0.2) == pytest.approx(0.2 * 70 + 2 * 50)
 
 
+def test_coupling_over_metal1_reads_its_own_lines():
+    assert aggressor.coupling_per_um(CASES / "extract.tech", lower="metal1") == pytest.approx(0.2 * 20 + 2 * 30)
+
+
+def test_coupling_over_metal1_without_its_lines_fails():
+    with pytest.raises(SpiceError, match="no defaultoverlap, defaultsideoverlap of metal3 over metal1"):
+        aggressor.coupling_per_um(CASES / "no_fringe.tech", lower="metal1")
+
+
 def test_coupling_without_fringe_fails():
     with pytest.raises(SpiceError, match="no defaultsideoverlap"):
         aggressor.coupling_per_um(CASES / "no_fringe.tech")
@@ -29,6 +38,8 @@ def test_coupling_without_rules_fails():
 def test_kit_coupling_by_hand():
     # variant (hrhc),(lrhc): 73.947 aF/um2 of overlap and 54.480 aF/um of fringe per edge
     assert aggressor.coupling_per_um(KIT_TECH) == pytest.approx(0.2 * 73.947 + 2 * 54.480, rel=1e-6)
+    # over Metal1: 25.434 aF/um2 of overlap and 40.688 aF/um of fringe per edge
+    assert aggressor.coupling_per_um(KIT_TECH, lower="metal1") == pytest.approx(0.2 * 25.434 + 2 * 40.688, rel=1e-6)
 
 
 def merged_trunks(cell, tech):
@@ -75,3 +86,20 @@ def test_bench_refuses_a_missing_netlist(tmp_path, capsys):
     args = ["--netlist", str(tmp_path / "absent.spice"), "--header", "h", "--dir", str(tmp_path), "--vdd", "1.2"]
     assert aggressor.main(args) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+def test_metal1_across_from_the_gds_equals_the_generator_shapes(tech):
+    import klayout.db as db
+
+    gds, reference = ROOT / "build/gds/C2R.gds", ROOT / "build/extracted/C2R.spice"
+    assert gds.is_file() and reference.is_file(), "run make extract first"
+    measured = aggressor.metal1_across(gds, "C2R", reference)
+    cell = assemble.build("C2R", tech)
+    for node in aggressor.NODES:
+        region = db.Region()
+        for box, net in cell.shapes.nets["Metal1"]:
+            if net.upper() == node:
+                region.insert(db.Box(*(round(v * 1000) for v in box)))
+        planned = sum(p.bbox().width() for p in region.merged().each()) / 1000
+        assert measured[node] == pytest.approx(planned, abs=0.01), node
+        assert measured[node] > 0
