@@ -856,3 +856,109 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
      - None in the cells yet. The pipeline is also routed at a lower utilisation where both
        LEFs place.
      - ``make routing`` (doc/routing.rst). Open.
+
+The change to the generator (up to commit 43ea34b) was then given to one reviewer who had no
+part in it, with only the issue, the plan's parts on the row template, the generator and
+C2R, the diff and the generator's report. The reviewer checked rules with the klayout module
+from the kit deck's rule text, shorts and opens against the generator's nets, determinism
+over hash seeds, and about 400 random cells, and ran no ``signoff``. Every shipped cell was
+clean in those checks. The random cells below are in tests/cases/review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - G9
+     - high
+     - The compactor kept no space between the Via1 or the Metal2 of one net in
+       neighbouring columns, and did not model Via1 at all. R23 had two Via1 of one net
+       0.20 um apart (V1.b is 0.22 um), and R225 vertical Metal2 pieces 0.14 um apart
+       (M2.b 0.21 um). V1.b failed in 76 of 400 random cells and M2.b in 18.
+     - Via1 is a piece layer of the compactor, kept V1.b from any other Via1. Vertical
+       Metal2 keeps M2.b whatever its net, and only the two ends of one Metal2 trunk are
+       one shape.
+     - ``test_vias_and_metal2_of_one_net_keep_apart`` (R23, R225). Closed.
+   * - G10
+     - high
+     - A jumping lane's cluster that held only a poly landing was never grown, so its
+       Metal1 was the Via1 pad alone, 0.061 um2 against M1.d (0.09 um2), in R3.
+     - Every cluster that no Metal1 trunk continues is grown to the least area.
+     - ``test_every_metal1_island_has_the_least_area`` (R3). Closed.
+   * - G11
+     - medium
+     - A lane grown to 0.5625 um was snapped to 0.56 um on the 0.005 um grid, 0.0896 um2,
+       in R127.
+     - A grown span is rounded out to the grid.
+     - ``test_every_metal1_island_has_the_least_area`` (R127). Closed.
+   * - G12
+     - medium
+     - Two Via1 pads of one net in one lane, on Metal2 tracks 0.42 um apart, left notches
+       0.025 um wide in the lane (M1.b is a space or notch rule), in R134.
+     - Pads of one lane closer than M1.b are drawn as one pad.
+     - ``test_via_pads_of_one_lane_leave_no_notch`` (R134). Closed.
+   * - G13
+     - medium
+     - The rib search stopped at the first rib position whose cell did not route, so R308
+       was refused, although two other positions gave 29 sites and a reach of 3.62 um.
+     - A position that does not route is passed over.
+     - ``test_rib_search_passes_over_positions_that_do_not_route`` (R308). Closed.
+   * - G14
+     - medium
+     - The rib search was greedy on the reach, and the reach was not searched again after
+       the pins had moved the columns. SYM18 (18 inverters) got four ribs in 47 sites, then
+       50 sites and a reach of 5.14 um after the pins, and was refused; two ribs give
+       45 sites. SYM14 got three ribs in 37 sites, against 36 with two.
+     - Among the positions whose cell holds the reach the narrowest is taken, else the one
+       that brings the reach down most, and a reach lost to the pins gets another rib.
+       SYM18 builds in 48 sites and SYM14 in 38. Rib sets are not searched whole.
+     - ``test_rib_search_passes_over_positions_that_do_not_route`` (SYM14, SYM18). Open:
+       SYM14 and SYM18 are wider than their best rib sets.
+   * - G15
+     - high
+     - The issue's aim is not met. 39 of C2R's 41 Metal2 tracks are closed by its own
+       Metal2 (51 of 53 before), 12 nets have Metal2 trunks, and the cell is 41 sites
+       against the 38 of c2r_area_ratio.
+     - None yet (G1).
+     - ``test_free_metal2_tracks_held`` and ``test_metal2_held``; the goal
+       c2r_area_ratio on signoff/pending. Open.
+   * - G16
+     - medium
+     - The group order search ignored routability and had no fallback: C2R with
+       ``order = "search"`` shortened its trunks from 271 to 240 columns but did not route.
+       It was also cut at 5,040 options taken in permutation order, silently.
+     - A searched order that does not route falls back to the source's order. Beyond the
+       budget the source's order and a sample drawn with a fixed seed are tried, and the
+       generator's report says how many.
+     - ``test_searched_order_that_does_not_route_falls_back`` (C2R_search) and
+       ``test_order_search_beyond_its_budget_is_sampled``. Closed.
+   * - G17
+     - low
+     - When poly and Metal1 did not close a cell, every net could take Metal2, even where
+       the first search had only run out of steps (R67).
+     - The generator's report names the nets that have Metal2 trunks. Metal2 is not yet
+       given net by net, which gave C2R more Metal2 when tried on the way (G1).
+     - The report of ``python -m plaid``. Open.
+   * - G18
+     - low
+     - The pin search offered a column that another port's Via1 pad already held, and
+       spent attempts on it (R27, 3 of 16).
+     - A port passes over a column that an earlier port holds.
+     - ``test_two_ports_never_snap_one_column`` (SHARED). Closed.
+   * - G19
+     - low
+     - The Metal2 area added rectangles, so overlaps counted twice, and the held figure
+       came from the generator's shapes.
+     - Areas are of merged shapes, and the test counts them from the GDS.
+     - ``test_metal2_counted_from_the_gds``, ``test_metal2_split_by_hand``. Closed.
+   * - G20
+     - low
+     - Suspected: a lane's stops were taken from a set, whose order follows string
+       hashing, and the compactor keeps ribs clear of the diffusions' implants only while
+       pSD.c1 + pSD.d and pSD.d1 + pSD.c do not exceed Act.b.
+     - The stops are sorted, and the template refuses rule values that break the sums.
+     - ``test_builds_are_byte_equal`` and the template's refusal. Closed.

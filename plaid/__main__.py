@@ -39,9 +39,15 @@ def main(argv=None):
     for cell in built:
         assemble.write_gds(cell, tech, out / "gds" / f"{cell.name}.gds")
         across, up = assemble.metal2_area(cell)
+        free, tracks = assemble.free_tracks(cell, tech)
         print(f"{cell.name}: {cell.placement.sites} sites, {len(cell.subckt.devices)} devices, "
               f"ring reach {cell.reach:.2f} um, {cell.routing.steps} routing steps, "
-              f"Metal2 {across:.3f} um2 across and {up:.3f} um2 up")
+              f"Metal2 {across:.3f} um2 across and {up:.3f} um2 up, {free} of {tracks} Metal2 tracks free")
+        trunks = sorted({seg.net for seg in cell.routing.metal2()})
+        if trunks:
+            print(f"{cell.name}: Metal2 trunks on {', '.join(trunks)}")
+        for groups, count in cell.placement.sampled:
+            print(f"{cell.name}: {tech.data['placer']['orders']} of the {count} orders of {groups} groups tried")
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / "plaid.lef").write_text(lef.library(built, tech))
     (out / "cdl").mkdir(parents=True, exist_ok=True)

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 
 from . import compact, netlist, placer, primitives, rings, router
 from .template import ROOT
@@ -53,35 +54,72 @@ class Unroutable(Exception):
 
 def build(name, template, cells_dir=None):
     subckt, spec = read_source(name, cells_dir)
+    try:
+        return _build(name, subckt, spec, template)
+    except CellError as error:
+        if spec.get("cell", {}).get("order") != "search":
+            raise
+        # an order that gives short trunks may not route, so the source's order stands in
+        listed = dict(spec, cell={k: v for k, v in spec["cell"].items() if k != "order"})
+        try:
+            return _build(name, subckt, listed, template)
+        except CellError as again:
+            raise CellError(f"{again} (the searched order failed first: {error})") from None
+
+
+def _build(name, subckt, spec, template):
     limit = template.data["ring"]["contact_reach"]
     ribs = []
-    # another rib goes where it brings the ring contact reach down most, until the reach holds;
-    # the pins are placed on Metal2 tracks afterwards, which moves the columns by little
     cell = _trial(name, subckt, spec, template, ribs)
-    while cell.reach > limit + 1e-9:
-        best = None
-        for position in cell.placement.rib_positions():
-            if position in ribs:
-                continue
-            trial = _trial(name, subckt, spec, template, sorted(ribs + [position]))
-            if best is None or trial.reach < best.reach - 1e-9:
-                best, chosen = trial, position
-        if best is None or best.reach >= cell.reach - 1e-9:
-            raise CellError(f"{name}: ring Activ lies {cell.reach:.2f} um from a contact, past the reach of {limit} um, "
-                            f"and no rib between two groups brings it closer")
-        cell = best
-        ribs = sorted(ribs + [chosen])
-    cell = _with_pins(name, subckt, spec, template, ribs)
-    if cell.reach > limit + 1e-9:
-        raise CellError(f"{name}: ring Activ lies {cell.reach:.2f} um from a contact, past the reach of {limit} um")
-    return cell
+    for _ in range(template.data["ring"]["rib_rounds"]):
+        if cell is not None and cell.reach <= limit + 1e-9:
+            # the pins can move the columns onto Metal2 tracks, and with them the reach
+            cell = _with_pins(name, subckt, spec, template, ribs)
+            if cell.reach <= limit + 1e-9:
+                return cell
+        ribs, cell = _more_ribs(name, subckt, spec, template, ribs, cell, limit)
+    raise CellError(f"{name}: ring Activ lies {cell.reach:.2f} um from a contact, past the reach of {limit} um, "
+                    f"with ribs before groups {', '.join(map(str, ribs)) or 'none'}")
+
+
+def _more_ribs(name, subckt, spec, template, ribs, cell, limit):
+    """One more rib: the narrowest cell among those whose reach holds, else the one whose reach
+    comes down most. A position whose cell does not route is passed over."""
+    placement = placer.place(subckt, spec, template, ribs)
+    best = None
+    for position in placement.rib_positions():
+        if position in ribs:
+            continue
+        trial = _trial(name, subckt, spec, template, sorted(ribs + [position]))
+        if trial is None:
+            continue
+        holds = trial.reach <= limit + 1e-9
+        rank = (not holds, trial.placement.sites if holds else trial.reach, position)
+        if best is None or rank < best[0]:
+            best = (rank, trial, position)
+    holds = best is not None and not best[0][0]
+    if best is None or (not holds and best[1].reach >= cell.reach - 1e-9):
+        raise CellError(f"{name}: ring Activ lies {cell.reach:.2f} um from a contact, past the reach of {limit} um, "
+                        f"and no rib between two groups brings it closer")
+    return sorted(ribs + [best[2]]), best[1]
 
 
 def _trial(name, subckt, spec, template, ribs):
+    """The cell without pins placed on Metal2 tracks, or None where it does not route."""
     try:
         return _attempt(name, subckt, spec, template, {}, ribs)[0]
+    except Unroutable:
+        if not ribs:
+            raise CellError(f"{name}: {_unroutable(name, subckt, spec, template)}") from None
+        return None
+
+
+def _unroutable(name, subckt, spec, template):
+    try:
+        _attempt(name, subckt, spec, template, {}, ())
     except Unroutable as error:
-        raise CellError(f"{name}: {error}") from None
+        return str(error)
+    return "does not route"
 
 
 def _with_pins(name, subckt, spec, template, ribs):
@@ -93,7 +131,15 @@ def _with_pins(name, subckt, spec, template, ribs):
     # a pin with no Via1 site gets one of its columns moved onto a Metal2 track, with a Via1 pad
     # kept clear for it there; the candidates are tried in turn while the channel still routes
     for _ in range(budget):
-        snap = {port: choices[port][picked[port]] for port in order}
+        # a column keeps one port's Via1 pad, so a later port moves on to its next candidate
+        snap = {}
+        for port in order:
+            while picked[port] < len(choices[port]) and \
+                    choices[port][picked[port]][0] in {column for column, _ in snap.values()}:
+                picked[port] += 1
+            if picked[port] >= len(choices[port]):
+                raise CellError(f"{name}: every column of {port} keeps another port's Via1 pad")
+            snap[port] = choices[port][picked[port]]
         try:
             cell, missing = _attempt(name, subckt, spec, template, snap, ribs)
         except Unroutable as error:
@@ -353,7 +399,10 @@ def _draw_routes(shapes, template, xs, routing, pins):
             for lo, hi in path.metal1:
                 shapes.add("Metal1", x - lane, lo, x + lane, hi, net)
         for y in path.vias:
-            primitives.via1(shapes, x, y, net)
+            primitives.via1(shapes, x, y, net, pad=False)
+        pad = r("V1.a") / 2 + r("V1.c")
+        for lo, hi in path.pads:
+            shapes.add("Metal1", x - pad, lo, x + pad, hi, net)
         if path.metal2:
             half = r("M2.a") / 2
             shapes.add("Metal2", x - half, path.metal2[0], x + half, path.metal2[1], net)
@@ -480,19 +529,32 @@ def _covers(box, x, y):
 
 
 def metal2_area(cell):
-    """Metal2 area in um2 of the cell's shapes longer across than up, and of the others."""
+    """Metal2 area in um2 of the cell's merged shapes longer across than up, and of the others."""
     return split_area(cell.shapes.rects.get("Metal2", []))
 
 
-def split_area(boxes):
-    across = up = 0.0
+def split_area(boxes, dbu=0.001):
+    region = db.Region()
     for box in boxes:
-        area = (box[2] - box[0]) * (box[3] - box[1])
-        if box[2] - box[0] > box[3] - box[1]:
-            across += area
+        region.insert(db.Box(*(round(v / dbu) for v in box)))
+    across = up = 0.0
+    for polygon in region.merged().each():
+        bbox = polygon.bbox()
+        if bbox.width() > bbox.height():
+            across += polygon.area() * dbu * dbu
         else:
-            up += area
+            up += polygon.area() * dbu * dbu
     return round(across, 4), round(up, 4)
+
+
+def free_tracks(cell, template):
+    """The block router's Metal2 tracks that cross the cell clear of its Metal2, and all of them."""
+    r = template.rule
+    xs = template.metal2_tracks_x(cell.width)
+    reach = r("M2.b") + r("M2.a") / 2
+    boxes = cell.shapes.rects.get("Metal2", [])
+    free = [x for x in xs if not any(box[0] - reach < x < box[2] + reach for box in boxes)]
+    return len(free), len(xs)
 
 
 def write_gds(cell, template, path):

@@ -18,12 +18,13 @@ class Piece:
 
 def _space(template):
     r = template.rule
-    return {"metal1": r("M1.b"), "poly": r("Gat.b"), "metal2": r("M2.b"), "activ": r("Act.b")}
+    return {"metal1": r("M1.b"), "poly": r("Gat.b"), "metal2": r("M2.b"), "activ": r("Act.b"), "via1": r("V1.b")}
 
 
 def _edge(template):
     r = template.rule
-    return {"metal1": r("M1.b") / 2, "poly": r("Gat.b") / 2, "metal2": r("M2.b") / 2, "activ": 0.0}
+    return {"metal1": r("M1.b") / 2, "poly": r("Gat.b") / 2, "metal2": r("M2.b") / 2, "activ": 0.0,
+            "via1": r("V1.b") / 2}
 
 
 def pieces(placement, routing, pins, template):
@@ -37,20 +38,25 @@ def pieces(placement, routing, pins, template):
     # lanes, rib straps, Via1 pads and vertical Metal2
     via = r("V1.a") / 2 + r("V1.c1")
     wire2 = r("M2.a") / 2
-    # lanes of one net in two columns keep their spacing too, as their contacts must
+    # lanes, vias and vertical Metal2 of one net in two columns keep their spacing too, as
+    # their contacts and vias must; a Metal2 trunk's two ends are one shape
+    cut = r("V1.a") / 2
     for (column, net), path in routing.lanes.items():
         for lo, hi in path.metal1:
             found[column].append(Piece("metal1", lo, hi, lane, lane, (column, net)))
+        for lo, hi in path.pads:
+            found[column].append(Piece("metal1", lo, hi, pad, pad, (column, net)))
         for y in path.vias:
-            found[column].append(Piece("metal1", y - via, y + via, pad, pad, (column, net)))
+            found[column].append(Piece("via1", y - cut, y + cut, cut, cut, (column, y)))
         if path.metal2:
-            found[column].append(Piece("metal2", *path.metal2, wire2, wire2, net))
+            found[column].append(Piece("metal2", *path.metal2, wire2, wire2, (column, net)))
     # the block router's Via1 on a pin needs its Metal1 pad and its Metal2 landing clear
     for pin in pins:
         if pin.kind == "access":
             y = (pin.lo + pin.hi) / 2
             found[pin.column].append(Piece("metal1", pin.lo, pin.hi, pad, pad, (pin.column, pin.net)))
-            found[pin.column].append(Piece("metal2", y - via, y + via, via, via, pin.net))
+            found[pin.column].append(Piece("metal2", y - via, y + via, via, via, (pin.column, pin.net)))
+            found[pin.column].append(Piece("via1", y - cut, y + cut, cut, cut, (pin.column, y)))
     poly_end = r("Cnt.a") / 2 + r("Cnt.d")
     poly_half = poly_end
     # a short Metal2 trunk grows to the least area about its middle, so its ends may reach this far
@@ -58,7 +64,7 @@ def pieces(placement, routing, pins, template):
     for column, net, track in routing.landings:
         if track.layer == "metal2":
             found[column].append(Piece("metal2", track.y - r("M2.a") / 2, track.y + r("M2.a") / 2,
-                                       metal2_end, metal2_end, net))
+                                       metal2_end, metal2_end, (net, track)))
         elif track.layer == "poly":
             found[column].append(Piece("poly", track.y - poly_half, track.y + poly_half, poly_end, poly_end, net))
 

@@ -1,4 +1,6 @@
 import itertools
+import math
+import random
 from dataclasses import dataclass, field
 
 from .netlist import Device
@@ -28,6 +30,7 @@ class Placement:
     sites: int = 0
     snapped: dict = field(default_factory=dict)  # port -> column placed on a Metal2 track
     order: list = field(default_factory=list)  # ("group", (index, mirrored)) or ("rib", None), as placed
+    sampled: list = field(default_factory=list)  # (groups, orders) of each stretch whose orders were sampled
 
     def rib_positions(self):
         """Positions in the order before which another rib can go: between two groups."""
@@ -240,6 +243,7 @@ def place(subckt, spec, template, ribs=()):
     budget = template.data["placer"]["orders"]
     search = spec.get("cell", {}).get("order") == "search"
     choices = []
+    sampled = []
     for fence in fences:
         if isinstance(fence, tuple):
             choices.append([[fence]])
@@ -247,14 +251,19 @@ def place(subckt, spec, template, ribs=()):
         if not search:
             choices.append([[("group", (index, False)) for index in fence]])
             continue
-        options = []
-        for perm in itertools.permutations(fence):
-            for flips in itertools.product((False, True), repeat=len(perm)):
-                options.append([("group", (index, flip)) for index, flip in zip(perm, flips)])
-                if len(options) >= budget:
-                    break
-            if len(options) >= budget:
-                break
+        count = math.factorial(len(fence)) * 2 ** len(fence)
+        if count <= budget:
+            options = [[("group", (index, flip)) for index, flip in zip(perm, flips)]
+                       for perm in itertools.permutations(fence)
+                       for flips in itertools.product((False, True), repeat=len(perm))]
+        else:
+            # too many to try all: the source's order and a sample drawn with a fixed seed
+            sampler = random.Random(len(fence))
+            options = [[("group", (index, False)) for index in fence]]
+            while len(options) < budget:
+                perm = sampler.sample(fence, len(fence))
+                options.append([("group", (index, sampler.random() < 0.5)) for index in perm])
+            sampled.append((len(fence), count))
         choices.append(options or [[]])
     # each fenced stretch is chosen on its own, the stretches before it as already chosen
     order = []
@@ -270,7 +279,7 @@ def place(subckt, spec, template, ribs=()):
 
     rows, boundaries = _assemble(parts, order, set(ribs))
     _mark_all(rows, terminals, subckt)
-    return Placement(rows=rows, boundaries=boundaries, order=order)
+    return Placement(rows=rows, boundaries=boundaries, order=order, sampled=sampled)
 
 
 def _terminals(subckt):

@@ -41,13 +41,14 @@ def contact(shapes, x, y):
     shapes.add("Cont", x - half, y - half, x + half, y + half)
 
 
-def via1(shapes, x, y, net):
+def via1(shapes, x, y, net, pad=True):
     r = shapes.template.rule
     half = r("V1.a") / 2
     shapes.add("Via1", x - half, y - half, x + half, y + half)
-    side = half + r("V1.c")
-    cap = half + r("V1.c1")
-    shapes.add("Metal1", x - side, y - cap, x + side, y + cap, net)
+    if pad:
+        side = half + r("V1.c")
+        cap = half + r("V1.c1")
+        shapes.add("Metal1", x - side, y - cap, x + side, y + cap, net)
 
 
 def diffusion_contacts(template, lo, hi, outer):

@@ -1,4 +1,5 @@
 import itertools
+import math
 from dataclasses import dataclass, field
 
 RAILS = ("VDD", "VSS")
@@ -62,6 +63,7 @@ class Lane:
     metal1: tuple
     vias: tuple = ()
     metal2: tuple = None
+    pads: tuple = ()  # Metal1 of the Via1 pads, joined where they would leave a notch
 
     @property
     def lo(self):
@@ -156,15 +158,29 @@ class Router:
         return segs
 
     def _stretch(self, lo, hi, down):
-        """A span grown to the least Metal1 area, away from the channel as far as the rails allow."""
+        """A span grown to the least Metal1 area, away from the channel as far as the rails allow,
+        and out to the grid, so that snapping cannot take it under again."""
         if hi - lo >= self.min_length - 1e-9:
             return lo, hi
         floor, ceiling = self.rails
         if down:
             lo = max(hi - self.min_length, floor)
-            return lo, max(hi, lo + self.min_length)
-        hi = min(lo + self.min_length, ceiling)
-        return min(lo, hi - self.min_length), hi
+            hi = max(hi, lo + self.min_length)
+        else:
+            hi = min(lo + self.min_length, ceiling)
+            lo = min(lo, hi - self.min_length)
+        grid = self.t.grid
+        return math.floor(round(lo / grid, 6)) * grid, math.ceil(round(hi / grid, 6)) * grid
+
+    def _pads(self, vias):
+        spans = []
+        for y in sorted(vias):
+            lo, hi = y - self.via_pad, y + self.via_pad
+            if spans and lo - spans[-1][1] < self.space["metal1"] - 1e-9:
+                spans[-1] = (spans[-1][0], hi)
+            else:
+                spans.append((lo, hi))
+        return tuple(spans)
 
     def forms(self, column, net, landings):
         """The lanes a net can take in a column: plain Metal1 first, then one that jumps."""
@@ -183,24 +199,23 @@ class Router:
                 vias.append(track.y)
         if net not in RAILS:
             lo, hi = self._stretch(lo, hi, down)
-        plain = Lane(((lo, hi),), tuple(sorted(set(vias))))
+        vias = tuple(sorted(set(vias)))
+        plain = Lane(((lo, hi),), vias, None, self._pads(vias))
         if net in RAILS or any(p.kind in ("access", "rib") for p in pins) or len(pins) + len(tracks) < 2:
             return [plain]
 
-        # stops: (lo, hi, via or None, on Metal2 only)
+        # stops: (lo, hi, via or None, on Metal2 only, pin side or track layer)
         stops = []
         for p in pins:
             via = p.hi - self.via_pad if p.side == "n" else p.lo + self.via_pad
             stops.append((min(p.lo, via - self.via_pad), max(p.hi, via + self.via_pad), via, False, p.side))
-        for track in set(tracks):
+        for track in sorted(set(tracks), key=lambda t: (t.y, t.layer)):
             y = track.y
             if track.layer == "metal2":
-                stops.append((y, y, None, True, ""))
-            elif track.layer == "metal1":
-                stops.append((y - self.via_pad, y + self.via_pad, y, False, ""))
+                stops.append((y, y, None, True, "metal2"))
             else:
-                # the kit allows a Via1 stacked on the landing's contact
-                stops.append((y - self.via_pad, y + self.via_pad, y, False, ""))
+                # the kit allows a Via1 stacked on a poly landing's contact
+                stops.append((y - self.via_pad, y + self.via_pad, y, False, track.layer))
         stops.sort(key=lambda s: (s[0] + s[1]) / 2)
         clusters = [[stop] for stop in stops]
         while True:
@@ -224,7 +239,8 @@ class Router:
                 continue
             lo = min(s[0] for s in m1)
             hi = max(s[1] for s in m1)
-            if any(s[4] for s in m1):
+            # Metal1 that no Metal1 trunk continues must reach the least area itself
+            if not any(s[4] == "metal1" for s in m1):
                 lo, hi = self._stretch(lo, hi, k == 0)
             metal1.append((lo, hi))
         if not metal1:
@@ -233,7 +249,7 @@ class Router:
         if hi2 - lo2 < self.min_length2:
             grow = (self.min_length2 - (hi2 - lo2)) / 2
             lo2, hi2 = lo2 - grow, hi2 + grow
-        return [plain, Lane(tuple(metal1), tuple(vias), (lo2, hi2))]
+        return [plain, Lane(tuple(metal1), tuple(vias), (lo2, hi2), self._pads(vias))]
 
     def _cluster_via(self, cluster, k, last):
         points = [s[2] for s in cluster if s[2] is not None]

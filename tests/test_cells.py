@@ -196,7 +196,14 @@ def test_metal2_counted_from_the_gds(built, name):
 
 
 # held so that a change of the cells' Metal2 shows in review
-HELD_METAL2 = {"INV_X1": (0.0, 0.0), "C2R": (12.224, 0.42)}
+HELD_METAL2 = {"INV_X1": (0.0, 0.0), "C2R": (12.706, 0.0)}
+# Metal2 tracks of the block that cross the cell clear of its Metal2, of all its tracks
+HELD_FREE = {"INV_X1": (4, 4), "C2R": (2, 41)}
+
+
+@pytest.mark.parametrize("name", sorted(HELD_FREE))
+def test_free_metal2_tracks_held(built, tech, name):
+    assert assemble.free_tracks(built[1][name], tech) == HELD_FREE[name]
 
 
 @pytest.mark.parametrize("name", sorted(HELD_METAL2))
@@ -273,7 +280,56 @@ def test_cut_tap_strap_is_found(built, tech):
     assert unstrapped(read(built, "TAP"), tech.height, cut=(0.0, 0.5, 0.48, 0.6)).count() > 0
 
 
-@pytest.mark.parametrize("boxes", [[(0, 0, 2, 0.2), (0, 0, 0.2, 1)], [(0, 0, 0.2, 1), (0, 0, 2, 0.2)]])
+@pytest.mark.parametrize("boxes", [[(0, 0, 2, 0.2), (3, 0, 3.2, 1)], [(3, 0, 3.2, 1), (0, 0, 2, 0.2)]])
 def test_metal2_split_by_hand(boxes):
     assert assemble.split_area(boxes) == (0.4, 0.2)
+    # joined, the two are one shape, wider than it is tall
+    joined = [(0, 0, 2, 0.2), (0, 0, 0.2, 1)]
+    assert assemble.split_area(joined) == assemble.split_area(joined[::-1]) == (0.56, 0.0)
     assert assemble.split_area([]) == (0.0, 0.0)
+
+
+REVIEW = Path(__file__).resolve().parent / "cases" / "review"
+
+
+def review_cell(tech, name):
+    return assemble.build(name, tech, REVIEW)
+
+
+def region(cell, layer):
+    found = db.Region()
+    for box in cell.shapes.rects.get(layer, []):
+        found.insert(db.Box(*(round(v * 1000) for v in box)))
+    return found
+
+
+@pytest.mark.parametrize("name", ["R23", "R225"])
+def test_vias_and_metal2_of_one_net_keep_apart(tech, name):
+    cell = review_cell(tech, name)
+    assert region(cell, "Via1").space_check(round(tech.rule("V1.b") * 1000)).count() == 0
+    assert region(cell, "Metal2").merged().space_check(round(tech.rule("M2.b") * 1000)).count() == 0
+
+
+@pytest.mark.parametrize("name", ["R3", "R127"])
+def test_every_metal1_island_has_the_least_area(tech, name):
+    cell = review_cell(tech, name)
+    least = tech.rule("M1.d") * 1e6
+    assert all(polygon.area() >= least - 1 for polygon in region(cell, "Metal1").merged().each())
+
+
+def test_via_pads_of_one_lane_leave_no_notch(tech):
+    cell = review_cell(tech, "R134")
+    assert region(cell, "Metal1").merged().notch_check(round(tech.rule("M1.b") * 1000)).count() == 0
+
+
+@pytest.mark.parametrize("name", ["R308", "SYM14", "SYM18"])
+def test_rib_search_passes_over_positions_that_do_not_route(tech, name):
+    cell = review_cell(tech, name)
+    assert cell.reach <= tech.data["ring"]["contact_reach"]
+
+
+def test_searched_order_that_does_not_route_falls_back(tech, tmp_path):
+    (tmp_path / "C2R.cdl").write_text((Path(__file__).resolve().parent.parent / "cells" / "C2R.cdl").read_text())
+    (tmp_path / "C2R.toml").write_text((REVIEW / "C2R_search.toml").read_text())
+    cell = assemble.build("C2R", tech, tmp_path)
+    assert cell.reach <= tech.data["ring"]["contact_reach"]

@@ -220,3 +220,33 @@ def test_pad_joins_its_lane_without_a_neck(tech, pad, joined):
     lane = (0.0, 0.0, 0.16, 1.89)
     assert assemble._joined(pad, lane, tech.rule("M1.a")) == joined
     assert assemble._joined(lane, pad, tech.rule("M1.a")) == joined
+
+
+def test_two_ports_never_snap_one_column(tech, monkeypatch):
+    cell, spec = assemble.read_source("SHARED", ROOT / "tests" / "cases" / "review")
+    rows = placer.place(cell, spec, tech).rows
+    assert set(placer.pin_columns(rows, "A")) & set(placer.pin_columns(rows, "B"))
+    seen = []
+    real = assemble._attempt
+
+    def fake(name, subckt, spec, template, snap, ribs=()):
+        seen.append(dict(snap))
+        built, missing = real(name, subckt, spec, template, snap, ribs)
+        return built, {"A", "B"} - set(snap)
+
+    monkeypatch.setattr(assemble, "_attempt", fake)
+    assemble._with_pins("SHARED", cell, spec, tech, [])
+    both = [snap for snap in seen if len(snap) == 2]
+    assert both and all(snap["A"][0] != snap["B"][0] for snap in both)
+
+
+def test_order_search_beyond_its_budget_is_sampled(tech):
+    devices = [nmos(f"MN{k}", f"x{k + 1}", f"x{k}", "VSS") for k in range(7)]
+    devices += [Device(f"MP{k}", f"x{k + 1}", f"x{k}", "VDD", "VDD", "p", 1.12, 0.13) for k in range(7)]
+    chain = netlist.Subckt("CHAIN7", ["x0", "x7", "VDD", "VSS"], devices)
+    spec = {"cell": {"ports": ["x0", "x7", "VDD", "VSS"], "order": "search"},
+            "group": [{"n": [f"MN{k}"], "p": [f"MP{k}"]} for k in (3, 0, 6, 2, 5, 1, 4)]}
+    placement = placer.place(chain, spec, tech)
+    assert placement.sampled == [(7, 5040 * 128)]
+    assert placer._score(placement.rows) <= placer._score(placer.place(chain, {**spec, "cell": {
+        "ports": spec["cell"]["ports"]}}, tech).rows)

@@ -57,3 +57,13 @@ def test_missing_rule_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(TemplateError, match=r"no kit rule Cnt\.e"):
         template.load(path)
+
+
+@pytest.mark.parametrize("rule, value, refused", [("pSD.d", 0.18, False), ("pSD.d", 0.185, True),
+                                                  ("pSD.c", 0.18, False), ("pSD.c", 0.185, True)])
+def test_implant_sums_beside_a_rib(rule, value, refused):
+    if refused:
+        with pytest.raises(TemplateError, match="exceeds Act.b"):
+            template.load(overrides={f"kit:{rule}": value})
+    else:
+        template.load(overrides={f"kit:{rule}": value})
