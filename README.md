@@ -13,7 +13,8 @@ GatPoly and Metal1, and the columns are then packed as close as the drawn shapes
 that must cross another net's Metal1 trunk jumps it on a short vertical piece of Metal2, and
 horizontal Metal2 trunks are used only when a cell cannot be routed without them. Ribs are
 added between groups of devices until no point of the rings lies more than 5.0 um from a
-contact. `python -m plaid` prints each cell's width, ring reach and Metal2 area.
+contact. `python -m plaid` prints each cell's width, ring reach, Metal2 area, the block's Metal2
+tracks that cross it clear of its own Metal2, and the nets that have Metal2 trunks.
 
 ## Cells
 
