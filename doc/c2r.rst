@@ -91,7 +91,7 @@ Y must end every window within 10 % of its rail, and the supply current at the e
 run must carry less than 1 % of the charge, or the bench fails. The kit's and2 and or2
 netlists come from ``signoff extract`` inside the bench, because a bench holds one cell.
 
-.. list-table:: Typical corner, the 41-site cell, from the ``signoff run`` of 2026-12-20 at 16:05
+.. list-table:: Typical corner, the 41-site cell, from the ``signoff run`` of 2026-12-20 at 17:00
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -100,15 +100,15 @@ netlists come from ``signoff extract`` inside the bench, because a bench holds o
      - kit C-element
      - ratio
    * - B to Y delay, Y rising
-     - 258.0 ps
+     - 258.7 ps
      - 155.8 ps
      -
    * - B to Y delay, Y falling
-     - 392.1 ps
+     - 393.2 ps
      - 205.6 ps
      - 1.80 (mean of both)
    * - Y slew, rising and falling
-     - 108.0 and 99.0 ps
+     - 106.1 and 99.6 ps
      - 40.3 and 40.0 ps
      - 2.6
    * - input capacitance, A and B, edges that move Y
@@ -116,13 +116,13 @@ netlists come from ``signoff extract`` inside the bench, because a bench holds o
      - 4.55 and 4.54 fF
      - 3.07 (largest pin and edge of each)
    * - input capacitance, A and B, edges that leave Y
-     - 12.02 and 11.80 fF
+     - 12.03 and 11.80 fF
      - 4.58 and 4.47 fF
      -
    * - energy per cycle
-     - 140.4 fJ
+     - 139.2 fJ
      - 57.73 fJ
-     - 2.43
+     - 2.41
 
 The three ratios are the goals c2r_delay_ratio (at most 1.2), c2r_input_cap_ratio (at most
 2.0) and c2r_energy_ratio (at most 2.0) in signoff/plaid.toml, and none is met. Most of the

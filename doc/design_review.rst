@@ -788,14 +788,15 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        vertical piece of Metal2 with a Via1 at each stop (a Via1 may sit on a poly
        landing's contact). Horizontal Metal2 is used only when GatPoly and Metal1 cannot
        close the cell. INV_X1, BUF_X4 and TIE use none. C2R does not route without it, and
-       the router still gives it to long nets: 12.2 um2 across and 0.42 um2 of vertical
-       jumps, against 23.9 um2 across before (the Metal2 OBS of the LEF of 86a98fe).
+       the router still gives it to long nets: 12.7 um2 of merged Metal2, against 23.9 um2
+       before (the Metal2 OBS of the LEF of 86a98fe).
      - ``test_metal2_held`` holds the figures of INV_X1 and C2R, counted from the GDS, and
-       the router cases in ``tests/test_router.py``. ``make routing`` routed the 4 by 8
-       pipeline at 50 % on both LEFs: 6 % less wirelength, 25 % less Metal4 and 1 % fewer
-       vias after, but the first detailed-route pass left 101 violations (Metal2 spacing and
-       shorts) against 36 before, and closed after eight passes against four. Open: the
-       remaining Metal2 of C2R, and a search that gives Metal2 only to short local nets.
+       the router cases in ``tests/test_router.py``. ``make routing`` (doc/routing.rst) routed
+       the 4 by 8 pipeline at 50 % on both LEFs: 9 % less wirelength, 6 % less Metal4 and
+       2 % fewer vias after, but the first detailed-route pass left 107 violations (Metal2
+       spacing and shorts) against 36 before, and closed after seven passes against four.
+       Open: the remaining Metal2 of C2R, and a search that gives Metal2 only to short
+       local nets.
    * - G2
      - medium
      - Every column sat on a 0.40 um grid, and a diffusion break or the space beside a rib
@@ -833,7 +834,7 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        (S0 network, odd1 and guard, then keeper, odd3 and S2 network). All 168 orders that
        keep each state pair across the rib were then built once by a script that is not kept
        in the repository: the least was 41 sites, reached by five, and the least Metal2 among
-       those 12.2 um2, with the guard and keeper first.
+       those 12.2 um2 (rectangles summed), with the guard and keeper first.
      - A cell source asks for the search with ``order = "search"``. C2R does not, and lists
        the order that the sweep found.
      - ``test_order_search_shortens_the_trunks``. Closed; the C2R figures are from

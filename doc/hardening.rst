@@ -139,7 +139,7 @@ NMOS of qint's feedback, shares that figure. The gain of C2R over the latch is a
 Y itself is the weak point. A discharge of Y in driven1 crosses VDD/2 above 92.2 fC, which
 the datapath would take as a transition, and above 146 fC the glitch is stored by the
 second C2R, whose four nodes and Y are then out of band. The struck cell itself recovers.
-The figure falls to 113 fC for the 50 ps pulse. These are the figures of the 41-site cell
+The figure falls to 112 fC for the 50 ps pulse. These are the figures of the 41-site cell
 from ``make hardening`` on 2026-12-20. The 53-site cell of commit 86a98fe held 99.1 fC,
 161 fC and 132 fC.
 
