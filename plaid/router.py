@@ -65,14 +65,6 @@ class Lane:
     metal2: tuple = None
     pads: tuple = ()  # Metal1 of the Via1 pads, joined where they would leave a notch
 
-    @property
-    def lo(self):
-        return min(lo for lo, _ in self.metal1)
-
-    @property
-    def hi(self):
-        return max(hi for _, hi in self.metal1)
-
 
 @dataclass
 class Routing:

@@ -100,10 +100,14 @@ def test_short_span_stops_short_of_the_rails(tech):
     # a PMOS diffusion's strap with a Via1 pad, grown to the least Metal1 area, must not reach VDD
     router = Router(tech, [Pin(0, "p", "a", *P_STRAP, "sd")])
     rail = tech.height - tech.rail_width / 2 - tech.rule("M1.b")
+    least = tech.rule("M1.d") / tech.rule("M1.a")
     lo, hi = router._stretch(4.28, 4.57, down=False)
-    assert hi <= rail + 1e-9 and hi - lo == pytest.approx(tech.rule("M1.d") / tech.rule("M1.a"))
+    assert hi <= rail + 1e-9 and least <= hi - lo <= least + tech.grid + 1e-9
     lo, hi = router._stretch(0.5, 0.79, down=True)
-    assert lo >= tech.rail_width / 2 + tech.rule("M1.b") - 1e-9
+    assert lo >= tech.rail_width / 2 + tech.rule("M1.b") - 1e-9 and least <= hi - lo <= least + tech.grid + 1e-9
+    # ends on the grid, so that snapping cannot shorten the span
+    for end in (lo, hi):
+        assert abs(end / tech.grid - round(end / tech.grid)) < 1e-6
 
 
 def case(name):
