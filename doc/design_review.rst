@@ -795,8 +795,11 @@ generator, and those of the blocks from ``make routing`` (doc/routing.rst).
        the 4 by 8 pipeline at 50 % on both LEFs: 9 % less wirelength, 6 % less Metal4 and
        2 % fewer vias after, but the first detailed-route pass left 107 violations (Metal2
        spacing and shorts) against 36 before, and closed after seven passes against four.
-       Open: the remaining Metal2 of C2R, and a search that gives Metal2 only to short
-       local nets.
+       On the way, a Metal2 budget raised one segment at a time, a most-constrained-first
+       search, rip-up and reroute, negotiated congestion and a greedy most-constrained-first
+       order were tried on C2R, some with a wider Metal1 track plan, and none gave much less
+       Metal2, so none is kept. Open: the remaining Metal2 of C2R, and a search that gives
+       Metal2 only to short local nets.
    * - G2
      - medium
      - Every column sat on a 0.40 um grid, and a diffusion break or the space beside a rib
