@@ -108,18 +108,10 @@ def _trial(name, subckt, spec, template, ribs):
     """The cell without pins placed on Metal2 tracks, or None where it does not route."""
     try:
         return _attempt(name, subckt, spec, template, {}, ribs)[0]
-    except Unroutable:
-        if not ribs:
-            raise CellError(f"{name}: {_unroutable(name, subckt, spec, template)}") from None
-        return None
-
-
-def _unroutable(name, subckt, spec, template):
-    try:
-        _attempt(name, subckt, spec, template, {}, ())
     except Unroutable as error:
-        return str(error)
-    return "does not route"
+        if not ribs:
+            raise CellError(f"{name}: {error}") from None
+        return None
 
 
 def _with_pins(name, subckt, spec, template, ribs):
@@ -392,6 +384,7 @@ def _draw_pmos_psd(shapes, template, width, placement):
 def _draw_routes(shapes, template, xs, routing, pins):
     r = template.rule
     lane = r("M1.a") / 2
+    pad = r("V1.a") / 2 + r("V1.c")
     ribs = {(p.column, p.net) for p in pins if p.kind == "rib"}
     for (column, net), path in sorted(routing.lanes.items()):
         x = xs[column]
@@ -399,8 +392,7 @@ def _draw_routes(shapes, template, xs, routing, pins):
             for lo, hi in path.metal1:
                 shapes.add("Metal1", x - lane, lo, x + lane, hi, net)
         for y in path.vias:
-            primitives.via1(shapes, x, y, net, pad=False)
-        pad = r("V1.a") / 2 + r("V1.c")
+            primitives.via1(shapes, x, y)
         for lo, hi in path.pads:
             shapes.add("Metal1", x - pad, lo, x + pad, hi, net)
         if path.metal2:

@@ -8,7 +8,7 @@ class CompactError(Exception):
 
 @dataclass(frozen=True)
 class Piece:
-    layer: str  # metal1, poly, metal2 or activ
+    layer: str  # metal1, via1, metal2, poly or activ
     lo: float
     hi: float
     left: float  # reach from the column's x
@@ -35,12 +35,12 @@ def pieces(placement, routing, pins, template):
     lane = r("M1.a") / 2
     pad = r("V1.a") / 2 + r("V1.c")
 
-    # lanes, rib straps, Via1 pads and vertical Metal2
     via = r("V1.a") / 2 + r("V1.c1")
     wire2 = r("M2.a") / 2
+    cut = r("V1.a") / 2
+
     # lanes, vias and vertical Metal2 of one net in two columns keep their spacing too, as
     # their contacts and vias must; a Metal2 trunk's two ends are one shape
-    cut = r("V1.a") / 2
     for (column, net), path in routing.lanes.items():
         for lo, hi in path.metal1:
             found[column].append(Piece("metal1", lo, hi, lane, lane, (column, net)))
@@ -58,7 +58,6 @@ def pieces(placement, routing, pins, template):
             found[pin.column].append(Piece("metal2", y - via, y + via, via, via, (pin.column, pin.net)))
             found[pin.column].append(Piece("via1", y - cut, y + cut, cut, cut, (pin.column, y)))
     poly_end = r("Cnt.a") / 2 + r("Cnt.d")
-    poly_half = poly_end
     # a short Metal2 trunk grows to the least area about its middle, so its ends may reach this far
     metal2_end = max(r("V1.a") / 2 + r("M2.c1"), r("M2.d") / r("M2.a") / 2)
     for column, net, track in routing.landings:
@@ -66,7 +65,7 @@ def pieces(placement, routing, pins, template):
             found[column].append(Piece("metal2", track.y - r("M2.a") / 2, track.y + r("M2.a") / 2,
                                        metal2_end, metal2_end, (net, track)))
         elif track.layer == "poly":
-            found[column].append(Piece("poly", track.y - poly_half, track.y + poly_half, poly_end, poly_end, net))
+            found[column].append(Piece("poly", track.y - poly_end, track.y + poly_end, poly_end, poly_end, net))
 
     # devices and ribs
     sd_half = template.columns["sd_half"]

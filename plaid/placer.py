@@ -236,9 +236,6 @@ def place(subckt, spec, template, ribs=()):
     if missing:
         raise PlaceError(f"{subckt.name}: devices not placed: {', '.join(sorted(missing))}")
     terminals = _terminals(subckt)
-    for seqs in parts.values():
-        for seq in seqs.values():
-            _mark_contacts(seq, terminals, set(subckt.ports))
 
     budget = template.data["placer"]["orders"]
     search = spec.get("cell", {}).get("order") == "search"
@@ -264,7 +261,7 @@ def place(subckt, spec, template, ribs=()):
                 perm = sampler.sample(fence, len(fence))
                 options.append([("group", (index, sampler.random() < 0.5)) for index in perm])
             sampled.append((len(fence), count))
-        choices.append(options or [[]])
+        choices.append(options)
     # each fenced stretch is chosen on its own, the stretches before it as already chosen
     order = []
     for options in choices:

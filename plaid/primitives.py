@@ -41,14 +41,10 @@ def contact(shapes, x, y):
     shapes.add("Cont", x - half, y - half, x + half, y + half)
 
 
-def via1(shapes, x, y, net, pad=True):
-    r = shapes.template.rule
-    half = r("V1.a") / 2
+def via1(shapes, x, y):
+    """A Via1 cut. Its Metal1 pad is drawn with the lane, where pads of one lane join."""
+    half = shapes.template.rule("V1.a") / 2
     shapes.add("Via1", x - half, y - half, x + half, y + half)
-    if pad:
-        side = half + r("V1.c")
-        cap = half + r("V1.c1")
-        shapes.add("Metal1", x - side, y - cap, x + side, y + cap, net)
 
 
 def diffusion_contacts(template, lo, hi, outer):

@@ -250,13 +250,9 @@ class Router:
         return max(points) if k == 0 else min(points)
 
     def _merge_once(self, clusters):
-        """Clusters with one pair merged, or None when every pair may stay apart: a cluster
-        must carry a via or lie on Metal2, and neighbouring vias and spans keep their spacing."""
+        """Clusters with one pair merged, or None when neighbouring vias and spans all keep their
+        spacing. Every stop carries a via or lies on Metal2, so every cluster can be reached."""
         last = len(clusters) - 1
-        for k, cluster in enumerate(clusters):
-            if all(s[2] is None and not s[3] for s in cluster) and last:
-                other = k - 1 if k == last else k + 1
-                return self._join(clusters, min(k, other))
         vias = [self._cluster_via(c, k, last) for k, c in enumerate(clusters)]
         for k in range(last):
             a = [s for s in clusters[k] if not s[3]]

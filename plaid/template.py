@@ -169,7 +169,7 @@ class Template:
         p_sd = p_psd + r("pSD.c") + sd_half
         p_gate = p_psd + r("pSD.i")
         # the compactor keeps a rib and a diffusion Act.b apart, which holds their implants apart
-        # only while these sums equal it
+        # only while these sums do not exceed it
         for rules in (("pSD.c1", "pSD.d"), ("pSD.d1", "pSD.c")):
             if r(rules[0]) + r(rules[1]) > r("Act.b") + 1e-9:
                 raise TemplateError(f"{' + '.join(rules)} exceeds Act.b, which the compactor keeps beside a rib")
