@@ -4,27 +4,49 @@ OPENROAD ?= openroad
 THREADS ?= $(shell nproc)
 CONFIG = signoff/plaid.toml
 CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+TYPICAL = typ_1p20V_25C
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
+KIT_CELLS = sg13g2_inv_1 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
+KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+LIBERTY = $(foreach corner,$(CORNERS),build/lib/plaid_$(corner).lib)
 
-.PHONY: all cells extract lib views row routing hardening study test pytest signoff clean
+.PHONY: all venv cells extract lib views row routing hardening study datasheet test pytest signoff clean
 
-all: cells extract lib row
+all: venv cells extract lib row
+
+# the project's Python packages, installed again whenever pyproject.toml changes
+venv: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e ".[test]"
+	touch $@
 
 cells: build/lef/plaid.lef
 
 build/lef/plaid.lef: $(SOURCES)
 	$(PYTHON) -m plaid
 
-# the kit latch, inverter and C-element cells too, for the spacing, characteriser and C-element tests
-extract: cells
-	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
+# the kit cells that the datasheet, the spacing and the C-element benches set beside PLAID's, and the kit latch
+extract: build/extracted/done
 
-# Liberty at every corner from ngspice on the extracted cells, and Verilog from the typical one
-lib: extract
+build/extracted/done: build/lef/plaid.lef
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 $(KIT_CELLS)
+	touch $@
+
+# Liberty at every corner from ngspice on the extracted cells, and Verilog from the typical one;
+# the kit cells are characterised at the typical corner into build/lib/kit_typ_1p20V_25C.lib, which is not a view
+lib: $(LIBERTY) build/verilog/plaid.v build/lib/kit_$(TYPICAL).lib
+
+$(LIBERTY) build/verilog/plaid.v &: build/extracted/done
 	$(PYTHON) -m plaid.characterise $(addprefix --corner ,$(CORNERS)) --workers $(THREADS)
 	$(PYTHON) -m plaid.liberty $(foreach corner,$(CORNERS),build/characterise/$(corner).json)
-	$(PYTHON) -m plaid.verilog build/lib/plaid_typ_1p20V_25C.lib
+	$(PYTHON) -m plaid.verilog build/lib/plaid_$(TYPICAL).lib
+
+build/lib/kit_$(TYPICAL).lib: build/extracted/done
+	$(PYTHON) -m plaid.characterise $(KIT_CELLS) --corner $(TYPICAL) --out build/characterise/kit --workers $(THREADS)
+	$(PYTHON) -m plaid.liberty build/characterise/kit/$(TYPICAL).json --kit --lef $(KIT_LEF)
 
 # copy the rebuilt views over the committed ones, after a change to the generator or a cell
 views: cells
@@ -35,7 +57,9 @@ views: cells
 	cp build/verilog/plaid.v verilog/plaid.v
 
 # routed Muller ring row, in build/block
-row: cells
+row: build/block/ring.gds
+
+build/block/ring.gds: build/lef/plaid.lef $(wildcard flow/*.py) flow/ring.v flow/route.tcl
 	mkdir -p build/block
 	rm -f build/block/ring.odb build/block/ring.def build/block/ring.gds build/block/ring_routed.v
 	$(PYTHON) flow/tracks.py build/block/tracks.tcl
@@ -86,7 +110,12 @@ study: cells
 	$(PYTHON) -m plaid.study --table > build/c2r_variants.rst
 	cp build/c2r_variants.rst doc/c2r_variants.rst
 
-pytest:
+# the datasheet of the last signoff run, with the pictures of the cells in build/doc
+datasheet: | venv
+	$(PYTHON) -m plaid.datasheet
+	cp build/doc/datasheet.rst doc/datasheet.rst
+
+pytest: | venv
 	$(PYTHON) -m pytest -q
 
 signoff: cells
@@ -95,6 +124,9 @@ signoff: cells
 test: all
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) -m plaid.datasheet
+	@cmp -s build/doc/datasheet.rst doc/datasheet.rst || { diff doc/datasheet.rst build/doc/datasheet.rst; \
+		echo "doc/datasheet.rst differs from the datasheet of this run; make datasheet rewrites it" >&2; exit 1; }
 	@echo "open items (signoff/pending):"
 	@grep -v '^\#' signoff/pending | grep -v '^$$'
 

@@ -152,6 +152,17 @@ The primitive changes state at the order of events alone. A release of reset tha
 falling by less than minus the removal therefore gives Y = 1 in the model where the
 transistors keep 0 (design review K2), and the ``$recrem`` checks do not flag it.
 
+Kit cells
+---------
+
+``make lib`` also runs the characteriser at the typical corner on the kit cells that the
+datasheet sets beside PLAID's. sg13g2_inv_1 and sg13g2_buf_4 get the arcs and tables of INV_X1
+and BUF_X4. sg13g2_tiehi, sg13g2_tielo, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_a21o_1 are run for
+their leakage only, in every input state. plaid/liberty.py writes them into
+build/lib/kit_typ_1p20V_25C.lib, which is not a view of the library and is not committed. The
+leakage of the kit C-element in each of its six held states is the sum of the leakage of its
+three cells in the input states that the C-element gives them.
+
 Checks
 ------
 
@@ -169,6 +180,10 @@ project's own checks, in pytest, are these:
        196 delay and slew entries
      - median error 5.2 %, worst 18.7 %
      - ``test_kit_inverter_tables_within_ten_percent``
+   * - the characteriser's leakage of the seven kit cells above against the kit's own
+       typical Liberty, from ``make lib`` of 2026-12-20
+     - 6.2 % to 10.2 % below the kit's figures; the test allows 15 %
+     - ``test_kit_leakage_within_fifteen_percent_of_the_kit``
    * - INV_X1's input capacitance by charge against the capacitor that gives the same
        delay behind 20 kOhm
      - 3.640 fF against 2.523 fF, 31 % apart; the test is an expected failure (K3)

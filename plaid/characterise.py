@@ -128,9 +128,26 @@ C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
 
 CELLS = {cell.name: cell for cell in (INV, BUF, TIE, C2R)}
 
-# the kit's inverter, characterised only to hold the characteriser to the kit's own tables
+# kit cells, characterised beside PLAID's for the datasheet and to hold the characteriser to the kit's tables
 KIT_INV = Cell("sg13g2_inv_1", ("A",), "Y", "!A", INV.arcs, leakage=INV.leakage)
-REFERENCES = {KIT_INV.name: KIT_INV}
+KIT_BUF = Cell("sg13g2_buf_4", ("A",), "X", "A", BUF.arcs, leakage=BUF.leakage)
+
+
+def _leakage_only(name, inputs, function):
+    """A kit cell of the kit C-element, whose leakage is wanted in every input state."""
+    states = []
+    for code in range(2 ** len(inputs)):
+        levels = {pin: (code >> k) & 1 for k, pin in enumerate(inputs)}
+        states.append(("&".join(pin if levels[pin] else f"!{pin}" for pin in inputs), levels))
+    return Cell(name, inputs, "X", function, leakage=tuple(states))
+
+
+KIT_AND = _leakage_only("sg13g2_and2_1", ("A", "B"), "A&B")
+KIT_OR = _leakage_only("sg13g2_or2_1", ("A", "B"), "A|B")
+KIT_AO = _leakage_only("sg13g2_a21o_1", ("A1", "A2", "B1"), "A1&A2|B1")
+KIT_TIEHI = Cell("sg13g2_tiehi", (), "", "", leakage=(("", {}),), constants={"L_HI": "1"})
+KIT_TIELO = Cell("sg13g2_tielo", (), "", "", leakage=(("", {}),), constants={"L_LO": "0"})
+REFERENCES = {cell.name: cell for cell in (KIT_INV, KIT_BUF, KIT_AND, KIT_OR, KIT_AO, KIT_TIEHI, KIT_TIELO)}
 
 
 def cell_named(name):

@@ -27,24 +27,46 @@ tracks that cross it clear of its own Metal2, and the nets that have Metal2 trun
 | TAP | a contacted rib joining both rings to the rails | 1 |
 | FILL_X1, FILL_X2, FILL_X4, FILL_X8 | rings only | 1, 2, 4, 8 |
 
-A site is 0.48 um by 5.04 um. Every cell is tapped by its own rings. A block also places TAP
+doc/datasheet.rst gives each cell's area, input capacitance, delay, slew, energy and leakage at the
+typical corner, and C2R's critical charges and state-pair spacing, beside the kit cell that it
+replaces. A site is 0.48 um by 5.04 um. Every cell is tapped by its own rings. A block also places TAP
 cells, so that no site lies more than 20 um along its row from a TAP in its own row or a
 neighbouring one.
 
-The open items of every release are listed in signoff/pending.
+## Release 1
+
+Release 1 holds the cells above and their views. The state of each is taken from signoff/pending,
+which lists every open item of every release with its reason and figure.
+
+| item | state | rows on signoff/pending |
+|---|---|---|
+| release1:cell:INV_X1 | done | none |
+| release1:cell:BUF_X4 | done | none |
+| release1:cell:TIE | done | none |
+| release1:cell:TAP | done | none |
+| release1:cell:FILL | done | none |
+| release1:cell:C2R | built; over its goals against the kit C-element | plaid:goals:c2r_delay_ratio, plaid:goals:c2r_input_cap_ratio, plaid:goals:c2r_energy_ratio, plaid:goals:c2r_area_ratio |
+| release1:view:lef | done | none |
+| release1:view:cdl | done | none |
+| release1:view:liberty_typ | done | none |
+| release1:view:liberty_slow | done | none |
+| release1:view:liberty_fast | done | none |
+| release1:view:verilog | done | none |
+| release1:view:datasheet | done (doc/datasheet.rst) | none |
 
 ## Building
 
-The project needs the tools of this machine's image: ngspice, Magic, Netgen, KLayout, OpenROAD, Icarus Verilog
-and the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT. Python packages
-come from pyproject.toml:
+The project needs the tools of this machine's image: ngspice, Magic, Netgen, KLayout, OpenROAD,
+Icarus Verilog and the sign-off command `signoff`, with the IHP SG13G2 kit under $PDK_ROOT, and
+python3 with its venv module. Two commands build and test the library:
 
-    python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+    make          # .venv from pyproject.toml, cells, LEF, CDL, extracted netlists, Liberty, Verilog and the routed row, in build/
+    make test     # make, then pytest, signoff run signoff/plaid.toml and the datasheet, and the open list
 
-Two commands then build and test the library:
-
-    make          # cells, LEF, CDL, extracted netlists, Liberty, Verilog and the routed row, in build/
-    make test     # make, then pytest and signoff run signoff/plaid.toml, and the open list
+`make` makes .venv and installs the Python packages of pyproject.toml into it when they are
+missing or pyproject.toml has changed. `make test` ends in the verdict of `signoff`, whose last
+line must be SIGNOFF PASS for the library to be signed off, and then fails if doc/datasheet.rst
+differs from the datasheet of its own run.
 
 `make lib` characterises every cell in ngspice at the three corners and writes Liberty and the
 Verilog models. `make views` copies the rebuilt LEF, CDL, Liberty and Verilog over the committed
@@ -58,7 +80,10 @@ violations per iteration, wirelength, Metal4 length and via count of each run. `
 is built, extracted and run through the hardening, hold, half-flip, function, spacing and
 C-element benches beside the kit C-element, and doc/c2r_variants.rst is rewritten. Its run of
 2026-12-20 took about 50 minutes on 8 cores, and it is not part of `make test`.
-`bash .ci/run` does all of the above from a clean clone, as CI does.
+`make datasheet` writes doc/datasheet.rst from the committed Liberty, the kit cells characterised by
+`make lib` and the report of the last `signoff run`, and renders each cell's layout with KLayout
+into build/doc, where the datasheet's pictures are found. `bash .ci/run` installs the apt packages
+that `make` needs and runs `make test`, as CI does.
 
 ## Sign-off
 
@@ -73,7 +98,7 @@ everything that failed is on signoff/pending.
 | path | holds |
 |---|---|
 | tech/template.toml | the row template and the kit rule values the stack is derived from |
-| plaid/ | the generator (template, primitives, netlist, placer, router, compact, assemble, lef), the characteriser with its Liberty and Verilog writers (characterise, liberty, verilog), the benches that signoff runs as commands (hardening, hold, pairs, aggressor, celem, with spice), and the C2R sizing study (study) |
+| plaid/ | the generator (template, primitives, netlist, placer, router, compact, assemble, lef), the characteriser with its Liberty and Verilog writers (characterise, liberty, verilog), the benches that signoff runs as commands (hardening, hold, pairs, aggressor, celem, with spice), the C2R sizing study (study), and the datasheet's writer (datasheet) |
 | flow/ | the routed row: ring.v, tracks.py, route.tcl (OpenROAD) and merge.py (KLayout); the pipeline of `make routing`, pipeline.v, and route_figures.py, which reads its figures |
 | cells/ | NAME.cdl and NAME.toml of each cell, and LIBRARY, the list of cells |
 | lef/plaid.lef, cdl/plaid.cdl, lib/plaid_CORNER.lib, verilog/plaid.v | generated views, committed and compared with the rebuilt ones |
@@ -81,4 +106,4 @@ everything that failed is on signoff/pending.
 | benches/ | ngspice decks of the project's own spec rows; benches/review2 holds the runs of the second review |
 | signoff/ | plaid.toml, the locked plaid.limits.toml, and pending |
 | tests/ | pytest; tests/gate holds the cocotb tests that pytest runs on Icarus, tests/cases the inputs written for the tests, tests/faults the planted faults |
-| doc/ | design_review.rst, characterisation.rst, hardening.rst and its generated tables hardening_figures.rst, c2r.rst and its generated variant table c2r_variants.rst, and routing.rst, generated by `make routing` |
+| doc/ | datasheet.rst, generated by `make datasheet`, design_review.rst, characterisation.rst, hardening.rst and its generated tables hardening_figures.rst, c2r.rst and its generated variant table c2r_variants.rst, and routing.rst, generated by `make routing` |
