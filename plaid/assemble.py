@@ -54,6 +54,7 @@ class Unroutable(Exception):
 
 def build(name, template, cells_dir=None):
     subckt, spec = read_source(name, cells_dir)
+    netlist.check_sizes(subckt, template.data["devices"])
     try:
         return _build(name, subckt, spec, template)
     except CellError as error:
@@ -263,13 +264,12 @@ def _attempt(name, subckt, spec, template, snap, ribs=()):
 
 def route(template, pins, reserved=()):
     """Route on GatPoly and Metal1 alone, and with Metal2 trunks only if that fails."""
-    steps = template.data["router"]["steps"]
     try:
-        return router.Router(template, pins, steps, reserved, layers=("poly", "metal1")).route()
+        return router.Router(template, pins, reserved, layers=("poly", "metal1")).route()
     except router.RouteError:
         pass
     try:
-        return router.Router(template, pins, steps, reserved).route()
+        return router.Router(template, pins, reserved).route()
     except router.RouteError as error:
         raise Unroutable(str(error)) from None
 

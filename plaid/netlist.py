@@ -124,6 +124,21 @@ def _device(line, where):
     )
 
 
+def check_sizes(subckt, limits):
+    """Refuse a device that the row cannot draw, by the template's [devices] limits."""
+    for device in subckt.devices:
+        widest = "wn_max" if device.kind == "n" else "wp_max"
+        if device.finger_w < limits["w_min"] - 1e-9:
+            problem = f"{device.finger_w} um wide per finger, under w_min ({limits['w_min']} um)"
+        elif device.finger_w > limits[widest] + 1e-9:
+            problem = f"{device.finger_w} um wide per finger, over {widest} ({limits[widest]} um)"
+        elif device.l < limits["l_min"] - 1e-9:
+            problem = f"{device.l} um long, under l_min ({limits['l_min']} um)"
+        else:
+            continue
+        raise NetlistError(f"{subckt.name}: {device.name} is {problem}")
+
+
 def read_cell(path, name):
     cells = read(path)
     if name not in cells:

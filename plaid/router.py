@@ -100,10 +100,10 @@ class Router:
     any of its own pins. The columns are placed afterwards, far enough apart for every shape
     that this leaves on them."""
 
-    def __init__(self, template, pins, limit=200000, reserved=(), layers=LAYERS):
+    def __init__(self, template, pins, reserved=(), layers=LAYERS):
         self.t = template
         self.pins = pins
-        self.limit = limit
+        self.limit = template.data["router"]["steps"]
         self.reserved = set(reserved)  # (Track, column) kept clear of trunks
         r = template.rule
         self.space = {"metal1": r("M1.b"), "metal2": r("M2.b")}

@@ -50,6 +50,7 @@ class Template:
         self.layers = {name: tuple(v) for name, v in data["layers"].items()}
         self.stack = self._derive_stack()
         self.columns = self._derive_columns()
+        self._check_limits()
 
     def rule(self, name):
         try:
@@ -182,8 +183,31 @@ class Template:
             "m2_edge": self.snap(r("M2.b") / 2),
         }
 
-    def tracks(self):
-        return [self.snap(self.track_pitch * k) for k in range(self.data["row"]["tracks"] + 1)]
+    def _check_limits(self):
+        r = self.rule
+        dev = self.data["devices"]
+
+        # row height and least device size
+        tracks = self.data["row"]["tracks"]
+        if abs(tracks * self.track_pitch - self.height) > 1e-9:
+            raise TemplateError(f"{tracks} tracks of {self.track_pitch} um do not make the row height {self.height} um")
+        if dev["w_min"] < r("Cnt.a") + 2 * r("Cnt.c") - 1e-9:
+            raise TemplateError(f"w_min of {dev['w_min']} um holds no contact within Cnt.c")
+        if dev["l_min"] < r("Gat.a") - 1e-9:
+            raise TemplateError(f"l_min of {dev['l_min']} um is under Gat.a")
+
+        # Act.c and M2.c are met by construction, as an end diffusion is always contacted and Metal2
+        # over a Via1 is M2.a wide, but only while these sums hold
+        if r("Cnt.f") + r("Cnt.a") + r("Cnt.c") < r("Act.c") - 1e-9:
+            raise TemplateError("Cnt.f + Cnt.a + Cnt.c falls under Act.c, which an end diffusion must meet")
+        if r("M2.a") - r("V1.a") < 2 * r("M2.c") - 1e-9:
+            raise TemplateError("Metal2 of M2.a over a Via1 of V1.a encloses it by less than M2.c")
+
+        # the ring reach stands in for the kit's latch-up rules on tie Activ
+        reach = self.data["ring"]["contact_reach"]
+        for rule in ("LU.d", "LU.d1"):
+            if reach > r(rule) + 1e-9:
+                raise TemplateError(f"contact_reach of {reach} um exceeds {rule}")
 
     def pin_tracks_y(self):
         p = self.data["pins"]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from plaid import assemble
+from plaid import assemble, template
 from plaid.router import Pin, RouteError, Router, Track
 
 CASES = Path(__file__).resolve().parent / "cases" / "router"
@@ -72,10 +72,11 @@ def test_overlapping_pins_are_unroutable(tech):
         assemble.route(tech, pins)
 
 
-def test_step_limit_fails(tech):
+def test_step_limit_comes_from_the_template(tech):
     pins = [Pin(0, "n", "a", *N_PAD, "gate"), Pin(3, "n", "a", *N_PAD, "gate")]
-    with pytest.raises(RouteError, match="steps"):
-        Router(tech, pins, limit=0).route()
+    assert Router(tech, pins).limit == tech.data["router"]["steps"]
+    with pytest.raises(RouteError, match="within 0 steps"):
+        Router(template.load(overrides={"router:steps": 0}), pins).route()
 
 
 def test_two_nets_in_one_column_side_fail(tech):

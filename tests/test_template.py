@@ -1,3 +1,6 @@
+import inspect
+import tomllib
+
 import pytest
 
 from plaid import template
@@ -67,3 +70,65 @@ def test_implant_sums_beside_a_rib(rule, value, refused):
             template.load(overrides={f"kit:{rule}": value})
     else:
         template.load(overrides={f"kit:{rule}": value})
+
+
+@pytest.mark.parametrize("key, value, refused", [
+    ("row:tracks", 11, "row height"),
+    ("devices:w_min", 0.3, None), ("devices:w_min", 0.295, r"Cnt\.c"),
+    ("devices:l_min", 0.13, None), ("devices:l_min", 0.125, r"Gat\.a"),
+    ("kit:Act.c", 0.34, None), ("kit:Act.c", 0.345, r"Act\.c"),
+    ("kit:M2.c", 0.005, None), ("kit:M2.c", 0.006, r"M2\.c"),
+    ("ring:contact_reach", 6.0, None), ("ring:contact_reach", 6.005, r"LU\.d"),
+    ("kit:LU.d1", 5.0, None), ("kit:LU.d1", 4.995, r"LU\.d1"),
+])
+def test_limits_against_the_kit(key, value, refused):
+    if refused:
+        with pytest.raises(TemplateError, match=refused):
+            template.load(overrides={key: value})
+    else:
+        template.load(overrides={key: value})
+
+
+# tables whose entries are all used by iterating the table, and the module that does it
+WHOLE = {"tracks": "flow/tracks.py"}
+
+
+def unread(path):
+    """section.key of every leaf key of a template that no module or test names."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    if not data or not all(isinstance(table, dict) and table for table in data.values()):
+        raise ValueError(f"{path} holds no tables of keys")
+    keys = [(section, key) for section, table in data.items() for key in table]
+    folders = ("plaid", "flow", "tests")
+    text = "\n".join(source.read_text() for folder in folders for source in sorted((template.ROOT / folder).glob("*.py")))
+    for own in (unread, test_every_template_key_is_read, test_made_up_key_is_unread):
+        text = text.replace(inspect.getsource(own), "")
+    found = []
+    for section, key in keys:
+        if section in WHOLE:
+            used = f'"{section}"' in (template.ROOT / WHOLE[section]).read_text()
+        else:
+            used = any(form in text for form in (f'"{key}"', f"'{key}'", f"{section}:{key}"))
+        if not used:
+            found.append(f"{section}.{key}")
+    return found
+
+
+def test_every_template_key_is_read():
+    assert unread(template.TEMPLATE) == []
+
+
+def test_made_up_key_is_unread(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_text(template.TEMPLATE.read_text().replace("[devices]\n", "[devices]\nnokey = 1\n"))
+    assert unread(path) == ["devices.nokey"]
+
+
+@pytest.mark.parametrize("text", [None, "[devices\nw_min = 0.30\n", "", "w_min = 0.30\n"])
+def test_key_audit_refuses_a_missing_or_garbled_template(tmp_path, text):
+    path = tmp_path / "template.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises((OSError, tomllib.TOMLDecodeError, ValueError)):
+        unread(path)
