@@ -7,8 +7,9 @@ schematic-level runs and the kit's full DRC on planned rings, before any layout)
 were found while the cells were built, A1 to A9 by the review of the generator and C2R,
 B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hardening
 study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in the C2R
-sizing study and its review, and G1 onward in the rework of the generator. C1 to C6 are the cases of the second review of the plan, which
-was made by reading only.
+sizing study and its review, G1 onward in the rework of the generator, and D1 onward while
+release 1 was completed with its datasheet and set-up. C1 to C6 are the cases of the second
+review of the plan, which was made by reading only.
 
 A finding is closed when the test or run named in its row passes in CI. An open finding
 has its item on signoff/pending where the locked list has a row for it, and is marked open
@@ -966,3 +967,56 @@ clean in those checks. The random cells below are in tests/cases/review.
        pSD.c1 + pSD.d and pSD.d1 + pSD.c do not exceed Act.b.
      - The stops are sorted, and the template refuses rule values that break the sums.
      - ``test_builds_are_byte_equal`` and the template's refusal. Closed.
+
+
+Release 1 completion
+--------------------
+
+Found while the datasheet, the two-command set-up and the reading of the row template in
+full were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - D1
+     - low
+     - The template said that every number in it was read, but w_min, l_min, the pair
+       spacing, the kit rules Act.c, Gat.a, M2.c, LU.d and LU.d1 and the layers nSD and
+       Metal2_pin were read by no module or test, and the row's track count only by a
+       method that nothing called. The router kept its own step limit of 200,000 beside
+       the template's 20,000, and the router tests ran on it.
+     - Device sizes are checked against [devices] when a cell source is read, and the
+       template refuses a track count that does not make the row height and kit rule
+       values under which Act.c, M2.c, LU.d and LU.d1 would no longer be met by
+       construction. The pair spacing, nSD and Metal2_pin are removed, because the
+       spacing limit is the specification's and neither layer is drawn. The router takes
+       its limit from the template only. No router test needs more than 32 steps.
+     - ``test_every_template_key_is_read``, ``test_made_up_key_is_unread``,
+       ``test_limits_against_the_kit``, ``test_device_sizes_held_to_the_template`` and
+       ``test_step_limit_comes_from_the_template``. Closed.
+   * - D2
+     - low
+     - A cell source could ask for a finger wider than wn_max or wp_max, narrower than
+       w_min or shorter than l_min, and nothing refused it before the layout was drawn.
+     - The generator refuses such a device and names it (D1).
+     - ``test_build_refuses_a_device_past_the_template``. Closed.
+   * - D3
+     - low
+     - Extraction, characterisation and the routed row were phony make targets, so
+       ``make test`` after ``make`` ran them all again.
+     - They are file targets, and ``make test`` after ``make`` runs only pytest,
+       ``signoff run`` and the datasheet.
+     - The timed ``make`` and ``make test`` in a clean clone. Closed.
+   * - D4
+     - low
+     - A committed datasheet falls behind the library without notice when a cell or the
+       characteriser changes.
+     - ``make test`` writes the datasheet of its own run and fails if doc/datasheet.rst
+       differs from it.
+     - ``make test``. Closed.
