@@ -186,7 +186,7 @@ project's own checks, in pytest, are these:
      - ``test_kit_leakage_within_fifteen_percent_of_the_kit``
    * - INV_X1's input capacitance by charge against the capacitor that gives the same
        delay behind 20 kOhm
-     - 3.640 fF against 2.523 fF, 31 % apart; the test is an expected failure (K3)
+     - 3.922 fF against 2.647 fF, 32 % apart (pytest of 2026-12-20); the test is an expected failure (K3)
      - ``test_input_capacitance_against_the_delay_it_causes``
    * - INV_X1's leakage with A high, operating point against the average of a 100 ns
        transient
@@ -194,7 +194,7 @@ project's own checks, in pytest, are these:
      - ``test_leakage_against_a_long_transient``
    * - INV_X1's energy over one output cycle into 23.4 fF at 96.6 ps slew, from the supply,
        against C VDD squared plus the table's internal energy
-     - 38.14 fJ against 38.13 fJ
+     - 38.32 fJ against 38.31 fJ (pytest of 2026-12-20)
      - ``test_switching_energy_into_the_second_load_index``
    * - C2R's model against a C-element with reset, over every sequence of up to six input
        changes from each reset state, and reset released on both sides of A falling

@@ -593,7 +593,8 @@ Found while the characteriser, the Liberty and the Verilog models were built and
      - low
      - INV_X1's input capacitance by charge over the swing (3.640 fF) and by the delay it
        causes behind 20 kOhm (2.523 fF) differ by 31 %, outside the 10 % of the
-       cross-check, because the charge counts Miller charge after the 50 % point.
+       cross-check, because the charge counts Miller charge after the 50 % point. On the
+       present INV_X1 they are 3.922 and 2.647 fF (pytest of 2026-12-20).
      - None. signoff's arcs check, which measures charge over swing, agrees with Liberty.
      - ``test_input_capacitance_against_the_delay_it_causes``, kept as an expected failure.
    * - K4
