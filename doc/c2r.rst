@@ -202,4 +202,126 @@ variant table are those of that generator, not of the cell as it is drawn now.
      - 255 ps
      - 212.9 fC
 
+Weighed again on the packing generator
+--------------------------------------
+
+The two variants that had improved all three ratios, fb80g3 and p3n2k2, were built again on
+the generator that packs the columns and routes on Metal1, beside the released cell, and the
+eight placements of the p3n2 devices with them. Each was run at every corner by
+``python3 -m plaid.study`` on 2026-12-20 (output in build/study17, which is not committed).
+The ratios are against the kit C-element at typ, the output flip is the least over the
+corners (at the slow corner in every case), and the droop is the largest (also at the slow
+corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 10 10 14 12 22
+
+   * - variant
+     - sites
+     - delay ratio
+     - input cap ratio
+     - energy ratio
+     - output flip fC
+     - droop %
+     - limits
+   * - base (released)
+     - 41
+     - 1.804
+     - 3.071
+     - 2.411
+     - 112.4
+     - 2.99
+     - every limit met
+   * - fb80g3
+     - 44
+     - 1.721
+     - 3.455
+     - 2.503
+     - 109.4
+     - 7.90
+     - every limit met
+   * - p3n2k2
+     - not laid out
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - the router found no routing within 20,000 steps (YK)
+   * - p3n2
+     - 44
+     - 1.431
+     - 3.507
+     - 2.642
+     - 102.7
+     - 2.95
+     - every limit met
+   * - p3n2g1
+     - 44
+     - 1.451
+     - 3.544
+     - 2.671
+     - 103.7
+     - 3.90
+     - every limit met
+   * - p3n2g2
+     - not laid out
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - the router found no routing within 20,000 steps (S2)
+   * - p3n2k1
+     - not laid out
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - the router found no routing within 20,000 steps (S2)
+   * - p3n2s1
+     - 47
+     - 1.529
+     - 3.841
+     - 2.461
+     - 98.2
+     - 5.14
+     - output flip under 100 fC at slow
+   * - p3n2s1g1
+     - 47
+     - 1.529
+     - 3.791
+     - 2.467
+     - 99.1
+     - 6.90
+     - output flip under 100 fC at slow
+   * - p3n2s2
+     - 47
+     - 1.429
+     - 4.405
+     - 2.366
+     - 100.9
+     - 3.43
+     - every limit met
+   * - p3n2s2g1
+     - 47
+     - 1.449
+     - 4.361
+     - 2.396
+     - 101.8
+     - 3.77
+     - every limit met
+
+Neither candidate is adopted. fb80g3 meets every limit, but only its delay ratio is better
+than the released cell's, and its droop of 7.9 % leaves 2.1 % to the limit, less than the
+spread of 2.95 % to 6.90 % that the six placements of the p3n2 devices now give. p3n2k2
+is not laid out by this generator, nor are two other placements of the same devices. The
+placements that are laid out keep the same devices in 44 to 47 sites, move the largest
+input capacitance ratio from 3.51 to 4.41, and two of them keep less than 100 fC at the
+slow corner. The released cell keeps the best input capacitance ratio, the best droop and
+the widest output flip margin, so C2R is unchanged and the three goals stay open with their
+figures.
+
 .. include:: c2r_variants.rst

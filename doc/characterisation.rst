@@ -57,24 +57,33 @@ sixth and last index values.
    * - C2R
      - A to Y, rise
      - B
-     - reset, release, A rises
+     - the input walk: event 7 of 9, A rises with B high
    * - C2R
      - A to Y, fall
      - !B
-     - reset, release, A and B rise, B falls, A falls
+     - the input walk: event 5, A falls with B low
    * - C2R
-     - B to Y
+     - B to Y, rise and fall
      - A, !A
-     - as for A, with the pins exchanged
+     - the input walk: events 3 and 9
    * - C2R
      - RESET_B to Y, clear
      -
-     - RESET_B falls from each state that holds Y at 1 (A and B high, A alone, B alone);
-       the table takes the slowest
+     - the reset walk: RESET_B falls from each state that holds Y at 1 (A and B high,
+       A alone, B alone), events 2, 5 and 9; the table takes the slowest
    * - C2R
      - RESET_B to Y, rise
      - A&B
-     - RESET_B rises with A and B high
+     - the reset walk: event 1, RESET_B rises with A and B high
+
+C2R is tabled from two walks a table point, each one transient that starts in reset. The input
+walk releases reset with A and B low, then moves A and B through every edge that moves Y:
+A, B rise, B, A fall, B, A rise, A, B fall. The reset walk starts in reset with A and B high,
+releases it, and then clears Y from each of the three states that hold it at 1. Its release
+comes first because a release 1.5 ns after a clear was measured 15 ps faster than one from a
+settled reset, and a cell in use is released from a long reset. Every walk event is followed by
+the same settling time as before, so a walk gives the figures of the separate runs that it
+replaced (``test_walk_gives_the_separate_run_figures_within_one_percent``).
 
 C2R is a statetable whose internal node IQ is Y. TIE has no arcs, and its HI and LO carry
 the functions 1 and 0. TAP and FILL are in Liberty with their area only.
@@ -93,11 +102,19 @@ Recovery and removal
 
 From reset with A and B high, the final level of Y depends on the order of RESET_B rising
 and A falling (or B falling with A high). For each pair of slews, the first, middle and last
-index values of both pins, plaid/characterise.py bisects to 5 ps on the time from the 50 %
-point of RESET_B to that of A. Recovery is the least time by which RESET_B must lead A for Y
-to end at 1. Removal is the negative of the greatest lead with which Y stays at 0 and never
-rises above 10 % of VDD. A search whose ends give the same outcome fails, and so does a
-point where recovery and removal leave a window under 10 ps.
+index values of both pins, plaid/characterise.py searches the time from the 50 % point of
+RESET_B to that of A. Recovery is the least time by which RESET_B must lead A for Y to end at
+1. Removal is the negative of the greatest lead with which Y stays at 0 and never rises above
+10 % of VDD.
+
+Both searches halve the same bracket 8 times. Its lower end is a quarter of the clear arc's
+delay into 1 fF at the constrained slew, and its upper end twice that delay plus a quarter
+of the related pin's ramp. The clear arc is tabled first, so the constraint runs follow the
+arc runs of their corner. Because the two searches share the bracket, they share their first
+steps, and a point takes 13 to 16 transients. The resolution is the bracket's width over 256,
+from 1.7 ps at the fastest slews to 11 ps at the slowest, which is under 1 % of every figure.
+A search whose two ends give the same outcome fails and names the cell, the pins and the
+slews, and so does a point whose recovery and removal lie within one resolution of each other.
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,8 @@ B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hard
 study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in the C2R
 sizing study and its review, G1 onward in the rework of the generator, and D1 onward while
 release 1 was completed with its datasheet and set-up. C1 to C6 are the cases of the second
-review of the plan, which was made by reading only.
+review of the plan, and T1 to T5 those of the review of its release 3 part, both made by
+reading only.
 
 A finding is closed when the test or run named in its row passes in CI. An open finding
 has its item on signoff/pending where the locked list has a row for it, and is marked open
@@ -1021,3 +1022,83 @@ full were built.
      - ``make test`` writes the datasheet of its own run and fails if doc/datasheet.rst
        differs from it.
      - ``make test``. Closed.
+
+
+Release 3 review
+----------------
+
+The release 3 part of the plan (adder cells, rings, their sign-off and their cost in CI) was
+read by one reviewer who had no part in it and worked the cases by hand, so the charges and
+times are estimates. The plan was changed for each, and no requirement was eased. Only T3 has
+work in the repository so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - T1
+     - high
+     - Reset forced every completion cell to 0 while the first latch stage held the start
+       token. After release the second stage copied the token in about 0.2 ns, but the
+       first stage's completion took about 0.6 ns to rise, so the third stage saw it low
+       and took a second copy, and the ring deadlocked in its first cycle.
+     - The first stage's completion starts at 1, from set variants of its completion
+       cells (DRCD2S, C2S, C3S).
+     - A gate-level test with Liberty delays and an ngspice run from reset, in which the
+       third stage is never valid before the first has returned to spacer. Open until
+       release 3. release3:cell:C2S is on the locked open list but not yet back on
+       signoff/pending.
+   * - T2
+     - high
+     - A DIMS sum rail from a NOR4 and an inverter held its NOR4 node at 1 through four
+       series PMOS, and a strike glitched the rail from about 20 fC while the latch stage
+       waited for data. A DCVS output that rose once both copies evaluated was pulled back
+       by a strike on one copy from about 25 fC.
+     - Every output rail is driven from two independent copies through a guard stage with
+       a keeper, sized as C2R's (OR4G for DIMS, and for DCVS a guard that rises when both
+       copies evaluated and falls when both precharged).
+     - The hardening bench of each adder cell with its outputs struck and judged by the
+       latch stage that they feed, and a schematic test that no output rail has a single
+       combinational driver. Open until release 3.
+   * - T3
+     - high
+     - CI had no room for release 3. A 3 by 3 table of 24 arcs at three corners costs
+       about 5 CPU hours for a DIMS-sized netlist, a full hardening study of every state
+       costs hours, and three rings of 5,000 devices cost about 40 CPU minutes in ngspice,
+       OpenROAD, drc, lvs and pex. Release 1 alone took 31.9 minutes on 2 cores.
+     - Each item is held by count: one transient a table point that walks every arc, DIMS
+       timing from its cells, a fixed state list in CI with the full list in
+       ``make hardening``, and rings at typ for ten tokens. The first release 3 issue
+       measures the unit costs on 2 cores, and no release 3 item lands while the counted
+       total passes 60 minutes. Release 1's recovery and removal searches are cut by count
+       before release 2 adds cells.
+     - The first step is done: C2R's arcs are tabled from two walks a table point, and its
+       recovery and removal searches halve a bracket taken from the clear arc a fixed
+       count of times (doc/characterisation.rst, with the counts and times before and
+       after). CI on 2 cores is given in every release 2 and 3 closing note. Open for
+       release 3.
+   * - T4
+     - medium
+     - Martin's CO rises on A_T and B_T alone, so its delay from the last input depends on
+       when the bench sends CI, and the gate-level rule that no output leaves spacer before
+       every input is valid fails by design on the first token. DCVS outputs return on
+       ACK, not on their inputs, so their return to spacer had no definition.
+     - Evaluation delay is taken from the input that decides the output, DCVS return to
+       spacer from ACK's precharge edge, and the protocol is judged per output, with CO
+       allowed to leave spacer once its valid inputs decide it.
+     - The skew bench's judge tested on set waveforms, and the cocotb protocol checker
+       with an early-CO case. Open until release 3.
+   * - T5
+     - medium
+     - The routed check reads one block and needs every row cell in it, but C2S and the
+       other new row cells appeared only in the rings, which are not row cells, so the
+       routed check would fail at release 3. A free-running ring never settles for the
+       logic check.
+     - Every new row cell joins the release 1 row. Each ring cell has a bench and a
+       reason, and its bench has binding rows for tokens wrong and tokens counted.
+     - signoff's routed check and the ring bench's rows. Open until release 3.

@@ -47,19 +47,26 @@ class Run:
     start: tuple
     events: tuple
     measured: tuple
-
-    @property
-    def edges(self):
-        return {edge for _, edge in self.measured}
+    # events that leave the output where it is, which settle without the load's share
+    quiet: tuple = ()
 
 
 @dataclass(frozen=True)
 class Arc:
+    """A Liberty arc, tabled from the events (run, index) that it names; one run may serve several arcs."""
     related: str
     sense: str
     kind: str
     when: str
-    runs: tuple
+    events: tuple
+
+    @property
+    def runs(self):
+        return tuple(dict.fromkeys(arc_run for arc_run, _ in self.events))
+
+    @property
+    def edges(self):
+        return {dict(arc_run.measured)[k] for arc_run, k in self.events}
 
 
 @dataclass
@@ -76,41 +83,47 @@ class Cell:
     # nodes set from the output's level before a leakage operating point, for the states that hold
     held: dict = field(default_factory=dict)
 
+    @property
+    def runs(self):
+        return tuple(dict.fromkeys(arc_run for arc in self.arcs for arc_run in arc.runs))
 
-def run(name, start, events, *measured):
-    return Run(name, tuple(sorted(start.items())), tuple(events), tuple(measured))
+
+def run(name, start, events, *measured, quiet=()):
+    return Run(name, tuple(sorted(start.items())), tuple(events), tuple(measured), tuple(quiet))
 
 
-INV = Cell("INV_X1", ("A",), "Y", "!A", (
-    Arc("A", "negative_unate", "combinational", "", (
-        run("a", {"A": 0}, [("A", 1), ("A", 0)], (0, "fall"), (1, "rise")),)),),
-    leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
+def every(arc_run):
+    return tuple((arc_run, k) for k, _ in arc_run.measured)
 
-BUF = Cell("BUF_X4", ("A",), "Y", "A", (
-    Arc("A", "positive_unate", "combinational", "", (
-        run("a", {"A": 0}, [("A", 1), ("A", 0)], (0, "rise"), (1, "fall")),)),),
-    leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
+
+_A = run("a", {"A": 0}, [("A", 1), ("A", 0)], (0, "fall"), (1, "rise"))
+INV = Cell("INV_X1", ("A",), "Y", "!A", (Arc("A", "negative_unate", "combinational", "", every(_A)),),
+           leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
+
+_A = run("a", {"A": 0}, [("A", 1), ("A", 0)], (0, "rise"), (1, "fall"))
+BUF = Cell("BUF_X4", ("A",), "Y", "A", (Arc("A", "positive_unate", "combinational", "", every(_A)),),
+           leakage=(("!A", {"A": 0}), ("A", {"A": 1})))
 
 TIE = Cell("TIE", (), "", "", leakage=(("", {}),), constants={"HI": "1", "LO": "0"})
 
-# C2R: every run starts in reset; events after the release bring it to its side state
-_R = dict(RESET_B=0)
+# C2R: each walk starts in reset, and every measured event moves Y from the state that the one
+# before it left
+_R = dict(RESET_B=0, A=0, B=0)
+_INPUTS = run("inputs", _R, [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0), ("B", 1), ("A", 1),
+                             ("A", 0), ("B", 0)],
+              (2, "rise"), (4, "fall"), (6, "rise"), (8, "fall"), quiet=(0, 1, 3, 5, 7))
+# the release comes first, from a settled reset, because a release 1.5 ns after a clear is 15 ps faster
+_RESET = run("reset", dict(_R, A=1, B=1), [("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("B", 0), ("RESET_B", 0),
+                                          ("RESET_B", 1), ("B", 1), ("A", 0), ("RESET_B", 0)],
+             (0, "rise"), (1, "fall"), (4, "fall"), (8, "fall"), quiet=(3, 5, 7))
 C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
-    Arc("A", "positive_unate", "combinational", "B", (
-        run("a_rise", dict(_R, A=0, B=1), [("RESET_B", 1), ("A", 1)], (1, "rise")),)),
-    Arc("A", "positive_unate", "combinational", "!B", (
-        run("a_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0)], (4, "fall")),)),
-    Arc("B", "positive_unate", "combinational", "A", (
-        run("b_rise", dict(_R, A=1, B=0), [("RESET_B", 1), ("B", 1)], (1, "rise")),)),
-    Arc("B", "positive_unate", "combinational", "!A", (
-        run("b_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("B", 0)], (4, "fall")),)),
-    # the clear arc is the slowest of the states that hold Y at 1
-    Arc("RESET_B", "positive_unate", "clear", "", (
-        run("clear_a1b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("RESET_B", 0)], (3, "fall")),
-        run("clear_a1b0", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("RESET_B", 0)], (4, "fall")),
-        run("clear_a0b1", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("RESET_B", 0)], (4, "fall")))),
-    Arc("RESET_B", "positive_unate", "combinational", "A&B", (
-        run("release", dict(_R, A=1, B=1), [("RESET_B", 1)], (0, "rise")),)),
+    Arc("A", "positive_unate", "combinational", "B", ((_INPUTS, 6),)),
+    Arc("A", "positive_unate", "combinational", "!B", ((_INPUTS, 4),)),
+    Arc("B", "positive_unate", "combinational", "A", ((_INPUTS, 2),)),
+    Arc("B", "positive_unate", "combinational", "!A", ((_INPUTS, 8),)),
+    # the clear arc is the slowest of the states that hold Y at 1: A and B high, A alone, B alone
+    Arc("RESET_B", "positive_unate", "clear", "", ((_RESET, 1), (_RESET, 4), (_RESET, 8))),
+    Arc("RESET_B", "positive_unate", "combinational", "A&B", ((_RESET, 0),)),
 ), points=FIVE,
     leakage=(
         ("!RESET_B&!A&!B&!Y", dict(RESET_B=0, A=0, B=0)),
@@ -181,15 +194,14 @@ def header(corner):
 
 def timeline(arc_run, slew, load):
     """Start and ramp width of each event, and the stop time, in ns: every event is followed by
-    a gap that lets the output settle into the load."""
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load
+    a gap that lets the cell settle, and the output into the load where the event moves it."""
     starts, widths, t = [], [], 0.2
     measured = {k for k, _ in arc_run.measured}
     for k, _ in enumerate(arc_run.events):
         width = slew * RAMP if k in measured else QUICK_NS * RAMP
         starts.append(t)
         widths.append(width)
-        t += 2 * width + settle
+        t += 2 * width + SETTLE_NS + (0.0 if k in arc_run.quiet else SETTLE_NS_PER_PF * load)
     return starts, widths, t
 
 
@@ -238,12 +250,13 @@ def control(cell, arc_run, slews, loads):
                     f"meas tran vend find v({out}) at={t1:.6g}",
                     f"let delay = out50 - {t0 + widths[k] * 1e-9 / 2:.6g}",
                     "let slewout = abs(out80 - out20)",
-                    f'echo "point {edge} {slew} {load} $&delay $&slewout $&qin $&qdd $&idd $&vend {t0:.6g} {t1:.6g} $&vs"',
+                    f'echo "point {k} {edge} {slew} {load} $&delay $&slewout $&qin $&qdd $&idd $&vend {t0:.6g} {t1:.6g} '
+                    f'$&vs"',
                 ]
     return lines
 
 
-POINT = re.compile(rf"^point (rise|fall) (\S+) (\S+)" + rf" ({NUMBER})" * 9 + r"\s*$")
+POINT = re.compile(rf"^point (\d+) (rise|fall) (\S+) (\S+)" + rf" ({NUMBER})" * 9 + r"\s*$")
 
 
 def parse_points(lines, count):
@@ -254,8 +267,8 @@ def parse_points(lines, count):
         match = POINT.match(line)
         if not match:
             raise CharacteriseError(f"cannot read the point line: {line}")
-        edge = match.group(1)
-        slew, load, delay, slewout, qin, qdd, idd, vend, t0, t1, vdd = (float(g) for g in match.groups()[1:])
+        event, edge = int(match.group(1)), match.group(2)
+        slew, load, delay, slewout, qin, qdd, idd, vend, t0, t1, vdd = (float(g) for g in match.groups()[2:])
         rail = vdd if edge == "rise" else 0.0
         if abs(vend - rail) > BAND * vdd:
             raise CharacteriseError(f"output at {vend:.3f} V, not settled at its rail, at slew {slew} ns, load {load} pF")
@@ -267,7 +280,7 @@ def parse_points(lines, count):
                                     f"load {load} pF")
         supply = -qdd * vdd
         energy = supply - (load * 1e-12 * vdd * vdd if edge == "rise" else 0.0)
-        points.append(dict(edge=edge, slew=slew, load=load, delay=delay, transition=slewout, charge=abs(qin),
+        points.append(dict(event=event, edge=edge, slew=slew, load=load, delay=delay, transition=slewout, charge=abs(qin),
                            energy=energy, window=t1 - t0, vdd=vdd))
     if len(points) != count:
         raise CharacteriseError(f"{len(points)} points read, {count} expected")
@@ -276,7 +289,7 @@ def parse_points(lines, count):
 
 def run_arc(job):
     cell = cell_named(job["cell"])
-    arc_run = next(r for a in cell.arcs for r in a.runs if r.name == job["run"])
+    arc_run = next(r for r in cell.runs if r.name == job["run"])
     folder = prepare_folder(job["folder"])
     slews = [SLEWS[k] for k in cell.points]
     loads = [LOADS[k] for k in cell.points]
@@ -374,10 +387,12 @@ CONSTRAINT_POINTS = (0, 3, 6)
 CONSTRAINT_LOAD = 0.001
 # a bump of Y above this share of VDD on its way back to 0 counts as a runt
 RUNT = 0.1
-MIN_WINDOW_NS = 0.01
-GAP_NS = 2.5
-RESOLUTION_NS = 0.005
 START_NS = 0.3
+# the release gap is searched between these multiples of the clear arc's delay at the constrained
+# slew, the upper end widened by a quarter of the related pin's ramp, in a fixed count of halvings
+BRACKET_LOW = 0.25
+BRACKET_HIGH = 2.0
+STEPS = 8
 
 
 def constraint_deck(cell, constraint, netlist, corner):
@@ -416,12 +431,19 @@ def gap_outcome(session, constraint, output, gap, constrained_slew, related_slew
     return final, (not final) and values["ypeak"] > RUNT * vdd
 
 
-def boundary(good, low=-GAP_NS, high=GAP_NS, resolution=RESOLUTION_NS):
-    """The gap at which `good` changes, by bisection; both ends must differ."""
+def bracket(clear_ns, related_slew):
+    """The gaps, in ns, between which recovery and removal are searched."""
+    return BRACKET_LOW * clear_ns, BRACKET_HIGH * clear_ns + related_slew * RAMP / 4
+
+
+def boundary(good, low, high, steps=STEPS, what="the search"):
+    """The gap at which `good` changes, after `steps` halvings of [low, high], and `good` at the
+    high end; both ends must differ."""
     at_low, at_high = good(low), good(high)
     if at_low == at_high:
-        raise CharacteriseError(f"both ends of the search ({low} and {high} ns) give the same outcome")
-    while high - low > resolution:
+        raise CharacteriseError(f"{what}: both ends of the bracket ({low:.4g} and {high:.4g} ns) give the "
+                                f"same outcome")
+    for _ in range(steps):
         middle = (low + high) / 2
         if good(middle) == at_low:
             low = middle
@@ -430,12 +452,27 @@ def boundary(good, low=-GAP_NS, high=GAP_NS, resolution=RESOLUTION_NS):
     return (low + high) / 2, at_high
 
 
-def check_window(name, recovery, clean, constrained, related):
-    """Between the last clean 0 and the first 1 the cell may end either way; a window narrower
-    than the search can resolve means the two limits were not told apart."""
-    if recovery - clean < MIN_WINDOW_NS:
-        raise CharacteriseError(f"{name}: recovery and removal leave no window at slews {constrained} "
-                                f"and {related} ns")
+def check_window(name, recovery, clean, resolution):
+    """Between the last clean 0 and the first 1 the cell may end either way; a window no wider
+    than the search's resolution means the two limits were not told apart."""
+    if recovery - clean <= resolution:
+        raise CharacteriseError(f"{name}: recovery and removal leave no window wider than the "
+                                f"{resolution * 1e3:.3g} ps that the search resolves")
+
+
+def clear_delays(cell, runs):
+    """The slowest clear arc delay into the constraint load, in ns, at each constrained slew."""
+    found = {}
+    for arc in cell.arcs:
+        if arc.kind == "clear":
+            for arc_run, k in arc.events:
+                for point in runs[arc_run.name]["points"]:
+                    if point["event"] == k and point["load"] == CONSTRAINT_LOAD:
+                        found[point["slew"]] = max(found.get(point["slew"], 0.0), point["delay"] * 1e9)
+    missing = [SLEWS[k] for k in CONSTRAINT_POINTS if SLEWS[k] not in found]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: no clear arc delay at {missing} ns into {CONSTRAINT_LOAD} pF")
+    return {slew: found[slew] for slew in (SLEWS[k] for k in CONSTRAINT_POINTS)}
 
 
 def run_constraint(job):
@@ -457,14 +494,19 @@ def run_constraint(job):
                                                 related, vdd)
                     return seen[gap]
 
+                # both searches halve the same bracket, so they share their first steps
+                low, high = bracket(job["clear"][str(constrained)], related)
+                what = f"{cell.name}: {constraint.pin} against {constraint.related} falling at slews {constrained} " \
+                       f"and {related} ns"
                 # recovery: released this long before the related edge, Y ends at 1
-                recovery, _ = boundary(lambda gap: outcome(gap)[0])
+                recovery, _ = boundary(lambda gap: outcome(gap)[0], low, high, what=f"{what}, recovery")
                 # removal: released no later than this before the related edge, Y stays at 0 with no runt
-                clean, late_clean = boundary(lambda gap: not any(outcome(gap)), high=min(GAP_NS, recovery + RESOLUTION_NS))
+                clean, late_clean = boundary(lambda gap: not any(outcome(gap)), low, high, what=f"{what}, removal")
                 if late_clean:
-                    raise CharacteriseError(f"{cell.name}: Y stays at 0 only for late releases of {constraint.pin}")
-                check_window(cell.name, recovery, clean, constrained, related)
-                points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean))
+                    raise CharacteriseError(f"{what}: Y stays at 0 only for late releases")
+                check_window(what, recovery, clean, (high - low) / 2 ** STEPS)
+                points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean,
+                                   resolution=(high - low) / 2 ** STEPS, runs=len(seen)))
                 runs += len(seen)
     return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points, runs=runs)
 
@@ -472,43 +514,69 @@ def run_constraint(job):
 # whole library
 
 def jobs_for(cells, corner_name, corner, extracted, folder):
+    """Arc and leakage runs; the constraint runs follow, because their brackets come from the clear arc."""
     jobs = []
     for name in cells:
         cell = cell_named(name)
         netlist = Path(extracted) / f"{name}.spice"
         if not netlist.is_file():
             raise CharacteriseError(f"no extracted netlist at {netlist}; run make extract")
-        for arc in cell.arcs:
-            for arc_run in arc.runs:
-                jobs.append((run_arc, dict(cell=name, run=arc_run.name, netlist=str(netlist), corner=corner,
-                                           folder=str(Path(folder) / corner_name / name / arc_run.name))))
+        for arc_run in cell.runs:
+            jobs.append((run_arc, dict(cell=name, run=arc_run.name, netlist=str(netlist), corner=corner,
+                                       folder=str(Path(folder) / corner_name / name / arc_run.name))))
         jobs.append((run_leakage, dict(cell=name, netlist=str(netlist), corner=corner,
                                        folder=str(Path(folder) / corner_name / name / "leakage"))))
-        for constraint in CONSTRAINTS.get(name, ()):
-            jobs.append((run_constraint, dict(cell=name, related=constraint.related, netlist=str(netlist),
-                                              corner=corner, folder=str(Path(folder) / corner_name / name /
-                                                                        f"constraint_{constraint.related}"))))
+    return jobs
+
+
+def constraint_jobs(cells, corner_name, corner, extracted, folder, done):
+    jobs = []
+    for name in cells:
+        if name not in CONSTRAINTS:
+            continue
+        runs = {result["run"]: result for result in done if result["cell"] == name and "run" in result}
+        clear = {str(slew): delay for slew, delay in clear_delays(CELLS[name], runs).items()}
+        for constraint in CONSTRAINTS[name]:
+            jobs.append((run_constraint, dict(cell=name, related=constraint.related, clear=clear,
+                                              netlist=str(Path(extracted) / f"{name}.spice"), corner=corner,
+                                              folder=str(Path(folder) / corner_name / name /
+                                                         f"constraint_{constraint.related}"))))
     return jobs
 
 
 def _call(item):
     function, job = item
-    return function(job)
+    started = time.monotonic()
+    result = function(job)
+    result["seconds"] = round(time.monotonic() - started, 1)
+    return result
 
 
 def characterise(cells, corner_names, extracted, folder, workers):
+    """Every corner's arcs and leakage in one pool, then every corner's constraints."""
     found = corners()
-    results = {}
-    for corner_name in corner_names:
-        if corner_name not in found:
-            raise CharacteriseError(f"no corner {corner_name} in {LIMITS}")
-        started = time.monotonic()
-        jobs = jobs_for(cells, corner_name, found[corner_name], extracted, folder)
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            done = list(pool.map(_call, jobs))
-        results[corner_name] = dict(corner=found[corner_name], runs=done, workers=workers,
-                                    seconds=round(time.monotonic() - started, 1))
-    return results
+    unknown = [name for name in corner_names if name not in found]
+    if unknown:
+        raise CharacteriseError(f"no corner {', '.join(unknown)} in {LIMITS}")
+    first = {name: jobs_for(cells, name, found[name], extracted, folder) for name in corner_names}
+    done, second = {}, {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {name: [pool.submit(_call, job) for job in jobs] for name, jobs in first.items()}
+        for name in corner_names:
+            done[name] = [future.result() for future in futures[name]]
+            jobs = constraint_jobs(cells, name, found[name], extracted, folder, done[name])
+            second[name] = [pool.submit(_call, job) for job in jobs]
+        for name in corner_names:
+            done[name] += [future.result() for future in second[name]]
+    return {name: dict(corner=found[name], runs=done[name]) for name in corner_names}
+
+
+def counts(result):
+    """Transient and operating-point runs of each cell at one corner."""
+    found = {}
+    for item in result["runs"]:
+        found[item["cell"]] = found.get(item["cell"], 0) + item["runs"]
+    return found
 
 
 def main(argv=None):
@@ -532,8 +600,9 @@ def main(argv=None):
         path = Path(args.out) / f"{corner_name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1) + "\n")
-        print(f"{corner_name}: {len(result['runs'])} processes, {sum(r['runs'] for r in result['runs'])} runs, "
-              f"{result['seconds']} s, {path}")
+        by_cell = counts(result)
+        print(f"{corner_name}: {sum(by_cell.values())} runs in {len(result['runs'])} processes, "
+              + ", ".join(f"{name} {count}" for name, count in by_cell.items()) + f"; {path}")
     print(f"{time.monotonic() - started:.1f} s on {args.workers} workers")
     return 0
 

@@ -151,16 +151,15 @@ def cell_group(cell, area, runs, vdd):
         return out + [f"    pin ({cell.output}) {{", "      direction : output;",
                       f'      function : "{cell.function}";', "    }", "  }"]
 
-    # input capacitance, charge over swing, from the first point of each run that moves the pin
+    # input capacitance, charge over swing, from the first point of each measured event that moves the pin
     for pin in cell.inputs:
         rise, fall = [], []
-        for arc in cell.arcs:
-            for arc_run in arc.runs:
-                for k, edge in arc_run.measured:
-                    moved, level = arc_run.events[k]
-                    if moved == pin:
-                        first = next(p for p in runs[cell.name, arc_run.name]["points"] if p["edge"] == edge)
-                        (rise if level else fall).append(first["charge"] / vdd * 1e12)
+        for arc_run in cell.runs:
+            for k, edge in arc_run.measured:
+                moved, level = arc_run.events[k]
+                if moved == pin:
+                    first = next(p for p in runs[cell.name, arc_run.name]["points"] if p["event"] == k)
+                    (rise if level else fall).append(first["charge"] / vdd * 1e12)
         if not rise or not fall:
             raise LibertyError(f"{cell.name}: no run moves {pin} both ways")
         capacitance = (sum(rise) / len(rise) + sum(fall) / len(fall)) / 2
@@ -183,26 +182,29 @@ def cell_group(cell, area, runs, vdd):
     else:
         out += [f'      function : "{cell.function}";']
     for arc in cell.arcs:
-        edges = set().union(*(arc_run.edges for arc_run in arc.runs))
         out += ["      timing () {", f'        related_pin : "{arc.related}";',
                 f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
         out += [f'        when : "{arc.when}";'] if arc.when else []
-        for edge in sorted(edges):
+        for edge in sorted(arc.edges):
             delay, transition = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
-            own = [p for arc_run in arc.runs for p in runs[cell.name, arc_run.name]["points"] if p["edge"] == edge]
+            own = arc_points(cell, arc, runs, edge)
             out += table(delay, f"delay_{size}", slews, loads, grid(own, "delay", 1e9, slews, loads), 8)
             out += table(transition, f"delay_{size}", slews, loads, grid(own, "transition", 1e9, slews, loads), 8)
         out += ["      }"]
     for arc in cell.arcs:
-        edges = set().union(*(arc_run.edges for arc_run in arc.runs))
         out += ["      internal_power () {", f'        related_pin : "{arc.related}";']
         out += [f'        when : "{arc.when}";'] if arc.when else []
-        for edge in sorted(edges):
-            own = [p for arc_run in arc.runs for p in runs[cell.name, arc_run.name]["points"] if p["edge"] == edge]
+        for edge in sorted(arc.edges):
+            own = arc_points(cell, arc, runs, edge)
             out += table(f"{edge}_power", f"energy_{size}", slews, loads,
                          grid(own, "energy", 1e12, slews, loads, leakage=mean_leakage), 8)
         out += ["      }"]
     return out + ["    }", "  }"]
+
+
+def arc_points(cell, arc, runs, edge):
+    return [p for arc_run, k in arc.events for p in runs[cell.name, arc_run.name]["points"]
+            if p["event"] == k and p["edge"] == edge]
 
 
 def constraint_groups(cell, constraint, runs):

@@ -10,15 +10,16 @@ CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 
 
 def point_line(edge="rise", slew=0.0186, load=0.001, delay=2e-11, slewout=1e-11, qin=-4e-15, qdd=-5e-15, idd=-1e-11,
-               vend=1.2, t0=2e-10, t1=1.3e-9, vdd=1.2):
-    return f"point {edge} {slew} {load} {delay} {slewout} {qin} {qdd} {idd} {vend} {t0} {t1} {vdd}"
+               vend=1.2, t0=2e-10, t1=1.3e-9, vdd=1.2, event=0):
+    return f"point {event} {edge} {slew} {load} {delay} {slewout} {qin} {qdd} {idd} {vend} {t0} {t1} {vdd}"
 
 
 # reading the runs
 
 def test_points_are_read_with_the_load_energy_taken_off_a_rise():
-    rise, fall = characterise.parse_points([point_line(), point_line(edge="fall", vend=0.0)], 2)
+    rise, fall = characterise.parse_points([point_line(), point_line(edge="fall", vend=0.0, event=3)], 2)
     assert (rise["edge"], fall["edge"]) == ("rise", "fall")
+    assert (rise["event"], fall["event"]) == (0, 3)
     assert rise["energy"] == pytest.approx(5e-15 * 1.2 - 0.001e-12 * 1.44, rel=1e-9, abs=0)
     assert fall["energy"] == pytest.approx(5e-15 * 1.2, rel=1e-9, abs=0)
     assert rise["charge"] == pytest.approx(4e-15, rel=1e-9, abs=0)
@@ -33,7 +34,8 @@ def test_an_edge_still_drawing_current_fails():
 
 @pytest.mark.parametrize("line, message", [
     (point_line(vend="nan"), "cannot read"),
-    ("point rise 0.0186 0.001 2e-11", "cannot read"),
+    ("point 0 rise 0.0186 0.001 2e-11", "cannot read"),
+    (point_line().replace("point 0 ", "point x "), "cannot read"),
     (point_line(edge="up"), "cannot read"),
     (point_line(vend=0.5), "not settled"),
     (point_line(slewout=-1e-12), "delay"),
@@ -72,23 +74,130 @@ def test_measured_event_ramps_at_the_table_slew():
     arc_run = characterise.C2R.arcs[1].runs[0]
     starts, widths, stop = characterise.timeline(arc_run, 0.6, 0.1)
     measured = {k for k, _ in arc_run.measured}
-    assert [widths[k] for k in measured] == [pytest.approx(0.6 / 0.6)]
+    assert len(measured) == 4
+    assert [widths[k] for k in sorted(measured)] == [pytest.approx(0.6 / 0.6)] * 4
     assert all(w == pytest.approx(characterise.QUICK_NS / 0.6) for k, w in enumerate(widths) if k not in measured)
     assert starts == sorted(starts) and stop > starts[-1] + widths[-1]
 
 
+def test_quiet_event_settles_without_the_load():
+    arc_run = characterise.C2R.runs[0]
+    starts, widths, _ = characterise.timeline(arc_run, 0.6, 0.1)
+    for k in range(len(starts) - 1):
+        gap = starts[k + 1] - starts[k] - 2 * widths[k]
+        load_share = 0.0 if k in arc_run.quiet else characterise.SETTLE_NS_PER_PF * 0.1
+        assert gap == pytest.approx(characterise.SETTLE_NS + load_share, abs=1e-9), k
+
+
+# walks
+
+def test_every_c2r_arc_is_tabled_from_one_walk_or_the_other():
+    assert [run.name for run in characterise.C2R.runs] == ["inputs", "reset"]
+    for arc in characterise.C2R.arcs:
+        for arc_run, k in arc.events:
+            assert arc_run.events[k][0] == arc.related and k in dict(arc_run.measured)
+
+
+def test_walk_events_move_y_as_a_c_element_does():
+    for arc_run in characterise.C2R.runs:
+        levels = dict(arc_run.start)
+        y = 0
+        for k, (pin, level) in enumerate(arc_run.events):
+            levels[pin] = level
+            before = y
+            if not levels["RESET_B"]:
+                y = 0
+            elif levels["A"] == levels["B"]:
+                y = levels["A"]
+            if k in dict(arc_run.measured):
+                assert dict(arc_run.measured)[k] == {1: "rise", -1: "fall"}.get(y - before), (arc_run.name, k)
+            assert (k in arc_run.quiet) == (y == before), (arc_run.name, k)
+
+
 # constraint search
 
-@pytest.mark.parametrize("edge, rising", [(0.31, True), (-0.24, False)])
+def test_bracket_from_the_clear_delay_by_hand():
+    # 0.4 ns clear delay, a related slew of 0.3294 ns ramps in 0.549 ns
+    low, high = characterise.bracket(0.4, 0.3294)
+    assert (low, high) == (pytest.approx(0.1, abs=0), pytest.approx(0.8 + 0.549 / 4, abs=1e-12))
+
+
+@pytest.mark.parametrize("edge, rising", [(0.31, True), (0.24, False)])
 def test_boundary_finds_the_change_either_way(edge, rising):
-    found, at_high = characterise.boundary(lambda gap: (gap > edge) == rising)
-    assert abs(found - edge) <= characterise.RESOLUTION_NS
+    calls = []
+
+    def good(gap):
+        calls.append(gap)
+        return (gap > edge) == rising
+
+    found, at_high = characterise.boundary(good, 0.1, 0.9)
+    assert abs(found - edge) <= 0.8 / 2 ** characterise.STEPS / 2
     assert at_high == rising
+    assert len(calls) == characterise.STEPS + 2
 
 
-def test_boundary_with_equal_ends_fails():
-    with pytest.raises(CharacteriseError, match="same outcome"):
-        characterise.boundary(lambda gap: True)
+@pytest.mark.parametrize("edge, inside", [(0.9 - 1e-6, True), (0.9 + 1e-6, False), (0.1 + 1e-6, True),
+                                          (0.1 - 1e-6, False)])
+def test_change_just_inside_the_bracket_is_found_and_just_outside_fails(edge, inside):
+    def good(gap):
+        return gap > edge
+
+    if inside:
+        found, _ = characterise.boundary(good, 0.1, 0.9, what="C2R: RESET_B against A")
+        assert abs(found - edge) <= 0.8 / 2 ** characterise.STEPS
+    else:
+        with pytest.raises(CharacteriseError, match="C2R: RESET_B against A: both ends of the bracket"):
+            characterise.boundary(good, 0.1, 0.9, what="C2R: RESET_B against A")
+
+
+class Session:
+    def __init__(self, values):
+        self.given = values
+
+    def values(self, commands):
+        return dict(self.given)
+
+
+@pytest.mark.parametrize("values", [{"ypeak": 0.1}, {"yend": 0.0}, {}])
+def test_garbled_gap_run_fails(values):
+    constraint = characterise.CONSTRAINTS["C2R"][0]
+    with pytest.raises(CharacteriseError, match="no final level"):
+        characterise.gap_outcome(Session(values), constraint, "y", 0.3, 0.0186, 0.0186, 1.2)
+
+
+def test_gap_run_reads_a_runt():
+    constraint = characterise.CONSTRAINTS["C2R"][0]
+    assert characterise.gap_outcome(Session({"yend": 0.01, "ypeak": 0.13}), constraint, "y", 0.3, 0.0186, 0.0186,
+                                    1.2) == (False, True)
+    assert characterise.gap_outcome(Session({"yend": 0.01, "ypeak": 0.11}), constraint, "y", 0.3, 0.0186, 0.0186,
+                                    1.2) == (False, False)
+
+
+def clear_runs(first, second):
+    walk = characterise.C2R.runs[1]
+    points = []
+    for k, delay in ((1, first), (4, second), (8, 0.1)):
+        for slew in characterise.SLEWS:
+            points.append(dict(event=k, edge="fall", slew=slew, load=characterise.CONSTRAINT_LOAD, delay=delay * 1e-9))
+    return {walk.name: {"points": points}}
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_clear_delay_is_the_slowest_state_in_either_order(first, second):
+    found = characterise.clear_delays(characterise.C2R, clear_runs(first, second))
+    assert list(found.values()) == [pytest.approx(0.3, abs=1e-12)] * 3
+
+
+def test_clear_delay_missing_at_a_constrained_slew_fails():
+    runs = clear_runs(0.3, 0.2)
+    runs["reset"]["points"] = [p for p in runs["reset"]["points"] if p["slew"] != characterise.SLEWS[3]]
+    with pytest.raises(CharacteriseError, match="no clear arc delay"):
+        characterise.clear_delays(characterise.C2R, runs)
+
+
+def test_run_counts_by_cell():
+    result = {"runs": [dict(cell="C2R", runs=25), dict(cell="INV_X1", runs=49), dict(cell="C2R", runs=131)]}
+    assert characterise.counts(result) == {"C2R": 156, "INV_X1": 49}
 
 
 # Liberty
@@ -174,10 +283,10 @@ def test_charge_still_to_come_just_either_side_of_its_limit(share, fails):
         assert characterise.parse_points([line], 1)
 
 
-@pytest.mark.parametrize("window, fails", [(0.0099, True), (0.0101, False)])
-def test_recovery_window_just_either_side_of_its_least(window, fails):
+@pytest.mark.parametrize("window, fails", [(0.0049, True), (0.0051, False)])
+def test_recovery_window_just_either_side_of_the_resolution(window, fails):
     if fails:
         with pytest.raises(CharacteriseError, match="no window"):
-            characterise.check_window("C2R", 0.3, 0.3 - window, 0.0186, 0.0186)
+            characterise.check_window("C2R", 0.3, 0.3 - window, 0.005)
     else:
-        characterise.check_window("C2R", 0.3, 0.3 - window, 0.0186, 0.0186)
+        characterise.check_window("C2R", 0.3, 0.3 - window, 0.005)
