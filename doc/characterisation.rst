@@ -33,8 +33,8 @@ Arcs
 Each run is one ngspice process, held to one thread, that sweeps its whole table with
 ``alterparam`` in a control loop. A run starts from its stated input levels, and each event
 moves one input. The events that the run tables ramp at the table's slew, and the others
-ramp in 50 ps. Every event is followed by 1.5 ns plus 20 ns per pF of load. At the end of
-that time the output must lie within 10 % of its rail, and the charge still to come (the
+ramp in 50 ps. Every event is followed by 1.5 ns, and one that moves the output by a further
+20 ns per pF of load. At the end of a tabled event's time the output must lie within 10 % of its rail, and the charge still to come (the
 supply current then, over a tenth of the window) must be under 1 % of the charge drawn or
 under 1 fC, or the run fails. The input is a straight ramp whose
 20 % to 80 % time is the index slew. Delay is taken at 50 % and slew from 20 % to 80 %, as in
@@ -81,9 +81,11 @@ walk releases reset with A and B low, then moves A and B through every edge that
 A, B rise, B, A fall, B, A rise, A, B fall. The reset walk starts in reset with A and B high,
 releases it, and then clears Y from each of the three states that hold it at 1. Its release
 comes first because a release 1.5 ns after a clear was measured 15 ps faster than one from a
-settled reset, and a cell in use is released from a long reset. Every walk event is followed by
-the same settling time as before, so a walk gives the figures of the separate runs that it
-replaced (``test_walk_gives_the_separate_run_figures_within_one_percent``).
+settled reset, and a cell in use is released from a long reset. A walk gives the figures of
+the separate runs that it replaced within 1 % (``test_walk_gives_the_separate_run_figures_within_one_percent``),
+and the shorter settling of the events that leave Y where it is moved no table entry by more
+than 0.1 % in delay and slew, 0.13 % in energy and 1.4 % in input charge at typ_1p20V_25C, for
+20 % less time on the input walk.
 
 C2R is a statetable whose internal node IQ is Y. TIE has no arcs, and its HI and LO carry
 the functions 1 and 0. TAP and FILL are in Liberty with their area only.
@@ -111,8 +113,8 @@ Both searches halve the same bracket 8 times. Its lower end is a quarter of the 
 delay into 1 fF at the constrained slew, and its upper end twice that delay plus a quarter
 of the related pin's ramp. The clear arc is tabled first, so the constraint runs follow the
 arc runs of their corner. Because the two searches share the bracket, they share their first
-steps, and a point takes 13 to 16 transients. The resolution is the bracket's width over 256,
-from 1.7 ps at the fastest slews to 11 ps at the slowest, which is under 1 % of every figure.
+steps, and a point takes 12 to 17 transients. The resolution is the bracket's width over 256,
+from 1.1 ps at the fastest slews to 13.1 ps at the slowest (slow corner), which is under 1 % of every figure.
 A search whose two ends give the same outcome fails and names the cell, the pins and the
 slews, and so does a point whose recovery and removal lie within one resolution of each other.
 
@@ -126,33 +128,37 @@ slews, and so does a point whose recovery and removal lie within one resolution 
      - removal ps
    * - typ_1p20V_25C
      - A
-     - 315 to 1179
-     - -175 to -1071
+     - 237 to 1132
+     - -166 to -1067
    * - typ_1p20V_25C
      - B
-     - 295 to 1140
-     - -184 to -1047
+     - 237 to 1111
+     - -169 to -1046
    * - slow_1p08V_125C
      - A
-     - 520 to 1667
-     - -290 to -1499
+     - 393 to 1598
+     - -269 to -1493
    * - slow_1p08V_125C
      - B
-     - 481 to 1633
-     - -304 to -1487
+     - 396 to 1585
+     - -274 to -1493
    * - fast_1p32V_m40C
      - A
-     - 212 to 857
-     - -121 to -778
+     - 165 to 829
+     - -115 to -775
    * - fast_1p32V_m40C
      - B
-     - 203 to 818
-     - -124 to -743
+     - 166 to 793
+     - -117 to -739
 
 The first figure of each range is at the fastest slews. Between the two limits Y can end at
-either level, or return to 0 after a runt, and the window is at least 45 ps wide (fast,
+either level, or return to 0 after a runt, and the window is at least 29 ps wide (fast,
 against B). Removal is negative because a release up to that long before A falls still
-leaves Y at 0. The figures are from the ``make lib`` that wrote the committed Liberty.
+leaves Y at 0. The figures are from the ``make lib`` that wrote the committed Liberty. The
+bracketed search gives the figures of the search that it replaced, which bisected from 2.5 ns
+either side to 5 ps, within 1 %
+(``test_bracketed_search_gives_the_fine_search_figures_within_one_percent``: recovery 320.4
+against 320.7 ps and removal -282.9 against -282.3 ps at typ, slews of 18.6 ps and 0.33 ns).
 
 Verilog models
 --------------
@@ -234,9 +240,48 @@ agrees with the Liberty figure.
 Cost
 ----
 
-``make lib`` runs 16 ngspice processes and 725 transient and operating-point runs a corner:
-49 points for each of INV_X1 and BUF_X4, each tabling both edges, 200 for C2R's eight timing
-runs, 13 leakage states and 414 runs of the recovery and removal searches. On 8 workers each corner took 160
-to 167 s, and the whole target 8 min 16 s with extraction. On 2 workers the typical corner
-took 527 s, so the three corners take about 27 min on a two-core machine. The C2R runs set
-the time, and the recovery and removal searches are the longest processes.
+``make lib`` prints the runs of every cell at every corner. A run is one transient or one
+operating point, and a process sweeps one walk's whole table, one cell's leakage states or
+one constraint's nine points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 18 18
+
+   * - corner
+     - INV_X1
+     - BUF_X4
+     - TIE
+     - C2R
+     - processes
+   * - every corner, before the walks (725 runs)
+     - 51
+     - 51
+     - 1
+     - 622 (200 arc, 8 leakage, 414 constraint)
+     - 16
+   * - typ_1p20V_25C (423 runs)
+     - 51
+     - 51
+     - 1
+     - 320 (50 arc, 8 leakage, 262 constraint)
+     - 10
+   * - slow_1p08V_125C (434 runs)
+     - 51
+     - 51
+     - 1
+     - 331 (50, 8, 273)
+     - 10
+   * - fast_1p32V_m40C (418 runs)
+     - 51
+     - 51
+     - 1
+     - 315 (50, 8, 257)
+     - 10
+
+The count does not set the time. A constraint run is a few nanoseconds long, but a walk point
+runs 15 to 70 ns at a step of at most 5 ps, so C2R's two walk processes take 140 to 165 s
+each a corner on one core, and the two constraint processes 20 to 28 s each (``make lib`` of
+2026-12-20 on 6 workers). The three corners took 215 s on 6 workers, against 369 s before
+the walks, and 973 s on 2 workers before the walks (clean clone under ``taskset -c 0,1``,
+2026-12-20).
