@@ -57,35 +57,48 @@ sixth and last index values.
    * - C2R
      - A to Y, rise
      - B
-     - the input walk: event 7 of 9, A rises with B high
+     - the input walk, event 5: A rises with B high
    * - C2R
      - A to Y, fall
      - !B
-     - the input walk: event 5, A falls with B low
+     - the input walk, event 3: A falls with B low
    * - C2R
      - B to Y, rise and fall
      - A, !A
-     - the input walk: events 3 and 9
+     - the input walk, events 1 and 7
    * - C2R
      - RESET_B to Y, clear
      -
-     - the reset walk: RESET_B falls from each state that holds Y at 1 (A and B high,
-       A alone, B alone), events 2, 5 and 9; the table takes the slowest
+     - the reset walk, events 1, 4 and 8: RESET_B falls from each state that holds Y at 1
+       (A and B high, A alone, B alone); the table takes the slowest
    * - C2R
      - RESET_B to Y, rise
      - A&B
-     - the reset walk: event 1, RESET_B rises with A and B high
+     - the reset walk, event 0: RESET_B rises with A and B high
 
-C2R is tabled from two walks a table point, each one transient that starts in reset. The input
-walk releases reset with A and B low, then moves A and B through every edge that moves Y:
-A, B rise, B, A fall, B, A rise, A, B fall. The reset walk starts in reset with A and B high,
-releases it, and then clears Y from each of the three states that hold it at 1. Its release
-comes first because a release 1.5 ns after a clear was measured 15 ps faster than one from a
-settled reset, and a cell in use is released from a long reset. A walk gives the figures of
-the separate runs that it replaced within 1 % (``test_walk_gives_the_separate_run_figures_within_one_percent``),
-and the shorter settling of the events that leave Y where it is moved no table entry by more
-than 0.1 % in delay and slew, 0.13 % in energy and 1.4 % in input charge at typ_1p20V_25C, for
-20 % less time on the input walk.
+Events are counted from 0, as in the characteriser's output. C2R is tabled from two walks a
+table point, each one transient that starts in reset. The input walk starts with A high and
+B low, releases reset, and then moves the inputs through every edge that moves Y: B rises,
+B falls, A falls, B rises, A rises, A falls and B falls. B's rise thus follows a release from a
+settled reset, as it did when each arc had its own run. The reset walk starts with A and B
+high, releases reset, and then clears Y from each of the three states that hold it at 1. Its
+release comes first because a release 1.5 ns after a clear was measured 15 ps faster than
+one from a settled reset, and a cell in use is released from a long reset. The reset arcs
+keep a walk of their own for that reason, and so that the two walks of a corner run side by
+side.
+
+A walk gives the figures of the separate runs that it replaced within 1 % at the second
+point of the table (96.6 ps, 23.4 fF) for every figure
+(``test_walk_gives_the_separate_run_figures_within_one_percent``). At the fastest point
+(18.6 ps, 1 fF) five figures are 1.0 % to 1.4 % apart, and they stay in the test as expected
+failures: A's rise delay and charge, A's fall charge and the clear's charge, whose events
+follow a different history in the walk, and B's rise charge, whose events are the same and
+whose charge is integrated over a 31 ps ramp. Pin capacitance is taken at that point.
+
+Events that leave Y where it is settle for 1.5 ns without the load's share. At typ_1p20V_25C
+this moved no table entry by more than 0.1 % in delay, 0.02 % in slew, 0.13 % in energy and
+1.4 % in input charge, against the same walks with every event settled in full, and it saved
+20 % and 9 % of the two walks' time (single-core runs side by side, 2026-12-20).
 
 C2R is a statetable whose internal node IQ is Y. TIE has no arcs, and its HI and LO carry
 the functions 1 and 0. TAP and FILL are in Liberty with their area only.
@@ -114,9 +127,12 @@ delay into 1 fF at the constrained slew, and its upper end twice that delay plus
 of the related pin's ramp. The clear arc is tabled first, so the constraint runs follow the
 arc runs of their corner. Because the two searches share the bracket, they share their first
 steps, and a point takes 12 to 17 transients. The resolution is the bracket's width over 256,
-from 1.1 ps at the fastest slews to 13.1 ps at the slowest (slow corner), which is under 1 % of every figure.
-A search whose two ends give the same outcome fails and names the cell, the pins and the
-slews, and so does a point whose recovery and removal lie within one resolution of each other.
+from 1.1 ps at the fastest slews to 13.1 ps at the slowest (slow corner). Each limit is the
+simulated gap on its passing side of the last interval, so it errs by at most one resolution,
+and always towards the safe side: at most 1.46 % of a removal figure (fast, against A) and
+less of a recovery figure. A search whose two ends give the same outcome fails and names the
+cell, the pins and the slews, and so does a point whose recovery and removal lie in the same
+interval or in neighbouring ones.
 
 .. list-table::
    :header-rows: 1
@@ -128,37 +144,36 @@ slews, and so does a point whose recovery and removal lie within one resolution 
      - removal ps
    * - typ_1p20V_25C
      - A
-     - 237 to 1132
-     - -166 to -1067
+     - 238 to 1138
+     - -165 to -1062
    * - typ_1p20V_25C
      - B
-     - 237 to 1111
-     - -169 to -1046
+     - 238 to 1116
+     - -168 to -1040
    * - slow_1p08V_125C
      - A
-     - 393 to 1598
-     - -269 to -1493
+     - 394 to 1604
+     - -267 to -1486
    * - slow_1p08V_125C
      - B
-     - 396 to 1585
-     - -274 to -1493
+     - 397 to 1591
+     - -273 to -1486
    * - fast_1p32V_m40C
      - A
-     - 165 to 829
-     - -115 to -775
+     - 165 to 834
+     - -114 to -770
    * - fast_1p32V_m40C
      - B
-     - 166 to 793
-     - -117 to -739
+     - 166 to 797
+     - -116 to -734
 
 The first figure of each range is at the fastest slews. Between the two limits Y can end at
-either level, or return to 0 after a runt, and the window is at least 29 ps wide (fast,
+either level, or return to 0 after a runt, and the window is at least 31 ps wide (fast,
 against B). Removal is negative because a release up to that long before A falls still
 leaves Y at 0. The figures are from the ``make lib`` that wrote the committed Liberty. The
-bracketed search gives the figures of the search that it replaced, which bisected from 2.5 ns
-either side to 5 ps, within 1 %
-(``test_bracketed_search_gives_the_fine_search_figures_within_one_percent``: recovery 320.4
-against 320.7 ps and removal -282.9 against -282.3 ps at typ, slews of 18.6 ps and 0.33 ns).
+bracketed search agrees within 1 % with the search that it replaced, which started 2.5 ns
+either side and is here halved 13 times, to 0.6 ps
+(``test_bracketed_search_gives_the_fine_search_figures_within_one_percent``).
 
 Verilog models
 --------------
@@ -280,8 +295,8 @@ one constraint's nine points.
      - 10
 
 The count does not set the time. A constraint run is a few nanoseconds long, but a walk point
-runs 15 to 70 ns at a step of at most 5 ps, so C2R's two walk processes take 140 to 165 s
-each a corner on one core, and the two constraint processes 20 to 28 s each (``make lib`` of
-2026-12-20 on 6 workers). The three corners took 215 s on 6 workers, against 369 s before
-the walks, and 973 s on 2 workers before the walks (clean clone under ``taskset -c 0,1``,
-2026-12-20).
+runs 13 to 84 ns at a step of at most 5 ps, so C2R's two walk processes take 123 to 155 s each
+a corner on one core, and the two constraint processes 30 to 34 s each (``make lib`` of
+2026-12-20 on 8 workers). The three corners took 205 s on 8 workers and 377 s on 6 before the
+walks (clean clone of 0248838 under ``taskset -c 2-7``), and 973 s on 2 workers before the
+walks (clean clone of 0248838 under ``taskset -c 0,1``).

@@ -8,7 +8,8 @@ were found while the cells were built, A1 to A9 by the review of the generator a
 B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hardening
 study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in the C2R
 sizing study and its review, G1 onward in the rework of the generator, and D1 onward while
-release 1 was completed with its datasheet and set-up. C1 to C6 are the cases of the second
+release 1 was completed with its datasheet and set-up, E1 onward while the characterisation
+was cut by count, with E2 to E9 by its review. C1 to C6 are the cases of the second
 review of the plan, and T1 to T5 those of the review of its release 3 part, both made by
 reading only.
 
@@ -1023,6 +1024,103 @@ full were built.
        differs from it.
      - ``make test``. Closed.
 
+
+Characterisation by count
+-------------------------
+
+Found while C2R's arcs were moved into walks and its recovery and removal searches into a
+bracket from the clear arc (doc/characterisation.rst), and by one reviewer who had no part in
+the change and was given the requirements and the diff. The reviewer ran single points in
+ngspice at typ and read the Liberty before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - E1
+     - low
+     - A release of RESET_B 1.5 ns after a clear, in one walk, was 15 ps (4 % to 6 %)
+       faster than a release from a settled reset, at every point of the table.
+     - The reset walk starts in reset with A and B high and releases it first.
+     - The release cases of ``test_walk_gives_the_separate_run_figures_within_one_percent``.
+       Closed.
+   * - E2
+     - medium
+     - The walk's figures were up to 1.2 % faster in delay and 2.6 % lower in B's rise
+       charge than the separate runs' at the fastest point, where pin capacitance is taken,
+       and the test compared one point with 0.04 % to spare and no charge.
+     - The input walk starts with A high, so that B's rise follows a settled release as
+       before. The test takes both points and the charge. Five figures at the fastest point
+       stay 1.0 % to 1.4 % apart.
+     - ``test_walk_gives_the_separate_run_figures_within_one_percent``, with the five as
+       expected failures. Open.
+   * - E3
+     - medium
+     - Nothing tested that the Liberty writer takes each arc's table and each pin's charge
+       from its own event now that one run serves several arcs. Without the event filter,
+       B's fall arc would have taken A's 379 ps in place of its own 367 ps.
+     - A test with two events of each edge and unequal figures, in both orders.
+     - ``test_liberty_takes_each_arc_from_its_own_events_in_either_order``. Closed.
+   * - E4
+     - low
+     - Recovery and removal were the midpoint of the last interval, so both erred by up to
+       half a resolution (6.6 ps at slow) on the unsafe side.
+     - Each limit is the simulated gap on its passing side.
+     - ``test_limits_just_inside_the_bracket_are_found_on_their_safe_side``. Closed.
+   * - E5
+     - low
+     - The window check compared a difference of whole steps with one step in floating
+       point, so a window of exactly one step passed or failed by rounding.
+     - The window is counted in steps, and one step fails.
+     - ``test_recovery_window_of_one_step_fails_and_two_pass`` and
+       ``test_limits_within_one_step_fail``. Closed.
+   * - E6
+     - low
+     - The tests of the bracket's limits ran the bisection on a made-up bracket and never
+       the bracket from the clear delay, nor the message that names the arc.
+     - The search of one point is a function of the outcome and the clear delay, tested with
+       a cell whose limits lie just inside and just outside each end of the bracket.
+     - ``test_limits_just_outside_the_bracket_fail_naming_the_arc``. Closed.
+   * - E7
+     - low
+     - The resolution was said to be under 1 % of every figure (it is up to 1.46 % of a
+       removal figure), the replaced search was said to reach 5 ps where the test halves to
+       0.6 ps, a walk was said to run up to 70 ns (84 ns), and the arcs were numbered from 1
+       where the output counts from 0.
+     - doc/characterisation.rst corrected.
+     - Closed.
+   * - E8
+     - low
+     - C2R takes two transients a table point, where one walk could hold every arc.
+     - None. The reset arcs keep their own walk so that the release comes from a settled
+       reset (E1), and so that a corner's two walks run side by side.
+     - doc/characterisation.rst. Closed as designed.
+   * - E9
+     - low
+     - A failing arc or leakage run was reported only after every queued run of every corner
+       had finished.
+     - The pool cancels what is queued at the first failure.
+     - Read, not tested. Closed.
+   * - E10
+     - medium
+     - The run count does not set the time. The constraint searches were 414 of 725 runs a
+       corner but are cheap, short transients, and C2R's arc transients take most of the
+       time, at a step of at most 5 ps over 13 to 84 ns a point.
+     - The walks cut C2R's arc runs from 200 to 50 a corner and its simulated time, and
+       events that leave Y where it is settle without the load's share.
+     - The clean-clone CI times in doc/characterisation.rst. Open while CI on 2 cores stays
+       over the 20 minutes that release 1 aims at.
+   * - E11
+     - low
+     - The C2R candidate p3n2k2, and two other placements of its devices, are not laid out
+       by the packing generator within its 20,000 routing steps (doc/c2r.rst).
+     - None yet. The released cell is kept.
+     - ``python3 -m plaid.study`` of 2026-12-20. Open.
 
 Release 3 review
 ----------------

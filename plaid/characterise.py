@@ -109,18 +109,18 @@ TIE = Cell("TIE", (), "", "", leakage=(("", {}),), constants={"HI": "1", "LO": "
 # C2R: each walk starts in reset, and every measured event moves Y from the state that the one
 # before it left
 _R = dict(RESET_B=0, A=0, B=0)
-_INPUTS = run("inputs", _R, [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0), ("B", 1), ("A", 1),
-                             ("A", 0), ("B", 0)],
-              (2, "rise"), (4, "fall"), (6, "rise"), (8, "fall"), quiet=(0, 1, 3, 5, 7))
+_INPUTS = run("inputs", dict(_R, A=1), [("RESET_B", 1), ("B", 1), ("B", 0), ("A", 0), ("B", 1), ("A", 1), ("A", 0),
+                                       ("B", 0)],
+              (1, "rise"), (3, "fall"), (5, "rise"), (7, "fall"), quiet=(0, 2, 4, 6))
 # the release comes first, from a settled reset, because a release 1.5 ns after a clear is 15 ps faster
 _RESET = run("reset", dict(_R, A=1, B=1), [("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("B", 0), ("RESET_B", 0),
                                           ("RESET_B", 1), ("B", 1), ("A", 0), ("RESET_B", 0)],
              (0, "rise"), (1, "fall"), (4, "fall"), (8, "fall"), quiet=(3, 5, 7))
 C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
-    Arc("A", "positive_unate", "combinational", "B", ((_INPUTS, 6),)),
-    Arc("A", "positive_unate", "combinational", "!B", ((_INPUTS, 4),)),
-    Arc("B", "positive_unate", "combinational", "A", ((_INPUTS, 2),)),
-    Arc("B", "positive_unate", "combinational", "!A", ((_INPUTS, 8),)),
+    Arc("A", "positive_unate", "combinational", "B", ((_INPUTS, 5),)),
+    Arc("A", "positive_unate", "combinational", "!B", ((_INPUTS, 3),)),
+    Arc("B", "positive_unate", "combinational", "A", ((_INPUTS, 1),)),
+    Arc("B", "positive_unate", "combinational", "!A", ((_INPUTS, 7),)),
     # the clear arc is the slowest of the states that hold Y at 1: A and B high, A alone, B alone
     Arc("RESET_B", "positive_unate", "clear", "", ((_RESET, 1), (_RESET, 4), (_RESET, 8))),
     Arc("RESET_B", "positive_unate", "combinational", "A&B", ((_RESET, 0),)),
@@ -437,8 +437,8 @@ def bracket(clear_ns, related_slew):
 
 
 def boundary(good, low, high, steps=STEPS, what="the search"):
-    """The gap at which `good` changes, after `steps` halvings of [low, high], and `good` at the
-    high end; both ends must differ."""
+    """The last interval, after `steps` halvings of [low, high], across which `good` changes,
+    and `good` at the high end; both ends must differ."""
     at_low, at_high = good(low), good(high)
     if at_low == at_high:
         raise CharacteriseError(f"{what}: both ends of the bracket ({low:.4g} and {high:.4g} ns) give the "
@@ -449,13 +449,30 @@ def boundary(good, low, high, steps=STEPS, what="the search"):
             low = middle
         else:
             high = middle
-    return (low + high) / 2, at_high
+    return (low, high), at_high
+
+
+def search(outcome, clear_ns, related_slew, what):
+    """Recovery, the removal lead (clean) and the resolution of one slew pair, in ns. Each
+    limit is the simulated gap on its passing side, so it errs by at most one resolution
+    towards the safe side."""
+    low, high = bracket(clear_ns, related_slew)
+    resolution = (high - low) / 2 ** STEPS
+
+    # recovery: released this long before the related edge, Y ends at 1
+    (_, recovery), _ = boundary(lambda gap: outcome(gap)[0], low, high, what=f"{what}, recovery")
+    # removal: released no later than this before the related edge, Y stays at 0 with no runt
+    (clean, _), late_clean = boundary(lambda gap: not any(outcome(gap)), low, high, what=f"{what}, removal")
+    if late_clean:
+        raise CharacteriseError(f"{what}: Y stays at 0 only for late releases")
+    check_window(what, recovery, clean, resolution)
+    return recovery, clean, resolution
 
 
 def check_window(name, recovery, clean, resolution):
-    """Between the last clean 0 and the first 1 the cell may end either way; a window no wider
-    than the search's resolution means the two limits were not told apart."""
-    if recovery - clean <= resolution:
+    """Between the last clean 0 and the first 1 the cell may end either way. Both limits lie on
+    the grid of one bracket, and a window of one step means that the two were not told apart."""
+    if round((recovery - clean) / resolution) <= 1:
         raise CharacteriseError(f"{name}: recovery and removal leave no window wider than the "
                                 f"{resolution * 1e3:.3g} ps that the search resolves")
 
@@ -495,18 +512,11 @@ def run_constraint(job):
                     return seen[gap]
 
                 # both searches halve the same bracket, so they share their first steps
-                low, high = bracket(job["clear"][str(constrained)], related)
                 what = f"{cell.name}: {constraint.pin} against {constraint.related} falling at slews {constrained} " \
                        f"and {related} ns"
-                # recovery: released this long before the related edge, Y ends at 1
-                recovery, _ = boundary(lambda gap: outcome(gap)[0], low, high, what=f"{what}, recovery")
-                # removal: released no later than this before the related edge, Y stays at 0 with no runt
-                clean, late_clean = boundary(lambda gap: not any(outcome(gap)), low, high, what=f"{what}, removal")
-                if late_clean:
-                    raise CharacteriseError(f"{what}: Y stays at 0 only for late releases")
-                check_window(what, recovery, clean, (high - low) / 2 ** STEPS)
+                recovery, clean, resolution = search(outcome, job["clear"][str(constrained)], related, what)
                 points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean,
-                                   resolution=(high - low) / 2 ** STEPS, runs=len(seen)))
+                                   resolution=resolution, runs=len(seen)))
                 runs += len(seen)
     return dict(cell=cell.name, constraint=f"{constraint.pin}:{constraint.related}", points=points, runs=runs)
 
@@ -561,13 +571,18 @@ def characterise(cells, corner_names, extracted, folder, workers):
     first = {name: jobs_for(cells, name, found[name], extracted, folder) for name in corner_names}
     done, second = {}, {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {name: [pool.submit(_call, job) for job in jobs] for name, jobs in first.items()}
-        for name in corner_names:
-            done[name] = [future.result() for future in futures[name]]
-            jobs = constraint_jobs(cells, name, found[name], extracted, folder, done[name])
-            second[name] = [pool.submit(_call, job) for job in jobs]
-        for name in corner_names:
-            done[name] += [future.result() for future in second[name]]
+        try:
+            futures = {name: [pool.submit(_call, job) for job in jobs] for name, jobs in first.items()}
+            for name in corner_names:
+                done[name] = [future.result() for future in futures[name]]
+                jobs = constraint_jobs(cells, name, found[name], extracted, folder, done[name])
+                second[name] = [pool.submit(_call, job) for job in jobs]
+            for name in corner_names:
+                done[name] += [future.result() for future in second[name]]
+        except BaseException:
+            # the first failure ends the run, not the last queued job
+            pool.shutdown(cancel_futures=True)
+            raise
     return {name: dict(corner=found[name], runs=done[name]) for name in corner_names}
 
 

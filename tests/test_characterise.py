@@ -130,24 +130,41 @@ def test_boundary_finds_the_change_either_way(edge, rising):
         calls.append(gap)
         return (gap > edge) == rising
 
-    found, at_high = characterise.boundary(good, 0.1, 0.9)
-    assert abs(found - edge) <= 0.8 / 2 ** characterise.STEPS / 2
+    (low, high), at_high = characterise.boundary(good, 0.1, 0.9)
+    assert low < edge <= high and high - low == pytest.approx(0.8 / 2 ** characterise.STEPS, abs=1e-12)
     assert at_high == rising
     assert len(calls) == characterise.STEPS + 2
 
 
-@pytest.mark.parametrize("edge, inside", [(0.9 - 1e-6, True), (0.9 + 1e-6, False), (0.1 + 1e-6, True),
-                                          (0.1 - 1e-6, False)])
-def test_change_just_inside_the_bracket_is_found_and_just_outside_fails(edge, inside):
-    def good(gap):
-        return gap > edge
+def cell_edges(recovery, clean):
+    """(Y ends at 1, runt) of a cell whose release must lead by `recovery` for Y to end at 1,
+    and by no more than `clean` for Y to stay quietly at 0."""
+    return lambda gap: (gap > recovery, clean < gap <= recovery)
 
-    if inside:
-        found, _ = characterise.boundary(good, 0.1, 0.9, what="C2R: RESET_B against A")
-        assert abs(found - edge) <= 0.8 / 2 ** characterise.STEPS
-    else:
-        with pytest.raises(CharacteriseError, match="C2R: RESET_B against A: both ends of the bracket"):
-            characterise.boundary(good, 0.1, 0.9, what="C2R: RESET_B against A")
+
+# a clear delay of 0.4 ns and a related slew of 0.3294 ns give the bracket 0.1 to 0.9372 ns
+LOW, HIGH = characterise.bracket(0.4, 0.3294)
+WHAT = "C2R: RESET_B against A falling at slews 0.0186 and 0.3294 ns"
+
+
+@pytest.mark.parametrize("recovery, clean", [(HIGH - 1e-6, HIGH - 0.2), (0.5, LOW + 1e-6), (0.5, 0.3)])
+def test_limits_just_inside_the_bracket_are_found_on_their_safe_side(recovery, clean):
+    found, found_clean, resolution = characterise.search(cell_edges(recovery, clean), 0.4, 0.3294, WHAT)
+    assert resolution == pytest.approx((HIGH - LOW) / 2 ** characterise.STEPS, abs=1e-12)
+    assert 0 <= found - recovery <= resolution
+    assert 0 <= clean - found_clean <= resolution
+
+
+@pytest.mark.parametrize("recovery, clean, which", [(HIGH + 1e-6, 0.5, "recovery"), (0.5, LOW - 1e-6, "removal")])
+def test_limits_just_outside_the_bracket_fail_naming_the_arc(recovery, clean, which):
+    with pytest.raises(CharacteriseError, match=f"{WHAT}, {which}: both ends of the bracket"):
+        characterise.search(cell_edges(recovery, clean), 0.4, 0.3294, WHAT)
+
+
+def test_limits_within_one_step_fail():
+    resolution = (HIGH - LOW) / 2 ** characterise.STEPS
+    with pytest.raises(CharacteriseError, match="no window"):
+        characterise.search(cell_edges(0.5, 0.5 - resolution / 4), 0.4, 0.3294, WHAT)
 
 
 class Session:
@@ -201,6 +218,35 @@ def test_run_counts_by_cell():
 
 
 # Liberty
+
+TWO = characterise.run("two", dict(A=0, B=0), [("A", 1), ("B", 1), ("B", 0), ("A", 0), ("B", 1), ("A", 1), ("A", 0)],
+                       (1, "rise"), (2, "fall"), (5, "rise"), (6, "fall"), quiet=(0, 3, 4))
+TWO_CELL = characterise.Cell("TWO", ("A", "B"), "Y", "A&B", (
+    characterise.Arc("A", "positive_unate", "combinational", "B", ((TWO, 5), (TWO, 6))),
+    characterise.Arc("B", "positive_unate", "combinational", "A", ((TWO, 1), (TWO, 2)))), points=(0,),
+    leakage=(("", {}),))
+
+
+def two_runs(first, second):
+    """A's events carry `first`, B's `second`, as delay in ns and input charge in fC."""
+    points = []
+    for k, edge, value in ((1, "rise", second), (2, "fall", second), (5, "rise", first), (6, "fall", first)):
+        points.append(dict(event=k, edge=edge, slew=characterise.SLEWS[0], load=characterise.LOADS[0],
+                           delay=value * 1e-9, transition=value * 1e-9, energy=0.0, charge=value * 1e-15,
+                           window=1e-9))
+    return {("TWO", "two"): {"points": points}, ("TWO", "leakage"): {"leakage": [("", 1e-12)]}}
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_liberty_takes_each_arc_from_its_own_events_in_either_order(first, second):
+    text = "\n".join(liberty.cell_group(TWO_CELL, 1.0, two_runs(first, second), 1.0))
+    pins = {name: text.split(f"pin ({name})")[1] for name in ("A", "B")}
+    assert f"capacitance : {first * 1e-3:.6g};" in pins["A"]
+    assert f"capacitance : {second * 1e-3:.6g};" in pins["B"]
+    arcs = text.split("timing ()")[1:]
+    assert f'"{first:.6g}"' in arcs[0] and f'"{second:.6g}"' not in arcs[0]
+    assert f'"{second:.6g}"' in arcs[1] and f'"{first:.6g}"' not in arcs[1]
+
 
 def points(delays):
     return [dict(edge="rise", slew=s, load=c, delay=d, transition=d / 2, energy=1e-15) for (s, c), d in delays.items()]
@@ -283,10 +329,12 @@ def test_charge_still_to_come_just_either_side_of_its_limit(share, fails):
         assert characterise.parse_points([line], 1)
 
 
-@pytest.mark.parametrize("window, fails", [(0.0049, True), (0.0051, False)])
-def test_recovery_window_just_either_side_of_the_resolution(window, fails):
+@pytest.mark.parametrize("steps, fails", [(1, True), (2, False)])
+def test_recovery_window_of_one_step_fails_and_two_pass(steps, fails):
+    resolution = 0.8 / 2 ** characterise.STEPS
+    clean = 0.1 + 37 * resolution
     if fails:
         with pytest.raises(CharacteriseError, match="no window"):
-            characterise.check_window("C2R", 0.3, 0.3 - window, 0.005)
+            characterise.check_window("C2R", clean + steps * resolution, clean, resolution)
     else:
-        characterise.check_window("C2R", 0.3, 0.3 - window, 0.005)
+        characterise.check_window("C2R", clean + steps * resolution, clean, resolution)

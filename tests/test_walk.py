@@ -14,9 +14,12 @@ SLEW, LOAD = characterise.SLEWS[1], characterise.LOADS[1]
 # the separate runs that the walks replace, each from reset
 _R = dict(RESET_B=0)
 SEPARATE = {
-    "a_rise": (run("a_rise", dict(_R, A=0, B=1), [("RESET_B", 1), ("A", 1)], (1, "rise")), ("inputs", 6)),
+    "a_rise": (run("a_rise", dict(_R, A=0, B=1), [("RESET_B", 1), ("A", 1)], (1, "rise")), ("inputs", 5)),
+    "a_fall": (run("a_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("B", 0), ("A", 0)],
+                   (4, "fall")), ("inputs", 3)),
+    "b_rise": (run("b_rise", dict(_R, A=1, B=0), [("RESET_B", 1), ("B", 1)], (1, "rise")), ("inputs", 1)),
     "b_fall": (run("b_fall", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("A", 0), ("B", 0)],
-                   (4, "fall")), ("inputs", 8)),
+                   (4, "fall")), ("inputs", 7)),
     "clear": (run("clear", dict(_R, A=0, B=0), [("RESET_B", 1), ("A", 1), ("B", 1), ("RESET_B", 0)], (3, "fall")),
               ("reset", 1)),
     "release": (run("release", dict(_R, A=1, B=1), [("RESET_B", 1)], (0, "rise")), ("reset", 0)),
@@ -34,26 +37,50 @@ def one_point(arc_run, folder, slew=SLEW, load=LOAD):
     return characterise.parse_points(lines, len(arc_run.measured))
 
 
+POINTS = {"table": (SLEW, LOAD), "fastest": (characterise.SLEWS[0], characterise.LOADS[0])}
+_found = {}
+
+
+def walked_and_alone(name, point, folder):
+    """The walk's point and the separate run's, each run once a module."""
+    if (name, point) not in _found:
+        separate, (walk, event) = SEPARATE[name]
+        slew, load = POINTS[point]
+        if (walk, point) not in _found:
+            arc_run = next(r for r in characterise.C2R.runs if r.name == walk)
+            _found[walk, point] = one_point(arc_run, folder / f"{walk}_{point}", slew, load)
+        (alone,) = one_point(separate, folder / f"{name}_{point}", slew, load)
+        _found[name, point] = (next(p for p in _found[walk, point] if p["event"] == event), alone)
+    return _found[name, point]
+
+
 @pytest.fixture(scope="module")
-def walks(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("walks")
-    return {arc_run.name: one_point(arc_run, folder / arc_run.name) for arc_run in characterise.C2R.runs}
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("walks")
 
 
-@pytest.mark.parametrize("name", list(SEPARATE))
-def test_walk_gives_the_separate_run_figures_within_one_percent(name, walks, tmp_path, capsys):
-    separate, (walk, event) = SEPARATE[name]
-    (alone,) = one_point(separate, tmp_path)
-    walked = next(point for point in walks[walk] if point["event"] == event)
+# listed misses: past 1 % at the fastest point, where a walk event follows a different history
+# from the separate run's, or, for B rising, the same events, which leaves the charge integral
+# over a 31 ps ramp
+HISTORY = "listed miss: the walk's history before the event moves it past 1 % at the fastest point"
+OVER = {("a_rise", "fastest", "delay"): HISTORY, ("a_rise", "fastest", "charge"): HISTORY,
+        ("a_fall", "fastest", "charge"): HISTORY, ("clear", "fastest", "charge"): HISTORY,
+        ("b_rise", "fastest", "charge"): "listed miss: the same events as the separate run, 1.2 % apart in the "
+                                         "charge over a 31 ps ramp"}
+CASES = [pytest.param(name, point, key, marks=pytest.mark.xfail(strict=True, reason=OVER[name, point, key]))
+         if (name, point, key) in OVER else (name, point, key)
+         for name in SEPARATE for point in POINTS for key in ("delay", "transition", "energy", "charge")]
+
+
+@pytest.mark.parametrize("name, point, key", CASES)
+def test_walk_gives_the_separate_run_figures_within_one_percent(name, point, key, folder, capsys):
+    walked, alone = walked_and_alone(name, point, folder)
     with capsys.disabled():
-        print(f"\n{name} at {SLEW} ns, {LOAD} pF: delay {alone['delay'] * 1e12:.2f} and {walked['delay'] * 1e12:.2f} ps, "
-              f"slew {alone['transition'] * 1e12:.2f} and {walked['transition'] * 1e12:.2f} ps, "
-              f"energy {alone['energy'] * 1e15:.3f} and {walked['energy'] * 1e15:.3f} fJ")
-    for key in ("delay", "transition", "energy"):
-        assert walked[key] == pytest.approx(alone[key], rel=0.01, abs=0), key
+        print(f"\n{name} at {POINTS[point]}: {key} {alone[key]:.6g} alone and {walked[key]:.6g} in the walk")
+    assert walked[key] == pytest.approx(alone[key], rel=0.01, abs=0)
 
 
-def test_bracketed_search_gives_the_fine_search_figures_within_one_percent(walks, tmp_path, capsys):
+def test_bracketed_search_gives_the_fine_search_figures_within_one_percent(tmp_path, capsys):
     constraint = characterise.CONSTRAINTS["C2R"][0]
     constrained, related = characterise.SLEWS[0], characterise.SLEWS[3]
     (clear,) = [p for p in one_point(characterise.C2R.runs[1], tmp_path / "clear", constrained,
@@ -68,14 +95,12 @@ def test_bracketed_search_gives_the_fine_search_figures_within_one_percent(walks
                 seen[gap] = characterise.gap_outcome(session, constraint, "y", gap, constrained, related, TYP["vdd"])
             return seen[gap]
 
-        low, high = characterise.bracket(clear["delay"] * 1e9, related)
-        recovery, _ = characterise.boundary(lambda gap: outcome(gap)[0], low, high)
-        clean, _ = characterise.boundary(lambda gap: not any(outcome(gap)), low, high)
+        recovery, clean, _ = characterise.search(outcome, clear["delay"] * 1e9, related, "C2R")
         bracketed = len(seen)
 
-        # the search that the bracket replaced: 2.5 ns either side, to 1 ps
-        fine_recovery, _ = characterise.boundary(lambda gap: outcome(gap)[0], -2.5, 2.5, steps=13)
-        fine_clean, _ = characterise.boundary(lambda gap: not any(outcome(gap)), -2.5, 2.5, steps=13)
+        # the search that the bracket replaced, 2.5 ns either side, here halved 13 times to 0.6 ps
+        fine_recovery = sum(characterise.boundary(lambda gap: outcome(gap)[0], -2.5, 2.5, steps=13)[0]) / 2
+        fine_clean = sum(characterise.boundary(lambda gap: not any(outcome(gap)), -2.5, 2.5, steps=13)[0]) / 2
     with capsys.disabled():
         print(f"\nrecovery {recovery:.4f} and {fine_recovery:.4f} ns, removal {-clean:.4f} and {-fine_clean:.4f} ns, "
               f"{bracketed} runs in the bracket")

@@ -30,11 +30,11 @@ module C2R (A, B, RESET_B, Y);
   output Y;
   C2R_state state (Y, A, B, RESET_B);
   specify
-    $recrem(posedge RESET_B, negedge A &&& (B), 0.4364, -0.395817);
-    $recrem(posedge RESET_B, negedge B &&& (A), 0.423913, -0.386451);
+    $recrem(posedge RESET_B, negedge A &&& (B), 0.437961, -0.394256);
+    $recrem(posedge RESET_B, negedge B &&& (A), 0.425474, -0.384891);
     if (B) (A => Y) = (0.33232, 0.33232);
     if (~B) (A => Y) = (0.461614, 0.461614);
-    if (A) (B => Y) = (0.330898, 0.330898);
+    if (A) (B => Y) = (0.33356, 0.33356);
     if (~A) (B => Y) = (0.45051, 0.45051);
     (RESET_B => Y) = (0.371581, 0.343768);
     if (A&B) (RESET_B => Y) = (0.371581, 0.371581);
