@@ -240,9 +240,21 @@ project's own checks, in pytest, are these:
      - ``test_c2r_model_against_the_c_element``
    * - the routed ring on the models at each corner's Liberty delays, 100 toggles a stage,
        every transition in the cycle's order, its period beside the ring bench's in ngspice
-     - typ 2.680 against 2.840 ns, slow 4.156 against 4.561 ns, fast 1.816 against 1.836 ns
+     - typ 2.605 against 2.583 ns, slow 4.026 against 4.137 ns, fast 1.772 against 1.676 ns
+       (pytest of 2026-12-20)
      - ``test_routed_ring_runs_in_order_and_keeps_the_ngspice_period``
 
+   * - C2R's walks against the separate runs that they replaced: delay, slew, energy and
+       input charge of A and B rising and falling, the clear and the release, at typ, at the
+       second table point and at the fastest
+     - within 1 % at the second point; five figures at the fastest point 1.0 % to 1.4 %
+       apart, expected failures (E2)
+     - ``test_walk_gives_the_separate_run_figures_within_one_percent``
+   * - the bracketed recovery and removal search against a search that starts 2.5 ns either
+       side and is halved 13 times, at typ, slews of 18.6 ps and 0.33 ns
+     - recovery 321.5 against 320.7 ps, removal -281.8 against -282.3 ps, 14 runs in the
+       bracket (pytest of 2026-12-20)
+     - ``test_bracketed_search_gives_the_fine_search_figures_within_one_percent``
    * - C2R withdrawing A 6 ps after Y crosses VDD/2 at slow, which Liberty does not forbid
      - Y falls back to 0 V
      - ``test_withdrawal_just_after_y_rises_leaves_y_high``, an expected failure (A5)
