@@ -309,6 +309,28 @@ one constraint's nine points.
 The count does not set the time. A constraint run is a few nanoseconds long, but a walk point
 runs 13 to 84 ns at a step of at most 5 ps, so C2R's two walk processes take 123 to 155 s each
 a corner on one core, and the two constraint processes 30 to 34 s each (``make lib`` of
-2026-12-20 on 8 workers). The three corners took 205 s on 8 workers and 377 s on 6 before the
-walks (clean clone of 0248838 under ``taskset -c 2-7``), and 973 s on 2 workers before the
-walks (clean clone of 0248838 under ``taskset -c 0,1``).
+2026-12-20 on 8 workers). The three corners took the times below, each in a clean clone run
+by ``bash .ci/run`` under ``taskset`` on 2026-12-20, before the walks (0248838) and after them
+(c88955a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - cores
+     - characterisation before
+     - characterisation after
+     - CI before
+     - CI after
+   * - 2
+     - 973 s
+     - 549 s
+     - 1704 s
+     - 1349 s
+   * - 6
+     - 377 s
+     - 238 s
+     - 929 s
+     - 790 s
+
+CI on 2 cores stays over the 20 minutes that release 1 aims at (design review E10).

@@ -1113,8 +1113,8 @@ ngspice at typ and read the Liberty before and after.
        time, at a step of at most 5 ps over 13 to 84 ns a point.
      - The walks cut C2R's arc runs from 200 to 50 a corner and its simulated time, and
        events that leave Y where it is settle without the load's share.
-     - The clean-clone CI times in doc/characterisation.rst. Open while CI on 2 cores stays
-       over the 20 minutes that release 1 aims at.
+     - The clean-clone CI times in doc/characterisation.rst: 1704 s before and 1349 s after
+       on 2 cores. Open while CI on 2 cores stays over the 20 minutes that release 1 aims at.
    * - E11
      - low
      - The C2R candidate p3n2k2, and two other placements of its devices, are not laid out
