@@ -1,3 +1,5 @@
+import os
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -38,25 +40,28 @@ def one_point(arc_run, folder, slew=SLEW, load=LOAD):
 
 
 POINTS = {"table": (SLEW, LOAD), "fastest": (characterise.SLEWS[0], characterise.LOADS[0])}
-_found = {}
 
 
-def walked_and_alone(name, point, folder):
-    """The walk's point and the separate run's, each run once a module."""
-    if (name, point) not in _found:
-        separate, (walk, event) = SEPARATE[name]
-        slew, load = POINTS[point]
-        if (walk, point) not in _found:
-            arc_run = next(r for r in characterise.C2R.runs if r.name == walk)
-            _found[walk, point] = one_point(arc_run, folder / f"{walk}_{point}", slew, load)
-        (alone,) = one_point(separate, folder / f"{name}_{point}", slew, load)
-        _found[name, point] = (next(p for p in _found[walk, point] if p["event"] == event), alone)
-    return _found[name, point]
+def _one(job):
+    arc_run, folder, point = job
+    return one_point(arc_run, folder, *POINTS[point])
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    return tmp_path_factory.mktemp("walks")
+def found(tmp_path_factory):
+    """Both walks and every separate run at both points, run side by side, one ngspice a core."""
+    folder = tmp_path_factory.mktemp("walks")
+    runs = list(characterise.C2R.runs) + [separate for separate, _ in SEPARATE.values()]
+    jobs = [(arc_run, folder / f"{arc_run.name}_{point}", point) for arc_run in runs for point in POINTS]
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        results = list(pool.map(_one, jobs))
+    return {(arc_run.name, point): result for (arc_run, _, point), result in zip(jobs, results)}
+
+
+def walked_and_alone(name, point, found):
+    _, (walk, event) = SEPARATE[name]
+    (alone,) = found[name, point]
+    return next(p for p in found[walk, point] if p["event"] == event), alone
 
 
 # listed misses: past 1 % at the fastest point, where a walk event follows a different history
@@ -73,8 +78,8 @@ CASES = [pytest.param(name, point, key, marks=pytest.mark.xfail(strict=True, rea
 
 
 @pytest.mark.parametrize("name, point, key", CASES)
-def test_walk_gives_the_separate_run_figures_within_one_percent(name, point, key, folder, capsys):
-    walked, alone = walked_and_alone(name, point, folder)
+def test_walk_gives_the_separate_run_figures_within_one_percent(name, point, key, found, capsys):
+    walked, alone = walked_and_alone(name, point, found)
     with capsys.disabled():
         print(f"\n{name} at {POINTS[point]}: {key} {alone[key]:.6g} alone and {walked[key]:.6g} in the walk")
     assert walked[key] == pytest.approx(alone[key], rel=0.01, abs=0)
