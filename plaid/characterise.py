@@ -457,6 +457,7 @@ def search(outcome, clear_ns, related_slew, what):
     limit is the simulated gap on its passing side, so it errs by at most one resolution
     towards the safe side."""
     low, high = bracket(clear_ns, related_slew)
+    # both searches halve the same bracket, so they share their first steps
     resolution = (high - low) / 2 ** STEPS
 
     # recovery: released this long before the related edge, Y ends at 1
@@ -511,10 +512,9 @@ def run_constraint(job):
                                                 related, vdd)
                     return seen[gap]
 
-                # both searches halve the same bracket, so they share their first steps
                 what = f"{cell.name}: {constraint.pin} against {constraint.related} falling at slews {constrained} " \
                        f"and {related} ns"
-                recovery, clean, resolution = search(outcome, job["clear"][str(constrained)], related, what)
+                recovery, clean, resolution = search(outcome, job["clear"][constrained], related, what)
                 points.append(dict(constrained=constrained, related=related, recovery=recovery, removal=-clean,
                                    resolution=resolution, runs=len(seen)))
                 runs += len(seen)
@@ -545,7 +545,7 @@ def constraint_jobs(cells, corner_name, corner, extracted, folder, done):
         if name not in CONSTRAINTS:
             continue
         runs = {result["run"]: result for result in done if result["cell"] == name and "run" in result}
-        clear = {str(slew): delay for slew, delay in clear_delays(CELLS[name], runs).items()}
+        clear = clear_delays(CELLS[name], runs)
         for constraint in CONSTRAINTS[name]:
             jobs.append((run_constraint, dict(cell=name, related=constraint.related, clear=clear,
                                               netlist=str(Path(extracted) / f"{name}.spice"), corner=corner,

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import liberty, template
 from .characterise import LOADS, SLEWS
 
 CORNER = "typ_1p20V_25C"
@@ -40,8 +41,6 @@ DESCRIPTIONS = {
 }
 # the six states of a C-element with RESET_B high, as (A, B, Y)
 HELD = ((0, 0, 0), (1, 1, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (0, 1, 1))
-CELEM_FIGURES = ("delay_rise_ps", "delay_fall_ps", "slew_rise_ps", "slew_fall_ps", "cap_a", "cap_b",
-                 "cycle_energy")
 
 
 class DatasheetError(Exception):
@@ -53,7 +52,6 @@ class Figure:
     """A measured value, or with `bound` "above", a search that ended at `value` with no effect."""
     value: float
     bound: str = ""
-
     whole: bool = False
 
     def text(self):
@@ -239,19 +237,10 @@ def charges(path):
 
 def sizes(path):
     """Width and height of every macro of a LEF, in um."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no LEF at {path}")
-    found, name = {}, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["MACRO"] and len(words) > 1:
-            name = words[1]
-        elif words[:1] == ["SIZE"] and name:
-            if len(words) < 4 or words[2] != "BY":
-                raise DatasheetError(f"{path}: cannot read '{line.strip()}'")
-            found[name] = (number(words[1], f"{path}: width of {name}"), number(words[3], f"{path}: height of {name}"))
-    return found
+    try:
+        return liberty.sizes(path)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def size_of(found, name, path):
@@ -264,18 +253,15 @@ def size_of(found, name, path):
 
 def picture(gds, png, lyp):
     """The cell's layout as KLayout draws it with the kit's layer colours."""
-    import klayout.db as db
     import klayout.lay as lay
 
-    if not Path(gds).is_file():
-        raise DatasheetError(f"no GDS at {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    box = layout.top_cell().dbbox()
+    for path, what in ((gds, "GDS"), (lyp, "layer properties")):
+        if not Path(path).is_file():
+            raise DatasheetError(f"no {what} at {path}")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    if Path(lyp).is_file():
-        view.load_layer_props(str(lyp))
+    view.load_layer_props(str(lyp))
+    box = view.active_cellview().cell.dbbox()
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -318,8 +304,8 @@ def sites(width, site):
 
 
 class Sources:
-    def __init__(self, liberty, kit_liberty, report, hardening, lef, kit_lef, site=0.48):
-        self.plaid = read_liberty(liberty)
+    def __init__(self, plaid_liberty, kit_liberty, report, hardening, lef, kit_lef):
+        self.plaid = read_liberty(plaid_liberty)
         self.kit = read_liberty(kit_liberty)
         self.report = read_json(report, "signoff report")
         self.c2r_least, self.c2r_flip, self.fall_ps = charges(Path(hardening) / "qcrit_c2r" / CORNER / "hardening.json")
@@ -328,7 +314,7 @@ class Sources:
             raise DatasheetError(f"the latch was struck with tf = {latch_fall} ps and C2R with {self.fall_ps} ps")
         self.lef, self.kit_lef = lef, os.path.expandvars(kit_lef)
         self.sizes, self.kit_sizes = sizes(self.lef), sizes(self.kit_lef)
-        self.site = site
+        self.site = template.load().site_width
 
 
 def page(sources, images):
@@ -452,7 +438,6 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of the cells' GDS, for the pictures")
     parser.add_argument("--lyp", default="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     parser.add_argument("--pictures", default="build/doc")
-    parser.add_argument("--site", type=float, default=0.48)
     parser.add_argument("--out", default="build/doc/datasheet.rst")
     args = parser.parse_args(argv)
 
@@ -460,7 +445,7 @@ def main(argv=None):
     names = list(DESCRIPTIONS) + list(SPACERS)
     images = {name: os.path.relpath(Path(args.pictures) / f"{name}.png", Path("doc")) for name in names}
     try:
-        sources = Sources(args.liberty, args.kit_liberty, args.report, args.hardening, args.lef, args.kit_lef, args.site)
+        sources = Sources(args.liberty, args.kit_liberty, args.report, args.hardening, args.lef, args.kit_lef)
         text = page(sources, images)
         for name in names:
             picture(Path(args.gds) / f"{name}.gds", Path(args.pictures) / f"{name}.png", os.path.expandvars(args.lyp))

@@ -14,17 +14,29 @@ class LibertyError(Exception):
     pass
 
 
-def areas(lef):
+def sizes(lef):
+    """Width and height in um of every macro of a LEF."""
+    if not Path(lef).is_file():
+        raise LibertyError(f"no LEF at {lef}")
     found, name = {}, None
     for line in Path(lef).read_text().splitlines():
         words = line.split()
-        if words[:1] == ["MACRO"]:
+        if words[:1] == ["MACRO"] and len(words) > 1:
             name = words[1]
         elif words[:1] == ["SIZE"] and name:
-            found[name] = round(float(words[1]) * float(words[3]), 6)
+            try:
+                if len(words) < 4 or words[2] != "BY":
+                    raise ValueError
+                found[name] = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise LibertyError(f"{lef}: cannot read '{line.strip()}'") from None
     if not found:
         raise LibertyError(f"no MACRO with a SIZE in {lef}")
     return found
+
+
+def areas(lef):
+    return {name: round(width * height, 6) for name, (width, height) in sizes(lef).items()}
 
 
 def numbers(values, scale):
@@ -58,13 +70,13 @@ def grid(points, key, scale, slews, loads, pick=max, leakage=0.0):
     return rows
 
 
-def library(corner_name, figures, lef, prefix="plaid", cells=CELLS):
-    """The library of every macro in `lef`, or with `cells` = REFERENCES, of the kit cells that
-    were characterised."""
+def library(corner_name, figures, lef, kit=False):
+    """The library of every macro in `lef`, or with `kit`, of the kit cells that were characterised."""
+    prefix, cells = ("kit", REFERENCES) if kit else ("plaid", CELLS)
     corner = figures["corner"]
     runs = {(run["cell"], run.get("run") or run.get("constraint") or "leakage"): run for run in figures["runs"]}
     area = areas(lef)
-    if cells is not CELLS:
+    if kit:
         area = {name: area[name] for name in sorted({run["cell"] for run in figures["runs"]})
                 if name in area and name in cells}
         if not area:
@@ -241,7 +253,6 @@ def main(argv=None):
     parser.add_argument("--kit", action="store_true",
                         help="the kit cells of the figures, with their areas from the LEF given, into kit_CORNER.lib")
     args = parser.parse_args(argv)
-    prefix, cells = ("kit", REFERENCES) if args.kit else ("plaid", CELLS)
     try:
         for path in args.figures:
             path = Path(path)
@@ -252,8 +263,8 @@ def main(argv=None):
             except json.JSONDecodeError as error:
                 raise LibertyError(f"{path}: {error}") from None
             corner_name = path.stem
-            text = library(corner_name, figures, args.lef, prefix, cells)
-            target = Path(args.out) / f"{prefix}_{corner_name}.lib"
+            text = library(corner_name, figures, args.lef, args.kit)
+            target = Path(args.out) / f"{'kit' if args.kit else 'plaid'}_{corner_name}.lib"
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(text)
             print(f"wrote {target}")

@@ -14,7 +14,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import celem, characterise, template
+from . import celem, characterise, liberty, template
 from .hardening import HIGH
 from .template import ROOT
 
@@ -117,14 +117,13 @@ def _row(values, row, corner):
 
 def sites(folder):
     """Width of the built C2R in sites, from its LEF."""
-    inside = False
-    for line in (Path(folder) / "lef" / "plaid.lef").read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", "C2R"]:
-            inside = True
-        elif inside and words[:1] == ["SIZE"]:
-            return round(float(words[1]) / template.load().site_width)
-    raise StudyError(f"no size of C2R in {folder}/lef/plaid.lef")
+    try:
+        found = liberty.sizes(Path(folder) / "lef" / "plaid.lef")
+    except liberty.LibertyError as error:
+        raise StudyError(str(error)) from None
+    if "C2R" not in found:
+        raise StudyError(f"no size of C2R in {folder}/lef/plaid.lef")
+    return round(found["C2R"][0] / template.load().site_width)
 
 
 def limits(paths=SPECIFICATION):

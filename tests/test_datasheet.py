@@ -20,7 +20,7 @@ BUILT_KIT_LIB = ROOT / "build" / "lib" / "kit_typ_1p20V_25C.lib"
 
 
 def sources(**changed):
-    paths = dict(liberty=LIB, kit_liberty=KIT_LIB, report=CASES / "report.json", hardening=CASES,
+    paths = dict(plaid_liberty=LIB, kit_liberty=KIT_LIB, report=CASES / "report.json", hardening=CASES,
                  lef=ROOT / "lef" / "plaid.lef", kit_lef=KIT_LEF)
     paths.update(changed)
     return datasheet.Sources(**paths)
@@ -134,7 +134,7 @@ def test_every_cell_has_a_picture(page):
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no Liberty"):
-        sources(liberty=tmp_path / "none.lib")
+        sources(plaid_liberty=tmp_path / "none.lib")
 
 
 def test_report_without_a_figure_fails(tmp_path):
@@ -159,14 +159,14 @@ def test_garbled_liberty_value_fails(tmp_path):
     path.write_text(re.sub(r"(cell \(INV_X1\) \{\n    area : )[0-9.]+;", r"\g<1>nine;", text, count=1))
     assert path.read_text() != text
     with pytest.raises(DatasheetError, match="area of INV_X1"):
-        datasheet.page(sources(liberty=path), images())
+        datasheet.page(sources(plaid_liberty=path), images())
 
 
 def test_liberty_without_a_table_point_fails(tmp_path):
     path = tmp_path / "plaid.lib"
     path.write_text(LIB.read_text().replace("0.0966", "0.0967"))
     with pytest.raises(DatasheetError, match="no entry at"):
-        datasheet.page(sources(liberty=path), images())
+        datasheet.page(sources(plaid_liberty=path), images())
 
 
 def test_hardening_run_without_a_bound_fails(tmp_path):
@@ -238,3 +238,9 @@ def test_kit_leakage_within_fifteen_percent_of_the_kit():
         ours = float(liberty_cell(name, BUILT_KIT_LIB)["cell_leakage_power"])
         theirs = float(liberty_cell(name, KIT_OWN_LIB)["cell_leakage_power"])
         assert abs(ours - theirs) / theirs <= 0.15, f"{name}: {ours} pW against the kit's {theirs} pW"
+
+
+def test_picture_without_layer_properties_fails(built, tmp_path):
+    out, _ = built
+    with pytest.raises(DatasheetError, match="no layer properties"):
+        datasheet.picture(out / "gds" / "INV_X1.gds", tmp_path / "INV_X1.png", tmp_path / "none.lyp")

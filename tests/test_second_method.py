@@ -12,6 +12,8 @@ from plaid.spice import Session, prepare_folder
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 FIGURES = ROOT / "build" / "characterise" / "typ_1p20V_25C.json"
+# the kit cells that make lib characterises beside PLAID's
+KIT_FIGURES = ROOT / "build" / "characterise" / "kit" / "typ_1p20V_25C.json"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 TYP = characterise.corners()["typ_1p20V_25C"]
@@ -30,14 +32,14 @@ def kit_tables():
             for group in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
-def test_kit_inverter_tables_within_ten_percent(tmp_path, capsys):
-    needs(EXTRACTED / "sg13g2_inv_1.spice", KIT_LIB)
+def test_kit_inverter_tables_within_ten_percent(capsys):
+    needs(KIT_FIGURES, KIT_LIB)
     ours = {"rise": {}, "fall": {}}
-    for arc_run in characterise.KIT_INV.arcs[0].runs:
-        result = characterise.run_arc(dict(cell="sg13g2_inv_1", run=arc_run.name, corner=TYP,
-                                           netlist=str(EXTRACTED / "sg13g2_inv_1.spice"),
-                                           folder=str(tmp_path / arc_run.name)))
-        for point in result["points"]:
+    runs = [run for run in json.loads(KIT_FIGURES.read_text())["runs"]
+            if run["cell"] == "sg13g2_inv_1" and "points" in run]
+    assert runs, f"no arc run of sg13g2_inv_1 in {KIT_FIGURES}"
+    for run in runs:
+        for point in run["points"]:
             ours[point["edge"]][point["slew"], point["load"]] = point
     kit = kit_tables()
     errors = []
