@@ -1,0 +1,53 @@
+* PLAID C2P, asymmetric Muller C-element with reset: Y rises when A and P are high, falls when A is low
+* S0 and S2 hold !Y, S1 and S3 hold Y. Y is driven from S0 and S2 by a guard stage
+* and feeds nothing but its own weak keeper.
+.SUBCKT C2P A P RESET_B Y VDD VSS
+*.PININFO A:I P:I RESET_B:I Y:O VDD:B VSS:B
+
+* S0 pull-up
+MP0R S0 RESET_B VDD VDD sg13_lv_pmos w=600n l=130n
+MP0A S0 A VDD VDD sg13_lv_pmos w=600n l=130n
+MP0P s0q P VDD VDD sg13_lv_pmos w=600n l=130n
+MP0F S0 S3 s0q VDD sg13_lv_pmos w=600n l=130n
+* S0 pull-down
+MN0R s0r RESET_B VSS VSS sg13_lv_nmos w=740n l=130n
+MN0P s0n P s0r VSS sg13_lv_nmos w=740n l=130n
+MN0F s0n S1 s0r VSS sg13_lv_nmos w=740n l=130n
+MN0A S0 A s0n VSS sg13_lv_nmos w=740n l=130n
+
+* S2, as S0 with S1 on the pull-up and S3 on the pull-down
+MP2R S2 RESET_B VDD VDD sg13_lv_pmos w=600n l=130n
+MP2A S2 A VDD VDD sg13_lv_pmos w=600n l=130n
+MP2P s2q P VDD VDD sg13_lv_pmos w=600n l=130n
+MP2F S2 S1 s2q VDD sg13_lv_pmos w=600n l=130n
+MN2R s2r RESET_B VSS VSS sg13_lv_nmos w=740n l=130n
+MN2P s2n P s2r VSS sg13_lv_nmos w=740n l=130n
+MN2F s2n S3 s2r VSS sg13_lv_nmos w=740n l=130n
+MN2A S2 A s2n VSS sg13_lv_nmos w=740n l=130n
+
+* S1 and S3
+MP1 S1 S0 VDD VDD sg13_lv_pmos w=300n l=130n
+MN1 S1 S2 VSS VSS sg13_lv_nmos w=740n l=130n
+MP3 S3 S2 VDD VDD sg13_lv_pmos w=300n l=130n
+MN3 S3 S0 VSS VSS sg13_lv_nmos w=740n l=130n
+
+* guard stage, three parallel stacks each side
+MPGA0 Y S0 gpa VDD sg13_lv_pmos w=1.12u l=130n
+MPGA2 gpa S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
+MPGB0 Y S0 gpb VDD sg13_lv_pmos w=1.12u l=130n
+MPGB2 gpb S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
+MPGC0 Y S0 gpc VDD sg13_lv_pmos w=1.12u l=130n
+MPGC2 gpc S2 VDD VDD sg13_lv_pmos w=1.12u l=130n
+MNGA0 Y S0 gna VSS sg13_lv_nmos w=740n l=130n
+MNGA2 gna S2 VSS VSS sg13_lv_nmos w=740n l=130n
+MNGB0 Y S0 gnb VSS sg13_lv_nmos w=740n l=130n
+MNGB2 gnb S2 VSS VSS sg13_lv_nmos w=740n l=130n
+MNGC0 Y S0 gnc VSS sg13_lv_nmos w=740n l=130n
+MNGC2 gnc S2 VSS VSS sg13_lv_nmos w=740n l=130n
+
+* weak keeper on Y
+MPK YK Y VDD VDD sg13_lv_pmos w=300n l=130n
+MNK YK Y VSS VSS sg13_lv_nmos w=300n l=130n
+MPKF Y YK VDD VDD sg13_lv_pmos w=300n l=500n
+MNKF Y YK VSS VSS sg13_lv_nmos w=300n l=500n
+.ENDS
