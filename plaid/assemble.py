@@ -255,6 +255,7 @@ def _attempt(name, subckt, spec, template, snap, ribs=()):
     _draw_routes(shapes, template, xs, routing, pins)
     _draw_pmos_psd(shapes, template, width, placement)
     anchors, missing = _pins(shapes, template, width, subckt)
+    _fill_notches(shapes, template)
 
     shapes.add("prBoundary", 0, 0, width, template.height)
     measured = rings.reach(taps, tap_contacts, template.data["ring"]["reach_step"])
@@ -423,6 +424,30 @@ def _draw_routes(shapes, template, xs, routing, pins):
     for column, net, track in routing.landings:
         if track.layer == "poly":
             primitives.contact(shapes, xs[column], track.y)
+
+
+def _fill_notches(shapes, template):
+    """Fill the gap between two Metal1 shapes of one net that face each other closer than M1.b,
+    which the kit's deck flags as a notch once they merge (a Via1 pad wider than its lane, just
+    above the net's own trunk). Another net's metal cannot lie in such a gap."""
+    least, narrowest = template.rule("M1.b"), template.rule("M1.a")
+    boxes = {}
+    for box, net in shapes.nets.get("Metal1", []):
+        boxes.setdefault(net, []).append(box)
+    for net, own in boxes.items():
+        fills = []
+        for a in own:
+            for b in own:
+                # b above a, with enough overlap along x to draw
+                left, right = max(a[0], b[0]), min(a[2], b[2])
+                if 0 < b[1] - a[3] < least - 1e-9 and right - left >= narrowest - 1e-9:
+                    fills.append((left, a[3], right, b[1]))
+                # b right of a
+                bottom, top = max(a[1], b[1]), min(a[3], b[3])
+                if 0 < b[0] - a[2] < least - 1e-9 and top - bottom >= narrowest - 1e-9:
+                    fills.append((a[2], bottom, b[0], top))
+        for fill in sorted(set(fills)):
+            shapes.add("Metal1", *fill, net)
 
 
 def _spacing(a, b):

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from plaid import assemble, rings
+from plaid import assemble, primitives, rings
 from plaid.__main__ import library_cells, main
 
 from layout import Layout
@@ -333,3 +333,33 @@ def test_searched_order_that_does_not_route_falls_back(tech, tmp_path):
     (tmp_path / "C2R.toml").write_text((REVIEW / "C2R_search.toml").read_text())
     cell = assemble.build("C2R", tech, tmp_path)
     assert cell.reach <= tech.data["ring"]["contact_reach"]
+
+
+# notches of one net's Metal1
+
+def metal1(tech, *boxes):
+    shapes = primitives.Shapes(tech)
+    for box, net in boxes:
+        shapes.add("Metal1", *box, net)
+    return shapes
+
+
+@pytest.mark.parametrize("gap, filled", [(0.175, True), (0.18, False)])
+def test_notch_of_one_net_just_under_m1b_is_filled(tech, gap, filled):
+    shapes = metal1(tech, ((0.0, 0.0, 1.0, 0.16), "P"), ((0.5, 0.16 + gap, 0.71, 0.6), "P"))
+    assemble._fill_notches(shapes, tech)
+    added = shapes.rects["Metal1"][2:]
+    assert added == ([(0.5, 0.16, 0.71, round(0.16 + gap, 6))] if filled else [])
+
+
+def test_gap_between_two_nets_is_never_filled(tech):
+    shapes = metal1(tech, ((0.0, 0.0, 1.0, 0.16), "P"), ((0.5, 0.3, 0.71, 0.6), "A"))
+    assemble._fill_notches(shapes, tech)
+    assert len(shapes.rects["Metal1"]) == 2
+
+
+@pytest.mark.parametrize("overlap, filled", [(0.155, False), (0.16, True)])
+def test_notch_fill_needs_a_drawable_width(tech, overlap, filled):
+    shapes = metal1(tech, ((0.0, 0.0, 1.0, 0.16), "P"), ((1.0 - overlap, 0.3, 1.5, 0.6), "P"))
+    assemble._fill_notches(shapes, tech)
+    assert (len(shapes.rects["Metal1"]) == 3) == filled
