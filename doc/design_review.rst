@@ -1122,6 +1122,40 @@ ngspice at typ and read the Liberty before and after.
      - None yet. The released cell is kept.
      - ``python3 -m plaid.study`` of 2026-12-20. Open.
 
+Release 2 cells
+---------------
+
+Found while C3 and C2P were drawn on C2R's four-node scheme.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - F1
+     - medium
+     - C2P had one M1.b notch on net P. A Via1 pad, 0.21 um wide on a 0.16 um lane,
+       overhung the lane by 0.025 um just 0.125 um above the net's own trunk, and the
+       kit's deck flags the merged shape.
+     - The generator fills the gap between two Metal1 shapes of one net that face each
+       other closer than M1.b over at least M1.a. The released cells' GDS and LEF do not
+       change.
+     - ``test_notch_of_one_net_just_under_m1b_is_filled`` and its neighbours, and
+       ``signoff run --only drc,lvs`` on C2P. Closed on this branch, not yet through CI.
+   * - F2
+     - high
+     - C3 does not route. None of 384 group orders routes within 20,000 steps, with
+       900 nm or 600 nm series PMOS, nor 600 sampled orders with its input and feedback
+       stacks as separate groups, nor its source order within 400,000 steps. The furthest
+       net is B in most of them: three inputs that each gate eight devices across the
+       cell do not fit the channel beside the storage nets.
+     - None yet.
+     - The order sweep (study/sweep_orders.py). Open.
+
 Release 3 review
 ----------------
 
