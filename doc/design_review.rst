@@ -9,7 +9,8 @@ B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hard
 study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in the C2R
 sizing study and its review, G1 onward in the rework of the generator, and D1 onward while
 release 1 was completed with its datasheet and set-up, E1 onward while the characterisation
-was cut by count, with E2 to E9 by its review. C1 to C6 are the cases of the second
+was cut by count, with E2 to E9 by its review, and F1 onward while the release 2 cells were
+drawn. C1 to C6 are the cases of the second
 review of the plan, and T1 to T5 those of the review of its release 3 part, both made by
 reading only.
 
