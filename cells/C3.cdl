@@ -6,9 +6,9 @@
 
 * S0 pull-up
 MP0R S0 RESET_B VDD VDD sg13_lv_pmos w=600n l=130n
-MP0C s0p C VDD VDD sg13_lv_pmos w=900n l=130n
-MP0B s0o B s0p VDD sg13_lv_pmos w=900n l=130n
-MP0A S0 A s0o VDD sg13_lv_pmos w=900n l=130n
+MP0C s0p C VDD VDD sg13_lv_pmos w=600n l=130n
+MP0B s0o B s0p VDD sg13_lv_pmos w=600n l=130n
+MP0A S0 A s0o VDD sg13_lv_pmos w=600n l=130n
 MP0F S0 S3 s0q VDD sg13_lv_pmos w=600n l=130n
 MP0FA s0q A VDD VDD sg13_lv_pmos w=600n l=130n
 MP0FB s0q B VDD VDD sg13_lv_pmos w=600n l=130n
@@ -25,9 +25,9 @@ MN0FC s0m C s0r VSS sg13_lv_nmos w=740n l=130n
 
 * S2, as S0 with S1 on the pull-up and S3 on the pull-down
 MP2R S2 RESET_B VDD VDD sg13_lv_pmos w=600n l=130n
-MP2C s2p C VDD VDD sg13_lv_pmos w=900n l=130n
-MP2B s2o B s2p VDD sg13_lv_pmos w=900n l=130n
-MP2A S2 A s2o VDD sg13_lv_pmos w=900n l=130n
+MP2C s2p C VDD VDD sg13_lv_pmos w=600n l=130n
+MP2B s2o B s2p VDD sg13_lv_pmos w=600n l=130n
+MP2A S2 A s2o VDD sg13_lv_pmos w=600n l=130n
 MP2F S2 S1 s2q VDD sg13_lv_pmos w=600n l=130n
 MP2FA s2q A VDD VDD sg13_lv_pmos w=600n l=130n
 MP2FB s2q B VDD VDD sg13_lv_pmos w=600n l=130n
