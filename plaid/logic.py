@@ -65,8 +65,8 @@ def states(cell, function=None):
     """Every state the cell can hold or be driven in: (name, steps, Y), where steps are the input
     levels from reset (RESET_B with the inputs) that reach it, shortest first, and the last step
     holds the state. A state is driven when its code sets Y whatever Y was, held otherwise."""
-    rule = function or CELLS[cell][1]
     pins = inputs(cell)
+    rule = function or CELLS[cell][1]
     key = lambda levels: tuple(levels[pin] for pin in pins)  # noqa: E731
     start = {}
     queue = deque()
