@@ -1154,8 +1154,16 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        stacks as separate groups, nor its source order within 400,000 steps. The furthest
        net is B in most of them: three inputs that each gate eight devices across the
        cell do not fit the channel beside the storage nets.
-     - None yet.
-     - The order sweep (study/sweep_orders.py). Open.
+     - The source listed each stack's PMOS in another order than its NMOS, so the gates of
+       one input sat a column apart across the channel and every column held a gate of one
+       net facing a diffusion of another. The trunks then had to cross in both senses, which
+       the router could not resolve within its steps, though no column carried more than
+       eight trunks. The series PMOS were also 900 nm against 600 nm for the rest, which broke
+       the diffusion. Each stack now lists its PMOS in its NMOS order and every PMOS of the
+       pull networks is 600 nm, so each input's gates face each other and C3 routes in 217
+       steps, 50 sites wide.
+     - ``python3 -m plaid C3`` and ``signoff run --only drc,lvs,lef,abutment``, both passing
+       on 2026-12-20. Closed on this branch, not yet through CI.
 
 Release 3 review
 ----------------

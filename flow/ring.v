@@ -1,6 +1,6 @@
-module ring (reset_b, Y1, Y2, Y3, tied_low, tied_high);
+module ring (reset_b, Y1, Y2, Y3, all_equal, lead, tied_low, tied_high);
   input reset_b;
-  output Y1, Y2, Y3, tied_low, tied_high;
+  output Y1, Y2, Y3, all_equal, lead, tied_low, tied_high;
   wire reset_b_buffered, Y2_B, Y3_B, hi, lo;
 
   // reset
@@ -12,6 +12,11 @@ module ring (reset_b, Y1, Y2, Y3, tied_low, tied_high);
   C2R c3 (.A(Y2), .B(Y1), .RESET_B(reset_b_buffered), .Y(Y3));
   INV_X1 invert_y2 (.A(Y2), .Y(Y2_B));
   INV_X1 invert_y3 (.A(Y3), .Y(Y3_B));
+
+  // release 2 cells watching the ring: the stages pass through 111 and 000 once a cycle,
+  // so both toggle once a cycle
+  C3 watch_all (.A(Y1), .B(Y2), .C(Y3), .RESET_B(reset_b_buffered), .Y(all_equal));
+  C2P watch_lead (.A(Y3), .P(Y1), .RESET_B(reset_b_buffered), .Y(lead));
 
   // tie cell, kept off the ring because a C-element with a tied input moves at most once
   TIE tie (.HI(hi), .LO(lo));

@@ -90,10 +90,12 @@ def square(edges, period_ns, start_ns=2.0):
     return " ".join(points)
 
 
-def ring_figures(tmp_path, edges, period_ns=3.0, starts_ns=(2.0, 2.0, 2.0), periods_ns=None):
+def ring_figures(tmp_path, edges, period_ns=3.0, starts_ns=(2.0, 2.0, 2.0), periods_ns=None, watchers=(6, 6)):
     periods_ns = periods_ns or (period_ns,) * 3
     sources = "\n".join(f"vy{k + 1} y{k + 1} 0 pwl({square(n, period, start)})"
                         for k, (n, period, start) in enumerate(zip(edges, periods_ns, starts_ns)))
+    sources += "\n" + "\n".join(f"v{name} {name} 0 pwl({square(n, period_ns)})"
+                                for name, n in zip(("all_equal", "lead"), watchers))
     deck = tmp_path / "ring.sp"
     deck.write_text(f"ring figures on set waveforms\nvdd vdd 0 1.2\n{sources}\n.tran 5p 21n\n{ring_control()}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
@@ -114,6 +116,24 @@ def test_ring_bench_period_by_hand(tmp_path):
 def test_dead_ring_has_no_period(tmp_path):
     figures = ring_figures(tmp_path, (8, 8, 3))
     assert figures["stage_edges"] == 3 and "period_ns" not in figures
+
+
+@pytest.mark.parametrize("watchers", [(4, 5), (5, 4)])
+def test_ring_bench_takes_the_least_watcher(tmp_path, watchers):
+    assert ring_figures(tmp_path, (6, 6, 6), watchers=watchers)["watch_edges"] == 4
+
+
+def test_ring_bench_counts_a_dead_watcher(tmp_path):
+    figures = ring_figures(tmp_path, (6, 6, 6), watchers=(0, 6))
+    assert figures["watch_edges"] == 0 and figures["stage_edges"] == 6
+
+
+def test_ring_bench_without_a_watcher_gives_a_failing_figure(tmp_path):
+    deck = tmp_path / "ring.sp"
+    sources = "\n".join(f"vy{k} y{k} 0 pwl({square(6, 3.0)})" for k in (1, 2, 3))
+    deck.write_text(f"ring figures without watchers\nvdd vdd 0 1.2\n{sources}\n.tran 5p 21n\n{ring_control()}\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert re.search(r"^watch_edges = -1$", result.stdout, re.M)
 
 
 @pytest.mark.parametrize("early", [0, 1, 2])
