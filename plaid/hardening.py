@@ -10,6 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from . import logic
 from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
 
 LOW = 0.1
@@ -36,6 +37,8 @@ class State:
     name: str
     steps: tuple
     output: int
+    # the second cell's wiring where it is not the setup's
+    second: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -72,6 +75,51 @@ C2R = Setup(
     ),
 )
 
+def from_logic(cell, function=None, second=None):
+    """Every state of plaid.logic for the cell, with the second cell's X added. X follows Y
+    through the steps, so the second cell loads Y, and a last step of the same code sets X to
+    !Y, so it holds Y. `second` gives the second cell's wiring by Y where it depends on Y."""
+    found = []
+    for name, steps, output in logic.states(cell, function):
+        y, levels = 0, []
+        for step in steps:
+            y = logic.next_y(cell, step, y, step["RESET_B"], function)
+            levels.append(dict(step, X=y))
+        levels.append(dict(steps[-1], X=1 - output))
+        found.append(State(name, _steps(*levels), output, (second or {}).get(output, ())))
+    return tuple(found)
+
+
+def wiring(setup, state):
+    return state.second or setup.second
+
+
+def _second(*inputs):
+    return (*inputs, ("RESET_B", "reset_b"), ("Y", "y2"), ("VDD", "vdd"), ("VSS", "vss"))
+
+
+# A follows Y and B and C sit at X = !Y, so the second cell holds Y, and a glitch on Y that it
+# takes for a level puts all three inputs at one value, which overwrites what it holds
+C3 = Setup(
+    cell="C3",
+    output="Y",
+    state_nodes=("S0", "S1", "S2", "S3"),
+    second=_second(("A", "y"), ("B", "x"), ("C", "x")),
+    states=from_logic("C3"),
+)
+
+# C2P holds only at A = 1, P = 0, and a fixed wiring can't hold both levels of Y there. With Y at 1
+# A follows Y, so a low glitch pulls the second cell down. With Y at 0 P follows Y and A sits at X,
+# so a high glitch completes its pull-up. With A on Y at 0 the second cell would be driven, and
+# would come back after any glitch.
+C2P = Setup(
+    cell="C2P",
+    output="Y",
+    state_nodes=("S0", "S1", "S2", "S3"),
+    second=_second(("A", "y"), ("P", "x")),
+    states=from_logic("C2P", second={0: _second(("A", "x"), ("P", "y"))}),
+)
+
 # the kit latch in hold, D at the opposite level
 LATCH = Setup(
     cell="sg13g2_dlhq_1",
@@ -83,7 +131,7 @@ LATCH = Setup(
     ),
 )
 
-SETUPS = {setup.cell: setup for setup in (C2R, LATCH)}
+SETUPS = {setup.cell: setup for setup in (C2R, C3, C2P, LATCH)}
 
 
 @dataclass
@@ -185,8 +233,8 @@ def deck(setup, subckt, state, header, strike=None, initial=None, fall=FALL, bod
     own = {port.upper(): port.lower() for port in subckt.ports}
     lines.append(f"xdut {_ports(subckt, own)} {name}")
     lines.append(f"cout {setup.output.lower()} 0 {LOAD_FF}f")
-    if setup.second:
-        second = dict(setup.second)
+    if wiring(setup, state):
+        second = dict(wiring(setup, state))
         lines.append(f"xsecond {_ports(subckt, second)} {subckt.name}")
         lines.append(f"csecond {second[setup.output.upper()]} 0 {LOAD_FF}f")
 
@@ -207,8 +255,9 @@ def probes(setup, subckt):
     found = [f"xdut.{net}" for net in inner]
     found += [port.lower() for port in subckt.ports if port.upper() not in setup.supplies]
     found += [pin.lower() for state in setup.states for step in state.steps for pin, _ in step]
-    if setup.second:
-        found += [f"xsecond.{net}" for net in inner] + [dict(setup.second)[setup.output.upper()]]
+    for state in setup.states:
+        if wiring(setup, state):
+            found += [f"xsecond.{net}" for net in inner] + [dict(wiring(setup, state))[setup.output.upper()]]
     return sorted(set(found))
 
 
@@ -238,8 +287,8 @@ def level_run(job):
 def rails(setup, subckt, state, levels, vdd):
     """Rail of each watched node after the level run, which must have settled on one."""
     watched = [f"xdut.{net_named(subckt, node).lower()}" for node in setup.state_nodes] + [setup.output.lower()]
-    if setup.second:
-        second = dict(setup.second)
+    if wiring(setup, state):
+        second = dict(wiring(setup, state))
         watched += [f"xsecond.{net_named(subckt, node).lower()}" for node in setup.state_nodes]
         watched.append(second[setup.output.upper()])
     found = {}

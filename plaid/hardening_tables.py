@@ -9,11 +9,13 @@ from pathlib import Path
 
 from . import hardening, pairs
 
-CELLS = (("C2R", "qcrit_c2r"), ("sg13g2_dlhq_1", "qcrit_latch"))
+CELLS = (("C2R", "qcrit_c2r"), ("C3", "qcrit_c3"), ("C2P", "qcrit_c2p"), ("sg13g2_dlhq_1", "qcrit_latch"))
 FALLS = ("50p", "150p", "300p")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 PAIRS = (
     ("C2R", "build/gds/C2R.gds", (("S0", "S2"), ("S1", "S3"))),
+    ("C3", "build/gds/C3.gds", (("S0", "S2"), ("S1", "S3"))),
+    ("C2P", "build/gds/C2P.gds", (("S0", "S2"), ("S1", "S3"))),
     ("sg13g2_dlhq_1", "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", (("qint", "qint_b"),)),
 )
 

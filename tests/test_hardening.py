@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from plaid import hardening, hold
+from plaid import hardening, hold, logic
 from plaid.hardening import Found, SearchError, search
 from plaid.spice import Session, SpiceError, net_named, prepare_folder, read_subckt
 
@@ -349,3 +349,129 @@ def test_settled_node_just_either_side_of_the_band(value, message):
             hardening.rails(hardening.C2R, subckt, state, levels, 1.2)
     else:
         assert hardening.rails(hardening.C2R, subckt, state, levels, 1.2)["xdut.s0"] == 0
+
+
+# states from plaid.logic
+
+def code_of(step, cell):
+    levels = dict(step)
+    return {pin: levels[pin] for pin in logic.inputs(cell)}
+
+
+def logic_part(state):
+    """The steps without X and without the last one, which only moves X."""
+    return [{pin: level for pin, level in step if pin != "X"} for step in state.steps[:-1]]
+
+
+@pytest.mark.parametrize("setup", [hardening.C3, hardening.C2P])
+def test_states_are_those_of_logic(setup):
+    derived = [(state.name, logic_part(state), state.output) for state in setup.states]
+    assert derived == [(name, steps, y) for name, steps, y in logic.states(setup.cell)]
+    assert hardening.SETUPS[setup.cell] is setup
+
+
+@pytest.mark.parametrize("setup", [hardening.C3, hardening.C2P])
+def test_every_state_ends_on_its_code_with_reset_released(setup):
+    for state in setup.states:
+        last = {pin: level for pin, level in state.steps[-1] if pin != "X"}
+        assert last.pop("RESET_B") == 1 and dict(state.steps[0])["RESET_B"] == 0
+        assert state.name.endswith("_" + logic.code_name(setup.cell, last))
+        assert state.steps[-1][:-1] == state.steps[-2][:-1]
+
+
+def test_c2p_holds_both_levels_at_a1_p0():
+    held = {state.output: state.name for state in hardening.C2P.states
+            if code_of(state.steps[-1], "C2P") == dict(A=1, P=0)}
+    assert held == {0: "held0_a1p0", 1: "held1_a1p0"}
+
+
+def test_c2r_hand_list_names_the_states_of_logic():
+    hand = {(tuple(code_of(state.steps[-1], "C2R").items()), state.output) for state in hardening.C2R.states}
+    derived = {(tuple(steps[-1][pin] for pin in ("A", "B")), y) for _, steps, y in logic.states("C2R")}
+    assert {(tuple(level for _, level in code), y) for code, y in hand} == derived
+    assert len(hardening.C2R.states) == len(derived)
+
+
+def swapped_c2p(a, p, y):
+    return p & (a | y)
+
+
+def majority(a, b, c, y):
+    return int(a + b + c >= 2)
+
+
+def held_codes(states, cell):
+    return {(logic.code_name(cell, code_of(state.steps[-1], cell)), state.output) for state in states}
+
+
+def test_swapped_c2p_loses_its_hold_at_a1_p0():
+    changed = held_codes(hardening.from_logic("C2P", swapped_c2p), "C2P")
+    assert ("a1p0", 1) in held_codes(hardening.C2P.states, "C2P")
+    assert ("a1p0", 1) not in changed
+    assert ("a0p1", 1) in changed
+
+
+def test_c3_as_a_majority_drives_y_where_c3_holds():
+    changed = held_codes(hardening.from_logic("C3", majority), "C3")
+    assert ("a1b1c0", 0) in held_codes(hardening.C3.states, "C3")
+    assert ("a1b1c0", 0) not in changed and ("a1b1c0", 1) in changed
+    assert len(changed) == 8 < len(hardening.C3.states)
+
+
+def test_a_cell_without_a_function_fails():
+    with pytest.raises(logic.LogicError, match="no function is written for C2S"):
+        hardening.from_logic("C2S")
+
+
+def second_inputs(setup, state, y):
+    nets = dict(hardening.wiring(setup, state))
+    levels = {pin.lower(): level for pin, level in state.steps[-1]}
+    levels["y"] = y
+    return {pin: levels[nets[pin]] for pin in logic.inputs(setup.cell)}
+
+
+@pytest.mark.parametrize("setup", [hardening.C2R, hardening.C3, hardening.C2P])
+def test_second_cell_holds_y_and_a_flip_of_y_overwrites_it(setup):
+    for state in setup.states:
+        y = state.output
+        code = second_inputs(setup, state, y)
+        assert logic.next_y(setup.cell, code, 0) != logic.next_y(setup.cell, code, 1), state.name
+        assert logic.next_y(setup.cell, code, y) == y
+        flipped = second_inputs(setup, state, 1 - y)
+        assert logic.next_y(setup.cell, flipped, y) == 1 - y, state.name
+
+
+def test_c2p_with_a_on_y_at_0_would_drive_the_second_cell():
+    state = next(s for s in hardening.C2P.states if s.name == "driven0_a0p0")
+    fixed = hardening.Setup(cell="C2P", output="Y", state_nodes=(), states=(),
+                            second=hardening.C2P.second)
+    code = second_inputs(fixed, hardening.State(state.name, state.steps, 0), 0)
+    assert logic.next_y("C2P", code, 0) == logic.next_y("C2P", code, 1) == 0
+
+
+def test_c2p_deck_wires_the_second_cell_by_y():
+    subckt = read_subckt(CASES.parent / "hardening_c2p_nodes.spice", "C2P")
+    lines = {}
+    for state in hardening.C2P.states:
+        text = hardening.deck(hardening.C2P, subckt, state, CASES / "header.spice")
+        lines[state.name] = next(line for line in text.splitlines() if line.startswith("xsecond"))
+    assert lines["held1_a1p0"] == lines["driven1_a1p1"] == "xsecond y x reset_b y2 vdd vss C2P"
+    assert lines["held0_a1p0"] == lines["driven0_a0p1"] == "xsecond x y reset_b y2 vdd vss C2P"
+
+
+def test_x_steps_in_the_deck_and_ends_at_not_y():
+    subckt = read_subckt(CASES.parent / "hardening_c2p_nodes.spice", "C2P")
+    state = next(s for s in hardening.C2P.states if s.name == "held1_a1p0")
+    text = hardening.deck(hardening.C2P, subckt, state, CASES / "header.spice")
+    x = next(line for line in text.splitlines() if line.startswith("vx "))
+    assert x.endswith("6.05n {0*vdd})")
+    assert "x" in hardening.probes(hardening.C2P, subckt) and "y2" in hardening.probes(hardening.C2P, subckt)
+
+
+@pytest.mark.parametrize("cell", ["C3", "C2P"])
+def test_bench_refuses_a_netlist_without_the_cell(tmp_path, capsys, cell):
+    args = ["--cell", cell, "--netlist", str(CASES / "c2r_nodes.spice"), "--header", str(CASES / "header.spice"),
+            "--dir", str(tmp_path), "--vdd", "1.2"]
+    assert hardening.main(args) == 1
+    assert f"has no subcircuit {cell}" in capsys.readouterr().err
+    assert not (tmp_path / "hardening.json").exists()

@@ -199,6 +199,8 @@ def test_other_circuit_fails_to_match(tmp_path, gds):
     "gds_path, cell, state",
     [
         (ROOT / "build" / "gds" / "C2R.gds", "C2R", [("S0", "S2"), ("S1", "S3")]),
+        (ROOT / "build" / "gds" / "C3.gds", "C3", [("S0", "S2"), ("S1", "S3")]),
+        (ROOT / "build" / "gds" / "C2P.gds", "C2P", [("S0", "S2"), ("S1", "S3")]),
         (KIT, "sg13g2_dlhq_1", [("qint", "qint_b")]),
     ],
 )
