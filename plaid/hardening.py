@@ -75,6 +75,7 @@ C2R = Setup(
     ),
 )
 
+
 def from_logic(cell, function=None, second=None):
     """Every state of plaid.logic for the cell, with the second cell's X added. X follows Y
     through the steps, so the second cell loads Y, and a last step of the same code sets X to
