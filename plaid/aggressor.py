@@ -1,4 +1,4 @@
-"""Block wires on Metal3 along the storage nodes of C2R, switching against every storage node at once."""
+"""Block wires on Metal3 along the storage nodes of C2R, C3 or C2P, switching against every storage node at once."""
 
 import argparse
 import json
@@ -8,7 +8,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import hardening, pairs
-from .hardening import C2R, SearchError, search
+from .hardening import SETUPS, SearchError, search
 from .spice import Session, SpiceError, bench_arguments, net_named, prepare_folder, read_subckt
 
 NODES = ("S0", "S1", "S2", "S3")
@@ -16,6 +16,7 @@ WIDTH = 0.20
 VARIANT = "(hrhc),(lrhc)"
 EDGE = 20e-12
 MAGIC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+CELLS = ("C2R", "C3", "C2P")
 
 
 def coupling_per_um(tech, width=WIDTH, variant=VARIANT, lower="metal2"):
@@ -77,12 +78,13 @@ def aggressors(subckt, couplings, levels):
 
 
 def state_run(job):
-    subckt = read_subckt(job["netlist"], "C2R")
-    state = next(s for s in C2R.states if s.name == job["state"])
+    setup = SETUPS[job["cell"]]
+    subckt = read_subckt(job["netlist"], job["cell"])
+    state = next(s for s in setup.states if s.name == job["state"])
     folder = prepare_folder(job["folder"])
     levels = {node: int(value > job["vdd"] / 2) for node, value in job["initial"].items()}
     (folder / "aggressor.sp").write_text(hardening.deck(
-        C2R, subckt, state, job["header"], initial=job["initial"],
+        setup, subckt, state, job["header"], initial=job["initial"],
         body=aggressors(subckt, job["couplings"], levels), params=[".param factor=0"]))
     outcomes = {}
 
@@ -97,19 +99,20 @@ def state_run(job):
     return dict(state=state.name, glitch=asdict(glitch), flip=asdict(flip), runs=len(outcomes))
 
 
-def run(netlist, header, gds, tech, folder, vdd):
-    subckt = read_subckt(netlist, "C2R")
+def run(cell, netlist, header, gds, tech, folder, vdd, workers=None):
+    setup = SETUPS[cell]
+    subckt = read_subckt(netlist, cell)
     per_um = coupling_per_um(tech)
     per_um_metal1 = coupling_per_um(tech, lower="metal1")
-    lengths = trunk_lengths(gds, "C2R", netlist)
-    across = metal1_across(gds, "C2R", netlist)
+    lengths = trunk_lengths(gds, cell, netlist)
+    across = metal1_across(gds, cell, netlist)
     couplings = {node: (lengths[node] * per_um + across[node] * per_um_metal1) * 1e-18 for node in lengths}
     folder = Path(folder)
-    base = dict(cell="C2R", netlist=str(netlist), header=str(header), vdd=vdd)
-    workers = min(len(C2R.states), len(os.sched_getaffinity(0)))
-    _, initial, watched = hardening.settle(C2R, subckt, base, folder, workers)
+    base = dict(cell=cell, netlist=str(netlist), header=str(header), vdd=vdd)
+    workers = min(len(setup.states), workers or len(os.sched_getaffinity(0)))
+    _, initial, watched = hardening.settle(setup, subckt, base, folder, workers)
     jobs = [dict(base, state=state.name, rails=watched[state.name], initial=initial[state.name], couplings=couplings,
-                 folder=str(folder / f"{state.name}-aggressor")) for state in C2R.states]
+                 folder=str(folder / f"{state.name}-aggressor")) for state in setup.states]
     results = hardening._pool(state_run, jobs, workers)
     return dict(per_um_af=per_um, per_um_metal1_af=per_um_metal1, lengths_um=lengths, metal1_um=across,
                 couplings_ff={k: v * 1e15 for k, v in couplings.items()},
@@ -131,13 +134,17 @@ def least(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m plaid.aggressor")
-    parser.add_argument("--gds", default="build/gds/C2R.gds")
+    parser.add_argument("--cell", choices=CELLS, default="C2R")
+    parser.add_argument("--gds", help="default: build/gds/<cell>.gds")
+    parser.add_argument("--workers", type=int, help="ngspice runs at once; default: one for each core")
     parser.add_argument("--tech", default=str(Path(os.environ.get("PDK_ROOT", "/nonexistent")) / MAGIC))
     args = bench_arguments(parser, argv)
     if args is None:
         return 1
     try:
-        report = run(args.netlist, args.header, args.gds, args.tech, Path(args.dir) / "aggressor", float(args.vdd))
+        gds = args.gds or f"build/gds/{args.cell}.gds"
+        report = run(args.cell, args.netlist, args.header, gds, args.tech, Path(args.dir) / "aggressor",
+                     float(args.vdd), args.workers)
         factor, bound, state, kind = least(report["states"])
     except (SpiceError, SearchError, pairs.PairsError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -42,6 +42,16 @@ def test_kit_coupling_by_hand():
     assert aggressor.coupling_per_um(KIT_TECH, lower="metal1") == pytest.approx(0.2 * 25.434 + 2 * 40.688, rel=1e-6)
 
 
+BUILT = {}
+
+
+def built(name, tech):
+    # the router takes half a minute on C3, so each cell is built once for both GDS tests
+    if name not in BUILT:
+        BUILT[name] = assemble.build(name, tech)
+    return BUILT[name]
+
+
 def merged_trunks(cell, tech):
     spans = {}
     for segment in cell.routing.segments:
@@ -61,11 +71,12 @@ def merged_trunks(cell, tech):
     return lengths
 
 
-def test_trunks_from_the_gds_equal_the_router_spans(tech):
-    gds, reference = ROOT / "build/gds/C2R.gds", ROOT / "build/extracted/C2R.spice"
+@pytest.mark.parametrize("cell", aggressor.CELLS)
+def test_trunks_from_the_gds_equal_the_router_spans(tech, cell):
+    gds, reference = ROOT / f"build/gds/{cell}.gds", ROOT / f"build/extracted/{cell}.spice"
     assert gds.is_file() and reference.is_file(), "run make extract first"
-    measured = aggressor.trunk_lengths(gds, "C2R", reference)
-    planned = merged_trunks(assemble.build("C2R", tech), tech)
+    measured = aggressor.trunk_lengths(gds, cell, reference)
+    planned = merged_trunks(built(cell, tech), tech)
     for node in aggressor.NODES:
         assert measured[node] == pytest.approx(planned.get(node, 0.0), abs=0.01), node
 
@@ -88,13 +99,14 @@ def test_bench_refuses_a_missing_netlist(tmp_path, capsys):
     assert "no netlist" in capsys.readouterr().err
 
 
-def test_metal1_across_from_the_gds_equals_the_generator_shapes(tech):
+@pytest.mark.parametrize("name", aggressor.CELLS)
+def test_metal1_across_from_the_gds_equals_the_generator_shapes(tech, name):
     import klayout.db as db
 
-    gds, reference = ROOT / "build/gds/C2R.gds", ROOT / "build/extracted/C2R.spice"
+    gds, reference = ROOT / f"build/gds/{name}.gds", ROOT / f"build/extracted/{name}.spice"
     assert gds.is_file() and reference.is_file(), "run make extract first"
-    measured = aggressor.metal1_across(gds, "C2R", reference)
-    cell = assemble.build("C2R", tech)
+    measured = aggressor.metal1_across(gds, name, reference)
+    cell = built(name, tech)
     for node in aggressor.NODES:
         region = db.Region()
         for box, net in cell.shapes.nets["Metal1"]:
@@ -103,3 +115,45 @@ def test_metal1_across_from_the_gds_equals_the_generator_shapes(tech):
         planned = sum(p.bbox().width() for p in region.merged().each()) / 1000
         assert measured[node] == pytest.approx(planned, abs=0.01), node
         assert measured[node] > 0
+
+
+def arguments(tmp_path, netlist, *extra):
+    return ["--netlist", str(netlist), "--header", "h", "--dir", str(tmp_path), "--vdd", "1.2", *extra]
+
+
+@pytest.mark.parametrize("cell", ["C3", "C2P"])
+def test_each_cell_reads_its_own_gds(tmp_path, capsys, monkeypatch, cell):
+    seen = {}
+
+    def run(name, netlist, header, gds, *rest):
+        seen.update(cell=name, gds=gds)
+        raise SpiceError("stopped")
+
+    monkeypatch.setattr(aggressor, "run", run)
+    assert aggressor.main(arguments(tmp_path, tmp_path / "absent.spice", "--cell", cell)) == 1
+    assert seen == dict(cell=cell, gds=f"build/gds/{cell}.gds")
+    assert "stopped" in capsys.readouterr().err
+
+
+def test_bench_refuses_a_cell_without_a_netlist_of_its_own(tmp_path, capsys):
+    assert aggressor.main(arguments(tmp_path, ROOT / "build/extracted/C2R.spice", "--cell", "C3")) == 1
+    assert "has no subcircuit C3" in capsys.readouterr().err
+
+
+def test_bench_refuses_a_missing_gds(tmp_path, capsys):
+    args = arguments(tmp_path, ROOT / "build/extracted/C2P.spice", "--cell", "C2P", "--gds", str(tmp_path / "C2P.gds"),
+                     "--tech", str(CASES / "extract.tech"))
+    assert aggressor.main(args) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+    assert not (tmp_path / "aggressor.json").exists()
+
+
+def test_an_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(SystemExit) as exit:
+        aggressor.main(arguments(tmp_path, tmp_path / "absent.spice", "--cell", "nokit"))
+    assert exit.value.code == 2
+
+
+@pytest.mark.parametrize("cell", aggressor.CELLS)
+def test_every_cell_has_states_to_run(cell):
+    assert aggressor.SETUPS[cell].states
