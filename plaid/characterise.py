@@ -13,6 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import logic
 from .spice import NUMBER, Session, SpiceError, environment, prepare_folder, read_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,6 +50,8 @@ class Run:
     measured: tuple
     # events that leave the output where it is, which settle without the load's share
     quiet: tuple = ()
+    # quiet events that ramp at the table's slew for their input charge alone
+    probed: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -90,6 +93,52 @@ class Cell:
 
 def run(name, start, events, *measured, quiet=()):
     return Run(name, tuple(sorted(start.items())), tuple(events), tuple(measured), tuple(quiet))
+
+
+def walk(cell, name, start, events, measured, probed=()):
+    """A run whose edges and quiet events follow from the cell's function in plaid.logic, from
+    reset with the inputs at `start`. Every measured event must move Y and every probed one leave it."""
+    levels, y = dict(start), 0
+    edges, quiet = [], []
+    for k, (pin, level) in enumerate(events):
+        levels[pin] = level
+        following = logic.next_y(cell, levels, y, levels["RESET_B"])
+        if following == y:
+            quiet.append(k)
+        elif k in measured:
+            edges.append((k, "rise" if following else "fall"))
+        y = following
+    still = [k for k in measured if k in quiet] + [k for k in probed if k not in quiet]
+    if still or len(edges) != len(measured):
+        raise CharacteriseError(f"{cell} {name}: events {still or measured} do not move Y as measured or probed")
+    return Run(name, tuple(sorted(start.items())), tuple(events), tuple(edges), tuple(quiet), tuple(probed))
+
+
+def held_states(cell):
+    """Leakage states: reset with the inputs all low and all high, then every state that
+    plaid.logic finds the cell can hold or be driven in."""
+    pins = logic.inputs(cell)
+    name = lambda levels, y: "&".join(  # noqa: E731
+        pin if levels[pin] else f"!{pin}" for pin in ("RESET_B",) + pins) + ("&Y" if y else "&!Y")
+    found = []
+    for level in (0, 1):
+        levels = dict.fromkeys(pins, level)
+        found.append((name(dict(levels, RESET_B=0), 0), dict(levels, RESET_B=0)))
+    for _, steps, y in logic.states(cell):
+        levels = dict(steps[-1])
+        found.append((name(levels, y), dict(levels, Y=1) if y else levels))
+    return tuple(found)
+
+
+def statetable(cell):
+    """Liberty statetable rows: reset, then each input code in binary order, as it drives or holds Y."""
+    pins = logic.inputs(cell)
+    rows = [" ".join(["-"] * len(pins) + ["L"]) + " : - : L"]
+    for levels in logic.codes(cell):
+        following = {logic.next_y(cell, levels, y) for y in (0, 1)}
+        given = " ".join("H" if levels[pin] else "L" for pin in pins)
+        rows.append(f"{given} H : - : " + ("N" if len(following) == 2 else "H" if following == {1} else "L"))
+    return " ".join(pins) + " RESET_B", "IQ", tuple(rows)
 
 
 def every(arc_run):
@@ -139,7 +188,42 @@ C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
     statetable=("A B RESET_B", "IQ", ("- - L : - : L", "H H H : - : H", "L L H : - : L",
                                      "H L H : - : N", "L H H : - : N")))
 
-CELLS = {cell.name: cell for cell in (INV, BUF, TIE, C2R)}
+# C3: the input walk sets Y with the last of the three inputs to agree, once for each pin and
+# edge. The reset walk clears Y from A, B and C high and from C alone low. A clear from any other
+# held state was 0.5 % to 4 % faster than from C low, and the clear from all three high 2.7 % to
+# 8 % slower than any, at six table points at typ.
+_R = dict(RESET_B=0, A=1, B=1, C=0)
+_INPUTS = walk("C3", "inputs", _R, [("RESET_B", 1), ("C", 1), ("A", 0), ("B", 0), ("C", 0), ("C", 1), ("A", 1),
+                                   ("B", 1), ("C", 0), ("A", 0), ("B", 0), ("B", 1), ("C", 1), ("A", 1), ("B", 0),
+                                   ("C", 0), ("A", 0)], (1, 4, 7, 10, 13, 16))
+_RESET = walk("C3", "reset", dict(_R, C=1), [("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("C", 0), ("RESET_B", 0)],
+              (0, 1, 4))
+C3 = Cell("C3", ("A", "B", "C", "RESET_B"), "Y", "IQ", (
+    Arc("A", "positive_unate", "combinational", "B&C", ((_INPUTS, 13),)),
+    Arc("A", "positive_unate", "combinational", "!B&!C", ((_INPUTS, 16),)),
+    Arc("B", "positive_unate", "combinational", "A&C", ((_INPUTS, 7),)),
+    Arc("B", "positive_unate", "combinational", "!A&!C", ((_INPUTS, 10),)),
+    Arc("C", "positive_unate", "combinational", "A&B", ((_INPUTS, 1),)),
+    Arc("C", "positive_unate", "combinational", "!A&!B", ((_INPUTS, 4),)),
+    Arc("RESET_B", "positive_unate", "clear", "", ((_RESET, 1), (_RESET, 4))),
+    Arc("RESET_B", "positive_unate", "combinational", "A&B&C", ((_RESET, 0),)),
+), points=FIVE, leakage=held_states("C3"), held=C2R.held, statetable=statetable("C3"))
+
+# C2P: P never moves Y down, so its fall is probed for its charge and tables no arc
+_R = dict(RESET_B=0, A=1, P=0)
+_INPUTS = walk("C2P", "inputs", _R, [("RESET_B", 1), ("P", 1), ("P", 0), ("A", 0), ("P", 1), ("A", 1), ("A", 0)],
+               (1, 3, 5, 6), probed=(2,))
+_RESET = walk("C2P", "reset", dict(_R, P=1), [("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1), ("P", 0),
+                                             ("RESET_B", 0)], (0, 1, 4))
+C2P = Cell("C2P", ("A", "P", "RESET_B"), "Y", "IQ", (
+    Arc("A", "positive_unate", "combinational", "P", ((_INPUTS, 5), (_INPUTS, 6))),
+    Arc("A", "positive_unate", "combinational", "!P", ((_INPUTS, 3),)),
+    Arc("P", "positive_unate", "combinational", "A", ((_INPUTS, 1),)),
+    Arc("RESET_B", "positive_unate", "clear", "", ((_RESET, 1), (_RESET, 4))),
+    Arc("RESET_B", "positive_unate", "combinational", "A&P", ((_RESET, 0),)),
+), points=FIVE, leakage=held_states("C2P"), held=C2R.held, statetable=statetable("C2P"))
+
+CELLS = {cell.name: cell for cell in (INV, BUF, TIE, C2R, C3, C2P)}
 
 # kit cells, characterised beside PLAID's for the datasheet and to hold the characteriser to the kit's tables
 KIT_INV = Cell("sg13g2_inv_1", ("A",), "Y", "!A", INV.arcs, leakage=INV.leakage)
@@ -196,7 +280,7 @@ def timeline(arc_run, slew, load):
     """Start and ramp width of each event, and the stop time, in ns: every event is followed by
     a gap that lets the cell settle, and the output into the load where the event moves it."""
     starts, widths, t = [], [], 0.2
-    measured = {k for k, _ in arc_run.measured}
+    measured = {k for k, _ in arc_run.measured} | set(arc_run.probed)
     for k, _ in enumerate(arc_run.events):
         width = slew * RAMP if k in measured else QUICK_NS * RAMP
         starts.append(t)
@@ -253,6 +337,12 @@ def control(cell, arc_run, slews, loads):
                     f'echo "point {k} {edge} {slew} {load} $&delay $&slewout $&qin $&qdd $&idd $&vend {t0:.6g} {t1:.6g} '
                     f'$&vs"',
                 ]
+            for k in arc_run.probed:
+                pin = arc_run.events[k][0].lower()
+                t0 = starts[k] * 1e-9
+                t1 = (starts[k + 1] if k + 1 < len(starts) else stop) * 1e-9
+                lines += [f"meas tran qin integ i(v{pin}) from={t0:.6g} to={t1:.6g}",
+                          f'echo "charge {k} {slew} {load} $&qin"']
     return lines
 
 
@@ -287,6 +377,25 @@ def parse_points(lines, count):
     return points
 
 
+CHARGE = re.compile(rf"^charge (\d+) (\S+) (\S+) ({NUMBER})\s*$")
+
+
+def parse_charges(lines, count):
+    """Input charge of the probed events, as {event, slew, load, charge}."""
+    found = []
+    for line in lines:
+        if not line.startswith("charge"):
+            continue
+        match = CHARGE.match(line)
+        if not match:
+            raise CharacteriseError(f"cannot read the charge line: {line}")
+        event, slew, load, charge = int(match.group(1)), *(float(g) for g in match.groups()[1:])
+        found.append(dict(event=event, slew=slew, load=load, charge=abs(charge)))
+    if len(found) != count:
+        raise CharacteriseError(f"{len(found)} charges read, {count} expected")
+    return found
+
+
 def run_arc(job):
     cell = cell_named(job["cell"])
     arc_run = next(r for r in cell.runs if r.name == job["run"])
@@ -297,8 +406,11 @@ def run_arc(job):
     (folder / "control.txt").write_text("\n".join(control(cell, arc_run, slews, loads)) + "\nquit\n")
     result = ngspice(folder, "arc.sp", folder / "control.txt")
     count = len(slews) * len(loads)
-    return dict(cell=cell.name, run=arc_run.name, points=parse_points(result, count * len(arc_run.measured)),
-                runs=count)
+    found = dict(cell=cell.name, run=arc_run.name, points=parse_points(result, count * len(arc_run.measured)),
+                 runs=count)
+    if arc_run.probed:
+        found["charges"] = parse_charges(result, count * len(arc_run.probed))
+    return found
 
 
 def ngspice(folder, deck, commands):
@@ -382,7 +494,12 @@ class Constraint:
     held: tuple
 
 
-CONSTRAINTS = {"C2R": (Constraint("RESET_B", "A", (("B", 1),)), Constraint("RESET_B", "B", (("A", 1),)))}
+# the inputs whose fall, against the release, decides Y; C2P's A is not among them because its
+# fall sends Y to 0 in either order
+CONSTRAINTS = {"C2R": (Constraint("RESET_B", "A", (("B", 1),)), Constraint("RESET_B", "B", (("A", 1),))),
+               "C3": (Constraint("RESET_B", "A", (("B", 1), ("C", 1))), Constraint("RESET_B", "B", (("A", 1), ("C", 1))),
+                      Constraint("RESET_B", "C", (("A", 1), ("B", 1)))),
+               "C2P": (Constraint("RESET_B", "P", (("A", 1),)),)}
 CONSTRAINT_POINTS = (0, 3, 6)
 CONSTRAINT_LOAD = 0.001
 # a bump of Y above this share of VDD on its way back to 0 counts as a runt

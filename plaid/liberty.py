@@ -160,6 +160,13 @@ def cell_group(cell, area, runs, vdd):
                 if moved == pin:
                     first = next(p for p in runs[cell.name, arc_run.name]["points"] if p["event"] == k)
                     (rise if level else fall).append(first["charge"] / vdd * 1e12)
+            for k in arc_run.probed:
+                moved, level = arc_run.events[k]
+                if moved == pin:
+                    first = next((p for p in runs[cell.name, arc_run.name].get("charges", ()) if p["event"] == k), None)
+                    if first is None:
+                        raise LibertyError(f"{cell.name}: no input charge of {pin} at event {k} of {arc_run.name}")
+                    (rise if level else fall).append(first["charge"] / vdd * 1e12)
         if not rise or not fall:
             raise LibertyError(f"{cell.name}: no run moves {pin} both ways")
         capacitance = (sum(rise) / len(rise) + sum(fall) / len(fall)) / 2

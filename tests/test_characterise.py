@@ -338,3 +338,254 @@ def test_recovery_window_of_one_step_fails_and_two_pass(steps, fails):
             characterise.check_window("C2R", clean + steps * resolution, clean, resolution)
     else:
         characterise.check_window("C2R", clean + steps * resolution, clean, resolution)
+
+
+# C3 and C2P
+
+from plaid import logic  # noqa: E402
+
+NEW = [characterise.C3, characterise.C2P]
+
+
+@pytest.mark.parametrize("cell", NEW, ids=lambda cell: cell.name)
+def test_walk_events_move_y_as_plaid_logic_does(cell):
+    for arc_run in cell.runs:
+        levels, y = dict(arc_run.start), 0
+        for k, (pin, level) in enumerate(arc_run.events):
+            levels[pin] = level
+            before, y = y, logic.next_y(cell.name, levels, y, levels["RESET_B"])
+            if k in dict(arc_run.measured):
+                assert dict(arc_run.measured)[k] == {1: "rise", -1: "fall"}.get(y - before), (arc_run.name, k)
+            assert (k in arc_run.quiet) == (y == before), (arc_run.name, k)
+            assert k not in arc_run.probed or y == before
+
+
+@pytest.mark.parametrize("cell", NEW, ids=lambda cell: cell.name)
+def test_every_arc_is_tabled_from_events_of_its_own_pin_under_its_condition(cell):
+    for arc in cell.arcs:
+        for arc_run, k in arc.events:
+            levels = dict(arc_run.start)
+            for pin, level in arc_run.events[:k]:
+                levels[pin] = level
+            assert arc_run.events[k][0] == arc.related and k in dict(arc_run.measured)
+            for term in filter(None, arc.when.split("&")):
+                assert levels[term.lstrip("!")] == (0 if term.startswith("!") else 1), (arc.related, arc.when, k)
+
+
+def test_c3_has_a_rise_and_a_fall_arc_for_every_input():
+    found = {(arc.related, arc.when, edge) for arc in characterise.C3.arcs for edge in arc.edges}
+    for pin, others in (("A", "B&C"), ("B", "A&C"), ("C", "A&B")):
+        negated = "&".join(f"!{other}" for other in others.split("&"))
+        assert {(pin, others, "rise"), (pin, negated, "fall")} <= found
+
+
+def test_c2p_has_p_rising_and_no_p_falling_arc():
+    found = {(arc.related, arc.when, edge) for arc in characterise.C2P.arcs for edge in arc.edges}
+    assert {edge for related, _, edge in found if related == "P"} == {"rise"}
+    assert {("P", "A", "rise"), ("A", "P", "rise"), ("A", "P", "fall"), ("A", "!P", "fall")} <= found
+
+
+def test_c2p_p_falls_for_its_charge_alone():
+    (inputs,) = [arc_run for arc_run in characterise.C2P.runs if arc_run.name == "inputs"]
+    assert [inputs.events[k] for k in inputs.probed] == [("P", 0)]
+
+
+@pytest.mark.parametrize("cell", NEW, ids=lambda cell: cell.name)
+def test_statetable_rows_equal_plaid_logic(cell):
+    columns, node, rows = cell.statetable
+    assert (columns.split(), node) == ([*logic.inputs(cell.name), "RESET_B"], "IQ")
+    level = {"H": 1, "L": 0}
+    covered = 0
+    for levels in logic.codes(cell.name):
+        for reset_b in (0, 1):
+            for y in (0, 1):
+                given = dict(levels, RESET_B=reset_b)
+                matching = [row for row in rows
+                            if all(word == "-" or level[word] == given[pin]
+                                   for word, pin in zip(row.split(":")[0].split(), columns.split()))]
+                assert len(matching) == 1, (given, matching)
+                following = matching[0].split(":")[2].strip()
+                found = y if following == "N" else level[following]
+                assert found == logic.next_y(cell.name, levels, y, reset_b), (given, y)
+                covered += 1
+    assert covered == 2 ** (len(logic.inputs(cell.name)) + 2)
+
+
+@pytest.mark.parametrize("cell, count", [(characterise.C3, 16), (characterise.C2P, 7)], ids=["C3", "C2P"])
+def test_leakage_in_every_state_plaid_logic_finds_and_two_resets(cell, count):
+    assert len(cell.leakage) == count
+    for when, levels in cell.leakage:
+        y = levels.get("Y", 0)
+        assert when.split("&")[-1] == ("Y" if y else "!Y")
+        if levels["RESET_B"]:
+            assert logic.next_y(cell.name, levels, y) == y, when
+
+
+def deciding_inputs(name):
+    """The inputs whose fall, against the release from reset with every input high, decides Y."""
+    found = []
+    for pin in logic.inputs(name):
+        high = dict.fromkeys(logic.inputs(name), 1)
+        release_first = logic.next_y(name, dict(high, **{pin: 0}), logic.next_y(name, high, 0))
+        fall_first = logic.next_y(name, dict(high, **{pin: 0}), 0)
+        if release_first != fall_first:
+            found.append(pin)
+    return found
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("C2R", [("A", "B"), ("B", "A")]),
+    ("C3", [("A", "B&C"), ("B", "A&C"), ("C", "A&B")]),
+    ("C2P", [("P", "A")]),
+])
+def test_recovery_and_removal_against_every_input_that_decides_the_state(name, expected):
+    found = [(c.related, "&".join(pin if level else f"!{pin}" for pin, level in c.held))
+             for c in characterise.CONSTRAINTS[name]]
+    assert found == expected
+    assert [related for related, _ in found] == deciding_inputs(name)
+    assert all(c.pin == "RESET_B" for c in characterise.CONSTRAINTS[name])
+
+
+def test_walk_with_a_measured_event_that_leaves_y_fails():
+    with pytest.raises(CharacteriseError, match="do not move Y"):
+        characterise.walk("C2P", "bad", dict(RESET_B=0, A=1, P=0), [("RESET_B", 1), ("P", 1), ("P", 0)], (1, 2))
+
+
+def test_walk_with_a_probed_event_that_moves_y_fails():
+    with pytest.raises(CharacteriseError, match="do not move Y"):
+        characterise.walk("C2P", "bad", dict(RESET_B=0, A=1, P=0), [("RESET_B", 1), ("P", 1)], (), probed=(1,))
+
+
+def charge_line(event=2, slew=0.0186, load=0.001, charge=-3e-15):
+    return f"charge {event} {slew} {load} {charge}"
+
+
+def test_probed_charges_are_read():
+    (found,) = characterise.parse_charges([point_line(), charge_line()], 1)
+    assert found == dict(event=2, slew=0.0186, load=0.001, charge=pytest.approx(3e-15, rel=1e-9, abs=0))
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([charge_line(charge="nan")], "cannot read"),
+    (["charge 2 0.0186 0.001"], "cannot read"),
+    ([], "0 charges read, 1 expected"),
+    ([charge_line(), charge_line()], "2 charges read, 1 expected"),
+])
+def test_garbled_or_missing_probed_charge_fails(lines, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_charges(lines, 1)
+
+
+def test_c2p_control_probes_p_falling_at_the_table_slew():
+    (inputs,) = [arc_run for arc_run in characterise.C2P.runs if arc_run.name == "inputs"]
+    lines = characterise.control(characterise.C2P, inputs, [0.6], [0.1])
+    assert sum(line.startswith('echo "charge 2 ') for line in lines) == 1
+    assert sum(line.startswith('echo "point ') for line in lines) == len(inputs.measured)
+    _, widths, _ = characterise.timeline(inputs, 0.6, 0.1)
+    assert widths[2] == pytest.approx(0.6 / 0.6)
+
+
+def clear_runs_of(cell, delays):
+    """Clear arc points of `cell`, each clear event carrying its own delay in ns."""
+    (clear,) = [arc for arc in cell.arcs if arc.kind == "clear"]
+    runs = {}
+    for (arc_run, k), delay in zip(clear.events, delays):
+        for slew in characterise.SLEWS:
+            runs.setdefault(arc_run.name, {"points": []})["points"].append(
+                dict(event=k, edge="fall", slew=slew, load=characterise.CONSTRAINT_LOAD, delay=delay * 1e-9))
+    return runs
+
+
+@pytest.mark.parametrize("cell", NEW, ids=lambda cell: cell.name)
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
+def test_clear_delay_of_new_cells_is_the_slowest_state_in_either_order(cell, first, second):
+    found = characterise.clear_delays(cell, clear_runs_of(cell, (first, second)))
+    assert list(found.values()) == [pytest.approx(0.3, abs=1e-12)] * 3
+
+
+def fake_runs(cell, charge=3e-15, probed_charge=None):
+    """Runs of `cell` as the characteriser writes them, each figure from its event number."""
+    runs = {}
+    for arc_run in cell.runs:
+        points, charges = [], []
+        for slew in (characterise.SLEWS[k] for k in cell.points):
+            for load in (characterise.LOADS[k] for k in cell.points):
+                for k, edge in arc_run.measured:
+                    points.append(dict(event=k, edge=edge, slew=slew, load=load, delay=(k + 1) * 1e-11,
+                                       transition=(k + 1) * 5e-12, energy=1e-15, charge=charge, window=1e-9))
+                for k in arc_run.probed:
+                    charges.append(dict(event=k, slew=slew, load=load,
+                                        charge=charge if probed_charge is None else probed_charge))
+        runs[cell.name, arc_run.name] = dict(points=points, charges=charges)
+    runs[cell.name, "leakage"] = dict(leakage=[(when, 1e-11) for when, _ in cell.leakage])
+    for constraint in characterise.CONSTRAINTS[cell.name]:
+        slews = [characterise.SLEWS[k] for k in characterise.CONSTRAINT_POINTS]
+        runs[cell.name, f"{constraint.pin}:{constraint.related}"] = dict(points=[
+            dict(constrained=c, related=r, recovery=0.3, removal=-0.2) for c in slews for r in slews])
+    return runs
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 5e-15), (5e-15, 3e-15)])
+def test_c2p_p_fall_capacitance_from_its_probed_charge_in_either_order(rise, fall):
+    text = "\n".join(liberty.cell_group(characterise.C2P, 1.0, fake_runs(characterise.C2P, rise, fall), 1.2))
+    pin = text.split("pin (P)")[1].split("pin (")[0]
+    assert f"rise_capacitance : {rise / 1.2 * 1e12:.6g};" in pin
+    assert f"fall_capacitance : {fall / 1.2 * 1e12:.6g};" in pin
+
+
+def test_c2p_without_its_probed_charge_fails():
+    runs = fake_runs(characterise.C2P)
+    runs["C2P", "inputs"].pop("charges")
+    with pytest.raises(liberty.LibertyError, match="no input charge of P"):
+        liberty.cell_group(characterise.C2P, 1.0, runs, 1.2)
+
+
+def test_c3_without_a_constraint_run_fails():
+    runs = fake_runs(characterise.C3)
+    runs.pop(("C3", "RESET_B:C"))
+    with pytest.raises(liberty.LibertyError, match="no constraint run of RESET_B against C"):
+        liberty.cell_group(characterise.C3, 1.0, runs, 1.2)
+
+
+@pytest.fixture(scope="module", params=NEW, ids=lambda cell: cell.name)
+def modelled(request, tmp_path_factory):
+    cell = request.param
+    path = tmp_path_factory.mktemp("models") / f"{cell.name}.lib"
+    lines = ["library (fake) {"] + liberty.cell_group(cell, 1.0, fake_runs(cell), 1.2) + ["}"]
+    path.write_text("\n".join(lines) + "\n")
+    return cell, path.read_text(), verilog.verilog(path)
+
+
+def test_liberty_statetable_and_constraints_of_new_cells(modelled):
+    cell, text, _ = modelled
+    columns, node, rows = cell.statetable
+    assert f'statetable ("{columns}", "{node}")' in text
+    for row in rows:
+        assert row in text
+    for constraint in characterise.CONSTRAINTS[cell.name]:
+        when = "&".join(pin for pin, _ in constraint.held)
+        for kind in ("recovery", "removal"):
+            assert re.search(rf'related_pin : "{constraint.related}";\s+timing_type : {kind}_falling;\s+'
+                             rf'when : "{when}";', text), (constraint.related, kind)
+
+
+def test_models_of_new_cells_hold_every_arc_and_check(modelled):
+    cell, _, models = modelled
+    for arc in cell.arcs:
+        condition = f"if ({verilog.expression(arc.when)}) " if arc.when else ""
+        assert f"    {condition}({arc.related} => Y) = (" in models, (arc.related, arc.when)
+    for constraint in characterise.CONSTRAINTS[cell.name]:
+        when = "&".join(pin for pin, _ in constraint.held)
+        assert f"$recrem(posedge RESET_B, negedge {constraint.related} &&& ({when}), 0.3, -0.2);" in models
+    pins = ", ".join(cell.statetable[0].split())
+    assert f"  {cell.name}_state state (Y, {pins});" in models
+
+
+def test_garbled_figures_fail(capsys):
+    assert liberty.main([str(CASES / "char_garbled.json"), "--out", "/nonexistent"]) == 1
+    assert "char_garbled.json" in capsys.readouterr().err
+
+
+def test_missing_figures_fail(capsys):
+    assert liberty.main([str(CASES / "char_absent.json"), "--out", "/nonexistent"]) == 1
+    assert "no figures at" in capsys.readouterr().err

@@ -36,6 +36,24 @@ def test_c2r_model_releases_inside_the_removal_as_the_transistors_do(tmp_path):
              ["release_inside_the_removal_leaves_y_at_zero"])
 
 
+@pytest.mark.parametrize("cell", ["C3", "C2P"])
+def test_model_against_plaid_logic(tmp_path, cell):
+    simulate(tmp_path, [MODELS], cell, "logic_reference", {"PLAID_CELL": cell}, 1)
+
+
+def test_c2p_model_with_a_and_p_swapped_fails_the_reference(tmp_path):
+    models = MODELS.read_text()
+    swapped = models.replace("C2P_state state (Y, A, P, RESET_B);", "C2P_state state (Y, P, A, RESET_B);")
+    assert swapped != models, "no C2P primitive instance in the models"
+    (tmp_path / "swapped.v").write_text(swapped)
+    # the runner exits when a cocotb test fails, so the verdict is read from its results
+    with pytest.raises(SystemExit):
+        simulate(tmp_path, [tmp_path / "swapped.v"], "C2P", "logic_reference", {"PLAID_CELL": "C2P"}, 1)
+    results = tmp_path / "results.xml"
+    assert get_results(results) == (1, 1)
+    assert "plaid.logic gives" in results.read_text()
+
+
 def ngspice_ring_period(folder, corner_name):
     """The ring bench's deck on the extracted cells, at one corner."""
     folder = prepare_folder(folder)
