@@ -39,8 +39,8 @@ supply current then, over a tenth of the window) must be under 1 % of the charge
 under 1 fC, or the run fails. The input is a straight ramp whose
 20 % to 80 % time is the index slew. Delay is taken at 50 % and slew from 20 % to 80 %, as in
 the kit's Liberty, and the indices are the kit's (slew 18.6 ps to 2.51 ns, load 1 fF to
-300 fF). INV_X1 and BUF_X4 have 7 by 7 tables. C2R has 5 by 5, on the first, second, fourth,
-sixth and last index values.
+300 fF). INV_X1 and BUF_X4 have 7 by 7 tables. C2R, C3 and C2P have 5 by 5, on the first,
+second, fourth, sixth and last index values.
 
 .. list-table::
    :header-rows: 1
@@ -75,6 +75,42 @@ sixth and last index values.
      - RESET_B to Y, rise
      - A&B
      - the reset walk, event 0: RESET_B rises with A and B high
+   * - C3
+     - A, B, C to Y, rise
+     - B&C, A&C, A&B
+     - the input walk, events 13, 7 and 1: the pin rises with the other two high
+   * - C3
+     - A, B, C to Y, fall
+     - !B&!C, !A&!C, !A&!B
+     - the input walk, events 16, 10 and 4: the pin falls with the other two low
+   * - C3
+     - RESET_B to Y, clear
+     -
+     - the reset walk, events 1 and 4: RESET_B falls with A, B and C high, and with C alone low
+   * - C3
+     - RESET_B to Y, rise
+     - A&B&C
+     - the reset walk, event 0
+   * - C2P
+     - A to Y, rise and fall
+     - P
+     - the input walk, events 5 and 6
+   * - C2P
+     - A to Y, fall
+     - !P
+     - the input walk, event 3
+   * - C2P
+     - P to Y, rise
+     - A
+     - the input walk, event 1
+   * - C2P
+     - RESET_B to Y, clear
+     -
+     - the reset walk, events 1 and 4: RESET_B falls with A and P high, and with A alone
+   * - C2P
+     - RESET_B to Y, rise
+     - A&P
+     - the reset walk, event 0
 
 Events are counted from 0, as in the characteriser's output. C2R is tabled from two walks a
 table point, each one transient that starts in reset. The input walk starts with A high and
@@ -100,20 +136,55 @@ this moved no table entry by more than 0.1 % in delay, 0.02 % in slew, 0.13 % in
 1.4 % in input charge, against the same walks with every event settled in full, and it saved
 20 % and 9 % of the two walks' time (single-core runs side by side, 2026-12-20).
 
-C2R is a statetable whose internal node IQ is Y. TIE has no arcs, and its HI and LO carry
+C3 and C2P are tabled from two walks each in the same way. Their events are written as pin
+moves only, and the edge of each measured event and the set of quiet events are derived from
+the cell's function in plaid/logic.py, so a walk whose measured event would leave Y where it is
+fails when the module loads. C3's input walk starts with A and B high and C low, releases
+reset, and then makes each input in turn the last of the three to agree, once rising and once
+falling, with two quiet moves before each measured one: 17 events, 6 of them measured. Its
+reset walk releases from A, B and C high, clears, releases again, takes C low and clears.
+
+C3 can hold Y at 1 in seven states, and the walk clears from two of them. A walk that cleared
+from all seven was run at typ_1p20V_25C at six table points (a scratch run of the
+characteriser's decks, 2026-12-20). The clear with A, B and C high was the slowest at every
+point, 2.7 % to 8.3 % over the next. C alone low came next, and the other held states were
+0.4 % to 6.3 % faster than that, with one input high the fastest, because each input that is
+high joins more of the internal nodes of the S0 and S2 pull-downs to the node that the clear
+must charge.
+``test_c3_reset_walk_clears_from_the_slowest_states`` repeats the comparison at the fastest and
+slowest input slew into 1 fF.
+
+C2P's P never moves Y down, so it has a rising arc only. Its fall is still needed for the
+pin's fall capacitance, and the input walk ramps it at the table's slew (event 2, with A high
+and Y held at 1) and reads only the charge that the P source gives. The walk starts with A
+high and P low, releases reset, and moves P up, P down, A down, P up, A up and A down. A's fall
+is tabled with P at each level, in two timing groups. The reset walk is that of C2R without
+its third state, since C2P holds Y at 1 only with A and P high and with A alone.
+
+C2R, C3 and C2P are statetables whose internal node IQ is Y. The rows of C3 and C2P are
+derived from plaid/logic.py: reset, then each input code in binary order, which sets Y to H or L
+where it drives Y and N where it holds. TIE has no arcs, and its HI and LO carry
 the functions 1 and 0. TAP and FILL are in Liberty with their area only.
 
 Pin capacitance is the charge that the input source gives over one swing divided by VDD, at
 the first table point, rising and falling apart. Leakage is the power from every source,
 inputs included, at the DC operating point of each state. C2R has eight states: reset with A
 and B both low and both high, and every input pair with RESET_B high, with Y at 0 and at 1
-where the pair holds. A held state is found from node sets on S0 to S3, Y and YK, and a
-point fails when Y is not at the level that its ``when`` names. The internal energy of an
+where the pair holds. C3 has sixteen states and C2P seven: reset with every input low and with
+every input high, then every state that plaid/logic.py finds the cell can hold or be driven in
+from reset. A held state is found from node sets on S0 to S3, Y and YK, and a point fails when Y is not at the level that its ``when`` names. The internal energy of an
 edge is the energy from VDD between that edge and the next, less the cell's mean leakage
 over the same time and, where the output rises, less the load's C VDD squared.
 
 Recovery and removal
 --------------------
+
+Recovery and removal are tabled against every input whose fall, set against the release of
+reset from every input high, decides the final state. For C2R these are A (with B high) and B
+(with A high), for C3 each of A, B and C with the other two high, and for C2P only P, with A
+high. A's fall takes C2P's Y to 0 whether it comes before the release or after it, so A decides
+nothing and has no constraint. The search is described for C2R below and runs the same way for
+the other two.
 
 From reset with A and B high, the final level of Y depends on the order of RESET_B rising
 and A falling (or B falling with A high). For each pair of slews, the first, middle and last
@@ -167,6 +238,36 @@ interval or in neighbouring ones.
      - 166 to 797
      - -116 to -734
 
+C3 and C2P at typ_1p20V_25C, from ``python3 -m plaid.characterise C3 C2P --corner
+typ_1p20V_25C --workers 3`` of 2026-12-20 (slow and fast are not yet run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - cell
+     - against
+     - recovery ps
+     - removal ps
+   * - C3
+     - A
+     - 316 to 1305
+     - -233 to -1227
+   * - C3
+     - B
+     - 326 to 1283
+     - -232 to -1204
+   * - C3
+     - C
+     - 322 to 1238
+     - -232 to -1160
+   * - C2P
+     - P
+     - 205 to 989
+     - -138 to -896
+
+The least window is 49 ps for C3 (against A) and 41 ps for C2P.
+
 The first figure of each range is at the fastest slews. Between the two limits Y can end at
 either level, or return to 0 after a runt, and the window is at least 31 ps wide (fast,
 against B). Removal is negative because a release up to that long before A falls still
@@ -178,9 +279,9 @@ either side and is here halved 13 times, to 0.6 ps
 Verilog models
 --------------
 
-Each combinational cell is an ``assign`` of its Liberty function. C2R is a user primitive
-made from its statetable, instantiated in a module whose specify block has one conditional
-path for each timing group and a ``$recrem`` check for each pair of recovery and removal
+Each combinational cell is an ``assign`` of its Liberty function. C2R, C3 and C2P are user
+primitives made from their statetables, each instantiated in a module whose specify block has
+one conditional path for each timing group and a ``$recrem`` check for each pair of recovery and removal
 groups. A path takes the table entry at the second slew and the second load (96.6 ps, 23.4 fF),
 and a ``$recrem`` the middle entry of its 3 by 3 table (329.4 ps on both pins). The clear
 path takes its rise delay from the release arc, and any other arc with one edge gives that
@@ -188,7 +289,8 @@ delay to both. Icarus does not evaluate timing checks, so the ``$recrem`` lines 
 
 The primitive changes state at the order of events alone. A release of reset that leads A
 falling by less than minus the removal therefore gives Y = 1 in the model where the
-transistors keep 0 (design review K2), and the ``$recrem`` checks do not flag it.
+transistors keep 0 (design review K2), and the ``$recrem`` checks do not flag it. The same
+holds for C3 against each input and for C2P against P.
 
 Kit cells
 ---------
@@ -204,8 +306,11 @@ three cells in the input states that the C-element gives them.
 Checks
 ------
 
-signoff's liberty, logic and arcs checks pass on every row cell at all three corners. The
-project's own checks, in pytest, are these:
+signoff's liberty, logic and arcs checks pass on every row cell at all three corners. C3 and
+C2P have so far been held to them at typ_1p20V_25C only, on the Liberty and models written from
+the run above, with a copy of the configuration whose typical ``lib`` and ``verilog`` point at
+them (``signoff run --only liberty,logic,arcs``, 2026-12-20): all 54, 34 and 113 items passed.
+The project's own checks, in pytest, are these:
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +343,20 @@ project's own checks, in pytest, are these:
        changes from each reset state, and reset released on both sides of A falling
      - 508 sequences
      - ``test_c2r_model_against_the_c_element``
+   * - C3's and C2P's models against plaid/logic.py: reset with each input code, release, two
+       further codes reached one pin at a time in port order with Y checked after every move,
+       then a clear. Two codes reach every state the cell can hold and leave it by every code
+     - 512 sequences (C3) and 64 (C2P), on models written from the typical Liberty of the run
+       above (pytest of 2026-12-20)
+     - ``test_model_against_plaid_logic``
+   * - C2P's model with A and P swapped at its primitive, against plaid/logic.py
+     - fails, as it must
+     - ``test_c2p_model_with_a_and_p_swapped_fails_the_reference``
+   * - C3's clear from each of the seven states that hold Y at 1, at typ, at 18.6 ps and
+       2.51 ns into 1 fF
+     - A, B and C high slowest, 271.0 and 1044.5 ps, against 263.9 and 1013.0 ps with C low
+       (pytest of 2026-12-20)
+     - ``test_c3_reset_walk_clears_from_the_slowest_states``
    * - the routed ring on the models at each corner's Liberty delays, 100 toggles a stage,
        every transition in the cycle's order, its period beside the ring bench's in ngspice
      - typ 2.605 against 2.583 ns, slow 4.026 against 4.137 ns, fast 1.772 against 1.676 ns
@@ -334,3 +453,34 @@ by ``bash .ci/run`` under ``taskset`` on 2026-12-20, before the walks (0248838) 
      - 790 s
 
 CI on 2 cores stays over the 20 minutes that release 1 aims at (design review E10).
+
+C3 and C2P have been run at typ_1p20V_25C only so far, each cell alone on 3 workers
+(``python3 -m plaid.characterise C3 --corner typ_1p20V_25C --workers 3``, and the same for C2P,
+2026-12-20, on a machine shared with other runs). Their figures equal those of the run of both
+cells together, above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 14 14 14
+
+   * - cell
+     - runs at typ_1p20V_25C
+     - processes
+     - wall time
+     - longest process
+     - CPU time
+   * - C3
+     - 462 (50 arc, 16 leakage, 396 constraint)
+     - 6
+     - 361 s
+     - 320 s, the input walk
+     - 590 s
+   * - C2P
+     - 190 (50 arc, 7 leakage, 133 constraint)
+     - 4
+     - 161 s
+     - 128 s, the input walk
+     - 260 s
+
+C3's input walk is the longest process of the library. It simulates 1451 ns over its 25
+points against 830 ns for C2R's, and C3's netlist is slower to simulate for each nanosecond.

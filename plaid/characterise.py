@@ -190,8 +190,8 @@ C2R = Cell("C2R", ("A", "B", "RESET_B"), "Y", "IQ", (
 
 # C3: the input walk sets Y with the last of the three inputs to agree, once for each pin and
 # edge. The reset walk clears Y from A, B and C high and from C alone low. A clear from any other
-# held state was 0.5 % to 4 % faster than from C low, and the clear from all three high 2.7 % to
-# 8 % slower than any, at six table points at typ.
+# held state was 0.4 % to 6.3 % faster than from C low, and the clear from all three high 2.7 % to
+# 8.3 % slower than any, at six table points at typ.
 _R = dict(RESET_B=0, A=1, B=1, C=0)
 _INPUTS = walk("C3", "inputs", _R, [("RESET_B", 1), ("C", 1), ("A", 0), ("B", 0), ("C", 0), ("C", 1), ("A", 1),
                                    ("B", 1), ("C", 0), ("A", 0), ("B", 0), ("B", 1), ("C", 1), ("A", 1), ("B", 0),
@@ -497,7 +497,8 @@ class Constraint:
 # the inputs whose fall, against the release, decides Y; C2P's A is not among them because its
 # fall sends Y to 0 in either order
 CONSTRAINTS = {"C2R": (Constraint("RESET_B", "A", (("B", 1),)), Constraint("RESET_B", "B", (("A", 1),))),
-               "C3": (Constraint("RESET_B", "A", (("B", 1), ("C", 1))), Constraint("RESET_B", "B", (("A", 1), ("C", 1))),
+               "C3": (Constraint("RESET_B", "A", (("B", 1), ("C", 1))),
+                      Constraint("RESET_B", "B", (("A", 1), ("C", 1))),
                       Constraint("RESET_B", "C", (("A", 1), ("B", 1)))),
                "C2P": (Constraint("RESET_B", "P", (("A", 1),)),)}
 CONSTRAINT_POINTS = (0, 3, 6)

@@ -111,3 +111,46 @@ def test_bracketed_search_gives_the_fine_search_figures_within_one_percent(tmp_p
               f"{bracketed} runs in the bracket")
     assert recovery == pytest.approx(fine_recovery, rel=0.01, abs=0)
     assert clean == pytest.approx(fine_clean, rel=0.01, abs=0)
+
+
+# C3's reset walk clears from A, B and C high and from C alone low, which must hold the slowest
+# clear of every state that holds Y at 1
+C3_NETLIST = ROOT / "build" / "extracted" / "C3.spice"
+HELD_HIGH = ("110", "101", "011", "100", "010", "001")
+
+
+def every_clear():
+    events, measured = [("RESET_B", 1), ("RESET_B", 0), ("RESET_B", 1)], [1]
+    for code in HELD_HIGH:
+        low = [pin for pin, level in zip("ABC", code) if level == "0"]
+        events += [(pin, 0) for pin in low] + [("RESET_B", 0)]
+        measured.append(len(events) - 1)
+        events += [("RESET_B", 1)] + [(pin, 1) for pin in low]
+    return characterise.walk("C3", "clears", dict(RESET_B=0, A=1, B=1, C=1), events, tuple(measured))
+
+
+def _clears(job):
+    folder, slew, load = job
+    assert C3_NETLIST.is_file(), "run make extract first"
+    arc_run = every_clear()
+    cell = Cell("C3", characterise.C3.inputs, "Y", "IQ")
+    folder = prepare_folder(folder)
+    (folder / "arc.sp").write_text(characterise.arc_deck(cell, arc_run, C3_NETLIST, TYP))
+    (folder / "control.txt").write_text("\n".join(characterise.control(cell, arc_run, [slew], [load])) + "\nquit\n")
+    found = characterise.parse_points(characterise.ngspice(folder, "arc.sp", folder / "control.txt"),
+                                      len(arc_run.measured))
+    return dict(zip(("111",) + HELD_HIGH, (point["delay"] for point in found)))
+
+
+def test_c3_reset_walk_clears_from_the_slowest_states(tmp_path, capsys):
+    # the fastest and the slowest input slew into the least load, where the margin was least
+    points = [(characterise.SLEWS[0], characterise.LOADS[0]), (characterise.SLEWS[6], characterise.LOADS[0])]
+    jobs = [(tmp_path / f"clears_{k}", slew, load) for k, (slew, load) in enumerate(points)]
+    with ProcessPoolExecutor(max_workers=min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
+        results = list(pool.map(_clears, jobs))
+    walked = {"111", "110"}
+    for (slew, load), delays in zip(points, results):
+        with capsys.disabled():
+            print(f"\nC3 clear at {slew} ns, {load} pF: "
+                  + ", ".join(f"{code} {delay * 1e12:.1f} ps" for code, delay in delays.items()))
+        assert max(delays[code] for code in walked) == max(delays.values())
