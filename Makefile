@@ -96,9 +96,11 @@ routing: cells
 		--json build/routing/figures.json > build/routing/routing.rst
 	cp build/routing/routing.rst doc/routing.rst
 
-# hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, Metal3 aggressors, and their tables
+# hardening study of C2R, C3, C2P and the kit latch at tf = 50, 150 and 300 ps, C2R's keeper hold at every corner, Metal3 aggressors, and their tables
 hardening: extract
 	$(SIGNOFF) sim $(CONFIG) qcrit_c2r --at fall=50p,150p,300p
+	$(SIGNOFF) sim $(CONFIG) qcrit_c3 --at fall=50p,150p,300p
+	$(SIGNOFF) sim $(CONFIG) qcrit_c2p --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) qcrit_latch --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) hold_c2r
 	$(SIGNOFF) sim $(CONFIG) aggressor_c2r --corner typ_1p20V_25C
