@@ -238,8 +238,8 @@ interval or in neighbouring ones.
      - 166 to 797
      - -116 to -734
 
-C3 and C2P at typ_1p20V_25C, from ``python3 -m plaid.characterise C3 C2P --corner
-typ_1p20V_25C --workers 3`` of 2026-12-20 (slow and fast are not yet run):
+C3 and C2P, from ``python3 -m plaid.characterise C3 C2P --corner typ_1p20V_25C --workers 3``
+and the same command at the other two corners together, both of 2026-12-20:
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +265,25 @@ typ_1p20V_25C --workers 3`` of 2026-12-20 (slow and fast are not yet run):
      - P
      - 205 to 989
      - -138 to -896
+   * - C3 at slow_1p08V_125C
+     - A, B, C
+     - 527 to 1818
+     - -378 to -1696
+   * - C2P at slow_1p08V_125C
+     - P
+     - 338 to 1412
+     - -225 to -1275
+   * - C3 at fast_1p32V_m40C
+     - A, B, C
+     - 223 to 953
+     - -159 to -888
+   * - C2P at fast_1p32V_m40C
+     - P
+     - 142 to 748
+     - -96 to -679
 
-The least window is 49 ps for C3 (against A) and 41 ps for C2P.
+The rows without a corner are at typ_1p20V_25C. The least window is 36 ps for C3 (fast,
+against B) and 31 ps for C2P (fast).
 
 The first figure of each range is at the fastest slews. Between the two limits Y can end at
 either level, or return to 0 after a runt, and the window is at least 31 ps wide (fast,
@@ -306,10 +323,11 @@ three cells in the input states that the C-element gives them.
 Checks
 ------
 
-signoff's liberty, logic and arcs checks pass on every row cell at all three corners. C3 and
-C2P have so far been held to them at typ_1p20V_25C only, on the Liberty and models written from
-the run above, with a copy of the configuration whose typical ``lib`` and ``verilog`` point at
-them (``signoff run --only liberty,logic,arcs``, 2026-12-20): all 54, 34 and 113 items passed.
+signoff's liberty, logic and arcs checks pass on every row cell at all three corners. For C3
+and C2P this was run on the Liberty and models written from the runs above, with C2R and the
+other cells from the committed ``make lib`` figures, through a copy of the configuration whose
+``lib`` and ``verilog`` point at them (``signoff run --only liberty,logic,arcs``, 2026-12-20):
+all 152, 48 and 353 items passed.
 The project's own checks, in pytest, are these:
 
 .. list-table::
@@ -454,10 +472,12 @@ by ``bash .ci/run`` under ``taskset`` on 2026-12-20, before the walks (0248838) 
 
 CI on 2 cores stays over the 20 minutes that release 1 aims at (design review E10).
 
-C3 and C2P have been run at typ_1p20V_25C only so far, each cell alone on 3 workers
+C3 and C2P were run at typ_1p20V_25C each alone on 3 workers
 (``python3 -m plaid.characterise C3 --corner typ_1p20V_25C --workers 3``, and the same for C2P,
 2026-12-20, on a machine shared with other runs). Their figures equal those of the run of both
-cells together, above.
+cells together, above. At slow_1p08V_125C C3 took 479 runs and C2P 193, at fast_1p32V_m40C
+471 and 187, and the two corners took 503 s together on 3 workers, 595 s and 456 s of CPU time
+for C3 and 249 s and 206 s for C2P.
 
 .. list-table::
    :header-rows: 1
