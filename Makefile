@@ -7,9 +7,8 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL = typ_1p20V_25C
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
-KIT_CELLS = sg13g2_inv_1 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
-# kit cells of the C3 and C2P C-element forms, extracted for the C-element benches only
-CELEM_KIT_CELLS = sg13g2_and3_1 sg13g2_or3_1 sg13g2_o21ai_1
+KIT_CELLS = sg13g2_inv_1 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1 \
+	sg13g2_and3_1 sg13g2_or3_1 sg13g2_o21ai_1
 KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 LIBERTY = $(foreach corner,$(CORNERS),build/lib/plaid_$(corner).lib)
 
@@ -34,7 +33,7 @@ build/lef/plaid.lef: $(SOURCES)
 extract: build/extracted/done
 
 build/extracted/done: build/lef/plaid.lef
-	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 $(KIT_CELLS) $(CELEM_KIT_CELLS)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_dlhq_1 $(KIT_CELLS)
 	touch $@
 
 # Liberty at every corner from ngspice on the extracted cells, and Verilog from the typical one;

@@ -28,6 +28,7 @@ SEVEN = tuple(range(7))
 # a 20 % to 80 % slew is 60 % of a straight ramp
 RAMP = 1 / 0.6
 SETTLE_NS = 1.5
+STEP_NS = 0.005
 SETTLE_NS_PER_PF = 20.0
 QUICK_NS = 0.05
 BAND = 0.1
@@ -85,6 +86,9 @@ class Cell:
     constants: dict = field(default_factory=dict)
     # nodes set from the output's level before a leakage operating point, for the states that hold
     held: dict = field(default_factory=dict)
+    # largest time step of a walk at the points past the fastest slew and the two least loads, in
+    # ns; the default keeps 5 ps everywhere
+    coarse_step: float = 0.0
 
     @property
     def runs(self):
@@ -207,7 +211,7 @@ C3 = Cell("C3", ("A", "B", "C", "RESET_B"), "Y", "IQ", (
     Arc("C", "positive_unate", "combinational", "!A&!B", ((_INPUTS, 4),)),
     Arc("RESET_B", "positive_unate", "clear", "", ((_RESET, 1), (_RESET, 4))),
     Arc("RESET_B", "positive_unate", "combinational", "A&B&C", ((_RESET, 0),)),
-), points=FIVE, leakage=held_states("C3"), held=C2R.held, statetable=statetable("C3"))
+), points=FIVE, leakage=held_states("C3"), held=C2R.held, statetable=statetable("C3"), coarse_step=0.02)
 
 # C2P: P never moves Y down, so its fall is probed for its charge and tables no arc
 _R = dict(RESET_B=0, A=1, P=0)
@@ -221,7 +225,7 @@ C2P = Cell("C2P", ("A", "P", "RESET_B"), "Y", "IQ", (
     Arc("P", "positive_unate", "combinational", "A", ((_INPUTS, 1),)),
     Arc("RESET_B", "positive_unate", "clear", "", ((_RESET, 1), (_RESET, 4))),
     Arc("RESET_B", "positive_unate", "combinational", "A&P", ((_RESET, 0),)),
-), points=FIVE, leakage=held_states("C2P"), held=C2R.held, statetable=statetable("C2P"))
+), points=FIVE, leakage=held_states("C2P"), held=C2R.held, statetable=statetable("C2P"), coarse_step=0.02)
 
 CELLS = {cell.name: cell for cell in (INV, BUF, TIE, C2R, C3, C2P)}
 
@@ -230,21 +234,25 @@ KIT_INV = Cell("sg13g2_inv_1", ("A",), "Y", "!A", INV.arcs, leakage=INV.leakage)
 KIT_BUF = Cell("sg13g2_buf_4", ("A",), "X", "A", BUF.arcs, leakage=BUF.leakage)
 
 
-def _leakage_only(name, inputs, function):
-    """A kit cell of the kit C-element, whose leakage is wanted in every input state."""
+def _leakage_only(name, inputs, function, output="X"):
+    """A kit cell of a kit C-element form, whose leakage is wanted in every input state."""
     states = []
     for code in range(2 ** len(inputs)):
         levels = {pin: (code >> k) & 1 for k, pin in enumerate(inputs)}
         states.append(("&".join(pin if levels[pin] else f"!{pin}" for pin in inputs), levels))
-    return Cell(name, inputs, "X", function, leakage=tuple(states))
+    return Cell(name, inputs, output, function, leakage=tuple(states))
 
 
 KIT_AND = _leakage_only("sg13g2_and2_1", ("A", "B"), "A&B")
 KIT_OR = _leakage_only("sg13g2_or2_1", ("A", "B"), "A|B")
 KIT_AO = _leakage_only("sg13g2_a21o_1", ("A1", "A2", "B1"), "A1&A2|B1")
+KIT_AND3 = _leakage_only("sg13g2_and3_1", ("A", "B", "C"), "A&B&C")
+KIT_OR3 = _leakage_only("sg13g2_or3_1", ("A", "B", "C"), "A|B|C")
+KIT_OAI = _leakage_only("sg13g2_o21ai_1", ("A1", "A2", "B1"), "!((A1|A2)&B1)", output="Y")
 KIT_TIEHI = Cell("sg13g2_tiehi", (), "", "", leakage=(("", {}),), constants={"L_HI": "1"})
 KIT_TIELO = Cell("sg13g2_tielo", (), "", "", leakage=(("", {}),), constants={"L_LO": "0"})
-REFERENCES = {cell.name: cell for cell in (KIT_INV, KIT_BUF, KIT_AND, KIT_OR, KIT_AO, KIT_TIEHI, KIT_TIELO)}
+REFERENCES = {cell.name: cell for cell in (KIT_INV, KIT_BUF, KIT_AND, KIT_OR, KIT_AO, KIT_AND3, KIT_OR3, KIT_OAI,
+                                           KIT_TIEHI, KIT_TIELO)}
 
 
 def cell_named(name):
@@ -293,6 +301,11 @@ def arc_deck(cell, arc_run, netlist, corner):
     subckt = read_subckt(netlist, cell.name)
     count = len(arc_run.events)
     params = " ".join([f"e{k}=0 w{k}=0" for k in range(count)] + ["load=0.001 stop=1"])
+    tran = ".tran 5p {stop*1n}"
+    if cell.coarse_step:
+        # the step is set for each table point by the control script
+        params += f" step={STEP_NS}"
+        tran = ".tran 5p {stop*1n} 0 {step*1n}"
     lines = [f"{cell.name} {arc_run.name}", header(corner), Path(netlist).read_text(), f".param {params}",
              "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     for pin in cell.inputs:
@@ -304,8 +317,7 @@ def arc_deck(cell, arc_run, netlist, corner):
                 level = new
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
     ports = " ".join(port.lower() for port in subckt.ports)
-    lines += [f"xdut {ports} {subckt.name}", f"cload {cell.output.lower()} 0 {{load*1p}}",
-              ".tran 5p {stop*1n}", ".end"]
+    lines += [f"xdut {ports} {subckt.name}", f"cload {cell.output.lower()} 0 {{load*1p}}", tran, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -318,6 +330,9 @@ def control(cell, arc_run, slews, loads):
             starts, widths, stop = timeline(arc_run, slew, load)
             lines += [f"alterparam e{j}={starts[j]:.6g}" for j in range(len(starts))]
             lines += [f"alterparam w{j}={widths[j]:.6g}" for j in range(len(starts))]
+            if cell.coarse_step:
+                fine = slew <= SLEWS[0] or load <= LOADS[1]
+                lines.append(f"alterparam step={STEP_NS if fine else cell.coarse_step:.6g}")
             lines += [f"alterparam load={load}", f"alterparam stop={stop + 0.05:.6g}", "reset", "run",
                       "let vs = v(vdd)[0]", "let th = vs/2", "let tl = vs*0.2", "let tu = vs*0.8"]
             for k, edge in arc_run.measured:

@@ -589,3 +589,30 @@ def test_garbled_figures_fail(capsys):
 def test_missing_figures_fail(capsys):
     assert liberty.main([str(CASES / "char_absent.json"), "--out", "/nonexistent"]) == 1
     assert "no figures at" in capsys.readouterr().err
+
+
+def test_walk_step_is_coarse_only_past_the_fastest_slew_and_the_least_loads():
+    netlist = Path(__file__).resolve().parent.parent / "build" / "extracted" / "C3.spice"
+    assert netlist.is_file(), "run make extract first"
+    corner = characterise.corners()["typ_1p20V_25C"]
+    c3_run = characterise.C3.runs[0]
+    assert ".tran 5p {stop*1n} 0 {step*1n}" in characterise.arc_deck(characterise.C3, c3_run, netlist, corner)
+    slews = [characterise.SLEWS[0], characterise.SLEWS[1]]
+    loads = [characterise.LOADS[1], characterise.LOADS[3]]
+
+    def steps(slews, loads):
+        return [line.split("=")[1] for line in characterise.control(characterise.C3, c3_run, slews, loads)
+                if line.startswith("alterparam step=")]
+
+    assert steps(slews, loads) == ["0.005", "0.005", "0.005", "0.02"]
+    assert steps(slews[::-1], loads[::-1]) == ["0.02", "0.005", "0.005", "0.005"]
+
+
+def test_c2r_walk_keeps_its_fine_step():
+    netlist = Path(__file__).resolve().parent.parent / "build" / "extracted" / "C2R.spice"
+    corner = characterise.corners()["typ_1p20V_25C"]
+    for arc_run in characterise.C2R.runs:
+        deck = characterise.arc_deck(characterise.C2R, arc_run, netlist, corner)
+        assert ".tran 5p {stop*1n}\n" in deck and "step" not in deck
+        assert not [line for line in characterise.control(characterise.C2R, arc_run, [0.0186], [0.001])
+                    if "step=" in line]
