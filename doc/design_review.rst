@@ -1164,6 +1164,36 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        steps, 50 sites wide.
      - ``python3 -m plaid C3`` and ``signoff run --only drc,lvs,lef,abutment``, both passing
        on 2026-12-20. Closed on this branch, not yet through CI.
+   * - F3
+     - medium
+     - C2P's output flips at 77.7 fC when it is struck with tf = 50 ps, in driven1_a1p1,
+       against 121.9 fC at 150 ps and C2R's 112.4 fC at 50 ps. The locked c2p_output_flip
+       row is judged at signoff's pulse of 150 ps and passes, so only the table of
+       ``make hardening`` shows the miss.
+     - None yet. C2P has the guard stage and keeper of C2R but less capacitance on Y.
+     - ``make hardening`` (doc/hardening_figures.rst). Open.
+   * - F4
+     - low
+     - C3's and C2P's energy per cycle rises by 32.7 and 34.3 fJ from 5 fF to 25 fF of
+       load, 14 % and 19 % over 20 fF times VDD squared, because the keeper fights the guard
+       stage as in C2R (Z5). Without the keeper feedback both are within 10 %.
+     - None, as for Z5.
+     - ``test_new_cell_energy_rises_by_the_load_charge`` for C3 and C2P, as expected
+       failures. Open.
+   * - F5
+     - medium
+     - C3's Y falls 575 ps after C in the C-element bench, 2.4 times its kit form, because
+       S0 rises through three 600 nm PMOS in series. Its rise takes 330 ps.
+     - None in this release. Wider series PMOS break the diffusion of each stack and C3
+       no longer routes (F2).
+     - The stretch rows c3_c_to_y_fall and kitc3_c_to_y_fall. Open.
+   * - F6
+     - low
+     - The walks of C3 and C2P are not compared with separate runs, as C2R's are (E2), and
+       the model's release inside the removal window (K2) has no expected-failure test for
+       the new cells.
+     - None yet.
+     - None. Open.
 
 Release 3 review
 ----------------

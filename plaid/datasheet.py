@@ -10,6 +10,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import logic
 from .characterise import LOADS, SLEWS
 
 CORNER = "typ_1p20V_25C"
@@ -37,6 +38,40 @@ DESCRIPTIONS = {
     "C2R": "Muller C-element with reset. Y rises when A = B = 1, falls when A = B = 0 and holds otherwise. "
            "RESET_B = 0 forces Y to 0 from any inputs. The state is kept in four interlocked nodes "
            "that Y does not feed.",
+    "C3": "3-input Muller C-element with reset. Y rises when A = B = C = 1, falls when A = B = C = 0 and holds "
+          "otherwise. RESET_B = 0 forces Y to 0 from any inputs. The state is kept in four interlocked nodes "
+          "that Y does not feed.",
+    "C2P": "Asymmetric C-element with reset, Y = A (P + Y). Y rises when A = P = 1, falls when A = 0 whatever P "
+           "is, and holds when A = 1 and P = 0. P is the plus-only input. RESET_B = 0 forces Y to 0 from any "
+           "inputs. The state is kept in four interlocked nodes that Y does not feed.",
+}
+
+
+@dataclass(frozen=True)
+class KitForm:
+    """The kit C-element that a release 2 cell is set beside, and the names of its figures."""
+    cells: tuple
+    equation: str
+    related: str
+    ours: str  # prefix of the cell's spec rows
+    theirs: str  # prefix of the kit form's spec rows
+    benches: str
+
+    def leakage(self, levels, y):
+        """Kit cells and their leakage states with the inputs at `levels` and Y at `y`."""
+        if self.cells[0] == "sg13g2_and3_1":
+            pins = ("A", "B", "C")
+            every, some = int(all(levels[p] for p in pins)), int(any(levels[p] for p in pins))
+            code = state(**{p: levels[p] for p in pins})
+            return [(self.cells[0], code), (self.cells[1], code), (self.cells[2], state(A1=some, A2=y, B1=every))]
+        return [(self.cells[0], state(A1=levels["P"], A2=y, B1=levels["A"])), (self.cells[1], state(A=1 - y))]
+
+
+KIT_FORMS = {
+    "C3": KitForm(("sg13g2_and3_1", "sg13g2_or3_1", "sg13g2_a21o_1"), "Y = A B C + Y (A + B + C)", "C", "c3", "kitc3",
+                  "celem_c3, celem_kit3"),
+    "C2P": KitForm(("sg13g2_o21ai_1", "sg13g2_inv_1"), "!Y = !((P + Y) A), then Y from sg13g2_inv_1", "A",
+                   "c2p", "kitcp", "celem_c2p, celem_kitp"),
 }
 # the six states of a C-element with RESET_B high, as (A, B, Y)
 HELD = ((0, 0, 0), (1, 1, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (0, 1, 1))
@@ -326,6 +361,12 @@ class Sources:
         self.latch_least, self.latch_flip, latch_fall = charges(Path(hardening) / "qcrit_latch" / CORNER / "hardening.json")
         if latch_fall != self.fall_ps:
             raise DatasheetError(f"the latch was struck with tf = {latch_fall} ps and C2R with {self.fall_ps} ps")
+        self.charges = {}
+        for name in KIT_FORMS:
+            least, flip, fall = charges(Path(hardening) / f"qcrit_{name.lower()}" / CORNER / "hardening.json")
+            if fall != self.fall_ps:
+                raise DatasheetError(f"{name} was struck with tf = {fall} ps and C2R with {self.fall_ps} ps")
+            self.charges[name] = (least, flip)
         self.lef, self.kit_lef = lef, os.path.expandvars(kit_lef)
         self.sizes, self.kit_sizes = sizes(self.lef), sizes(self.kit_lef)
         self.site = site
@@ -342,11 +383,12 @@ def page(sources, images):
            "The last column names that command.", "",
            f"Delay, slew and energy of INV_X1, BUF_X4 and their kit cells are table entries at an input slew of "
            f"{shown(SLEW_NS * 1e3)} ps and a load of {shown(LOAD_PF * 1e3)} fF, with no interpolation. C2R and the "
-           "kit C-element are measured in the C-element bench with 50 ps input slews into 5 fF. Delays run from "
+           "kit C-element, and C3 and C2P beside their kit forms, are measured in the C-element bench with 50 ps "
+           "input slews into 5 fF. Delays run from "
            "50 % to 50 % and slews from 20 % to 80 %. Input capacitance is the charge drawn through the pin over "
            "its swing. The energy of a table entry is the internal energy of one output edge, without the charge "
            "of the load, and the leakage over the edge's window is taken off. The C-element bench takes all the "
-           "energy drawn from VDD over a whole cycle of A and B. A negative energy is charge that the input "
+           "energy drawn from VDD over a whole cycle of A and B, or of Y for C3 and C2P. A negative energy is charge that the input "
            "pushes into VDD through the PMOS gates. Leakage is the mean over the input states. "
            "A charge marked > is the top of the search, at which no strike had an effect.", ""]
 
@@ -420,6 +462,9 @@ def page(sources, images):
             figure_row(f"state-pair spacing (kit: {KIT_LATCH})", "um", spec["spacing"], latch_spacing, BY_PAIRS)]
     out += rows_table(HEADER, rows, WIDTHS)
 
+    for name in KIT_FORMS:
+        out += kit_form_section(s, name, images[name])
+
     # tap and fillers
     out += ["TAP and fillers", "---------------", "",
             "TAP joins both rings to the rails and holds no logic. A block places one so that no site lies more "
@@ -439,6 +484,63 @@ def page(sources, images):
     out += rows_table(["cell", "width, sites", "area, um2", "kit cell", "kit area, um2", "made by"], rows,
                       (12, 10, 10, 14, 12, 42))
     return "\n".join(out).rstrip() + "\n"
+
+
+def form_leakage(s, name, form):
+    """Mean leakage over the states that the cell holds or is driven in with RESET_B high, of the
+    cell and of its kit form."""
+    ours = leakage_states(s.plaid, name)
+    parts = {kit: leakage_states(s.kit, kit) for kit in set(form.cells)}
+    cell, kit = [], []
+    for _, steps, y in logic.states(name):
+        levels = {pin: steps[-1][pin] for pin in logic.inputs(name)}
+        cell.append(state_leakage(ours, state(RESET_B=1, **levels) + ("&Y" if y else "&!Y"), s.plaid, name))
+        kit.append(sum(state_leakage(parts[part], when, s.kit, part) for part, when in form.leakage(levels, y)))
+    return Figure(sum(cell) / len(cell)), Figure(sum(kit) / len(kit)), len(cell)
+
+
+def kit_form_section(s, name, image):
+    """A release 2 C-element beside its kit form, and beside the kit latch for the charges."""
+    form = KIT_FORMS[name]
+    cell = cell_of(s.plaid, name)
+    inputs = [pin for pin in pins(cell, "input") if pin != "RESET_B"]
+    made_by = f"signoff run ({form.benches}), {CORNER}"
+    ours = lambda key: report_figure(s.report, f"spec.{form.ours}_{key}")  # noqa: E731
+    theirs = lambda key: report_figure(s.report, f"spec.{form.theirs}_{key}")  # noqa: E731
+    related = form.related.lower()
+    leak_ours, leak_kit, count = form_leakage(s, name, form)
+    kit_area = sum(attribute(s.kit, cell_of(s.kit, kit), "area", kit) for kit in form.cells)
+    kit_width = sum(size_of(s.kit_sizes, kit, s.kit_lef)[0] for kit in form.cells)
+    least, flip = s.charges[name]
+    out = section(name, f"{DESCRIPTIONS[name]} Ports {', '.join(pins(cell, 'input'))} (inputs) and "
+                        f"{', '.join(pins(cell, 'output'))} (output). The kit form is {', '.join(form.cells)} with "
+                        f"Y fed back, {form.equation}, and has no reset. Delays are taken from {form.related}, "
+                        f"arriving last. The charges and the spacing are set beside the kit latch {KIT_LATCH} in "
+                        f"hold, struck as C2R is.", image)
+    reset = Figure(attribute(s.plaid, cell.get_group("pin", "RESET_B"), "capacitance", f"{name}/RESET_B") * 1e3)
+    rows = [figure_row("width", "sites", sites(size_of(s.sizes, name, s.lef)[0], s.site), sites(kit_width, s.site),
+                       BY_LEF),
+            figure_row("area", "um2", Figure(attribute(s.plaid, cell, "area", name)), Figure(kit_area), BY_LIB)]
+    rows += [figure_row(f"input capacitance of {pin}, edges that move Y", "fF", ours(f"cap_{pin.lower()}"),
+                        theirs(f"cap_{pin.lower()}"), made_by) for pin in inputs]
+    rows += [["input capacitance of RESET_B", "fF", reset.text(), "no reset", "no reset", BY_LIB],
+             figure_row(f"delay {form.related} to Y, Y rising", "ps", ours(f"{related}_to_y_rise"),
+                        theirs(f"{related}_to_y_rise"), made_by),
+             figure_row(f"delay {form.related} to Y, Y falling", "ps", ours(f"{related}_to_y_fall"),
+                        theirs(f"{related}_to_y_fall"), made_by),
+             figure_row("slew of Y rising", "ps", ours("y_slew_rise"), theirs("y_slew_rise"), made_by),
+             figure_row("slew of Y falling", "ps", ours("y_slew_fall"), theirs("y_slew_fall"), made_by),
+             figure_row("energy per cycle of Y", "fJ", ours("cycle_energy"), theirs("cycle_energy"), made_by),
+             figure_row(f"leakage, mean of the {count} states held or driven with RESET_B high", "pW", leak_ours,
+                        leak_kit, BY_LIB),
+             figure_row(f"least internal charge (kit: {KIT_LATCH})", "fC", least, s.latch_least,
+                        f"signoff run (qcrit_{name.lower()}, qcrit_latch), {CORNER}"),
+             figure_row(f"output-flip charge (kit: {KIT_LATCH})", "fC", flip, s.latch_flip,
+                        f"signoff run (qcrit_{name.lower()}, qcrit_latch), {CORNER}"),
+             figure_row(f"state-pair spacing (kit: {KIT_LATCH})", "um", ours("spacing"),
+                        report_figure(s.report, "spec.latch_spacing"),
+                        f"signoff run (pairs_{name.lower()}, pairs_latch), from the layout")]
+    return out + rows_table(HEADER, rows, WIDTHS)
 
 
 def main(argv=None):

@@ -18,15 +18,15 @@ def pending_keys(text):
     return keys
 
 
-def release_table(text):
-    """Rows of the README's release 1 table: item key to (state, pending keys)."""
-    parts = re.split(r"^## Release 1\n", text, maxsplit=1, flags=re.M)
+def release_table(text, release=1):
+    """Rows of the README's table of one release: item key to (state, pending keys)."""
+    parts = re.split(rf"^## Release {release}\n", text, maxsplit=1, flags=re.M)
     if len(parts) != 2:
-        raise TableError("README.md has no Release 1 section")
+        raise TableError(f"README.md has no Release {release} section")
     section = parts[1].split("\n## ", 1)[0]
     rows = {}
     for line in section.splitlines():
-        if not line.startswith("| release1:"):
+        if not line.startswith(f"| release{release}:"):
             continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 3:
@@ -34,12 +34,12 @@ def release_table(text):
         item, state, listed = cells
         rows[item] = (state, set() if listed == "none" else {key.strip() for key in listed.split(",")})
     if not rows:
-        raise TableError("the Release 1 section has no table rows")
+        raise TableError(f"the Release {release} section has no table rows")
     return rows
 
 
 def owned(item, keys):
-    """The pending rows that keep a release 1 item open: its own row, and the plaid rows named after a cell."""
+    """The pending rows that keep a release item open: its own row, and the plaid rows named after a cell."""
     kind, name = item.split(":")[1:3]
     found = {key for key in keys if key == item}
     if kind == "cell":
@@ -47,8 +47,8 @@ def owned(item, keys):
     return found
 
 
-def mismatches(readme, pending):
-    rows = release_table(readme)
+def mismatches(readme, pending, release=1):
+    rows = release_table(readme, release)
     keys = pending_keys(pending)
     wrong = []
     for item, (state, listed) in rows.items():
@@ -57,15 +57,16 @@ def mismatches(readme, pending):
         if bool(listed) == state.startswith("done"):
             wrong.append(f"{item} is '{state}' with {len(listed)} pending rows")
     for key in keys:
-        if key.startswith("release1:") and key not in rows:
+        if key.startswith(f"release{release}:") and key not in rows:
             wrong.append(f"{key} is on signoff/pending but not in the README's table")
     return wrong
 
 
-def test_readme_release_table_follows_pending():
+@pytest.mark.parametrize("release", [1, 2])
+def test_readme_release_table_follows_pending(release):
     readme = (ROOT / "README.md").read_text()
     pending = (ROOT / "signoff" / "pending").read_text()
-    assert mismatches(readme, pending) == []
+    assert mismatches(readme, pending, release) == []
 
 
 README = """## Release 1
@@ -103,3 +104,13 @@ def test_garbled_or_missing_table_fails():
         release_table("# PLAID\n")
     with pytest.raises(TableError, match="cannot read"):
         release_table("## Release 1\n\n| release1:cell:C2R | open |\n")
+
+
+def test_release_two_table_is_read_on_its_own():
+    readme = README + "\n## Release 2\n\n| item | state | rows on signoff/pending |\n|---|---|---|\n" \
+                      "| release2:cell:C3 | done | none |\n"
+    assert set(release_table(readme, 2)) == {"release2:cell:C3"}
+    assert mismatches(readme, "release2:cell:C3  not built\n", 2) == [
+        "release2:cell:C3 lists [], signoff/pending has ['release2:cell:C3']"]
+    with pytest.raises(TableError, match="no Release 2"):
+        release_table(README, 2)

@@ -24,12 +24,14 @@ tracks that cross it clear of its own Metal2, and the nets that have Metal2 trun
 | BUF_X4 | Y = A, four output fingers each side | 9 |
 | TIE | HI = 1 and LO = 0, each driven through a gate | 8 |
 | C2R | Muller C-element: Y rises when A = B = 1, falls when A = B = 0, else holds; RESET_B = 0 forces Y = 0 | 41 |
+| C3 | 3-input C-element: Y rises when A = B = C = 1, falls when A = B = C = 0, else holds; RESET_B = 0 forces Y = 0 | 50 |
+| C2P | asymmetric C-element, Y = A (P + Y): rises when A = P = 1, falls when A = 0, holds when A = 1 and P = 0; RESET_B = 0 forces Y = 0 | 37 |
 | TAP | a contacted rib joining both rings to the rails | 1 |
 | FILL_X1, FILL_X2, FILL_X4, FILL_X8 | rings only | 1, 2, 4, 8 |
 
 doc/datasheet.rst gives each cell's area, input capacitance, delay, slew, energy and leakage at the
-typical corner, and C2R's critical charges and state-pair spacing, beside the kit cell that it
-replaces. A site is 0.48 um by 5.04 um. Every cell is tapped by its own rings. A block also places TAP
+typical corner, and the critical charges and state-pair spacing of C2R, C3 and C2P, beside the
+kit cell or kit-cell form that it replaces. A site is 0.48 um by 5.04 um. Every cell is tapped by its own rings. A block also places TAP
 cells, so that no site lies more than 20 um along its row from a TAP in its own row or a
 neighbouring one.
 
@@ -53,6 +55,19 @@ which lists every open item of every release with its reason and figure.
 | release1:view:liberty_fast | done | none |
 | release1:view:verilog | done | none |
 | release1:view:datasheet | done (doc/datasheet.rst) | none |
+
+## Release 2
+
+Release 2 adds the C-elements of the completion trees and latch controls, on C2R's four-node
+scheme. C3 and C2P are in every view above and in the datasheet, and both watch the ring of the
+routed row.
+
+| item | state | rows on signoff/pending |
+|---|---|---|
+| release2:cell:C3 | done | none |
+| release2:cell:C2P | done | none |
+| release2:fault:c2p_swapped_inputs | done | none |
+| release2:cell:DRCD2 | not built | release2:cell:DRCD2, plaid:spec:drcd2_qcrit*, plaid:spec:drcd2_output_flip*, plaid:spec:drcd2_spacing* |
 
 ## Building
 
