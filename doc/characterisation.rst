@@ -154,6 +154,17 @@ must charge.
 ``test_c3_reset_walk_clears_from_the_slowest_states`` repeats the comparison at the fastest and
 slowest input slew into 1 fF.
 
+C3's and C2P's walks take their time steps of at most 5 ps, as C2R's do, only at the fastest
+slew and at the two least loads, where the output edges are fastest and pin capacitance is
+taken. At the other table points ngspice may step up to 20 ps. Against the same four walks
+stepped at 5 ps everywhere at typ_1p20V_25C (single runs of the characteriser's decks,
+2026-12-20), no delay moved by more than 0.1 %, no energy by more than 0.2 %, no output
+transition by more than 0.8 % and no input charge by more than 1.24 %. The walks then simulate
+about 44 % fewer steps. A 20 ps step at every point moved output transitions at 1 fF and
+23.4 fF by up to 3.9 %, and input charges at the fastest slew by up to 4.2 %, so those points
+keep the fine step. A 10 ps step everywhere failed on one point of C3's input walk with a time
+step too small. C2R keeps 5 ps at every point, so that its released tables do not move.
+
 C2P's P never moves Y down, so it has a rising arc only. Its fall is still needed for the
 pin's fall capacitance, and the input walk ramps it at the table's slew (event 2, with A high
 and Y held at 1) and reads only the charge that the P source gives. The walk starts with A

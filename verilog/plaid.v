@@ -10,6 +10,35 @@ module BUF_X4 (A, Y);
   endspecify
 endmodule
 
+primitive C2P_state (Q, A, P, RESET_B);
+  output Q;
+  reg Q;
+  input A, P, RESET_B;
+  table
+    ? ? 0 : ? : 0 ;
+    0 0 1 : ? : 0 ;
+    0 1 1 : ? : 0 ;
+    1 0 1 : ? : - ;
+    1 1 1 : ? : 1 ;
+  endtable
+endprimitive
+
+module C2P (A, P, RESET_B, Y);
+  input A;
+  input P;
+  input RESET_B;
+  output Y;
+  C2P_state state (Y, A, P, RESET_B);
+  specify
+    $recrem(posedge RESET_B, negedge P &&& (A), 0.379924, -0.333792);
+    if (P) (A => Y) = (0.30707, 0.2709);
+    if (~P) (A => Y) = (0.261835, 0.261835);
+    if (A) (P => Y) = (0.332439, 0.332439);
+    (RESET_B => Y) = (0.336088, 0.307364);
+    if (A&P) (RESET_B => Y) = (0.336088, 0.336088);
+  endspecify
+endmodule
+
 primitive C2R_state (Q, A, B, RESET_B);
   output Q;
   reg Q;
@@ -38,6 +67,45 @@ module C2R (A, B, RESET_B, Y);
     if (~A) (B => Y) = (0.45051, 0.45051);
     (RESET_B => Y) = (0.371581, 0.343768);
     if (A&B) (RESET_B => Y) = (0.371581, 0.371581);
+  endspecify
+endmodule
+
+primitive C3_state (Q, A, B, C, RESET_B);
+  output Q;
+  reg Q;
+  input A, B, C, RESET_B;
+  table
+    ? ? ? 0 : ? : 0 ;
+    0 0 0 1 : ? : 0 ;
+    0 0 1 1 : ? : - ;
+    0 1 0 1 : ? : - ;
+    0 1 1 1 : ? : - ;
+    1 0 0 1 : ? : - ;
+    1 0 1 1 : ? : - ;
+    1 1 0 1 : ? : - ;
+    1 1 1 1 : ? : 1 ;
+  endtable
+endprimitive
+
+module C3 (A, B, C, RESET_B, Y);
+  input A;
+  input B;
+  input C;
+  input RESET_B;
+  output Y;
+  C3_state state (Y, A, B, C, RESET_B);
+  specify
+    $recrem(posedge RESET_B, negedge A &&& (B&C), 0.515766, -0.466368);
+    $recrem(posedge RESET_B, negedge B &&& (A&C), 0.505886, -0.453196);
+    $recrem(posedge RESET_B, negedge C &&& (A&B), 0.489421, -0.43673);
+    if (B&C) (A => Y) = (0.39603, 0.39603);
+    if (~B&~C) (A => Y) = (0.6432, 0.6432);
+    if (A&C) (B => Y) = (0.40242, 0.40242);
+    if (~A&~C) (B => Y) = (0.63419, 0.63419);
+    if (A&B) (C => Y) = (0.412037, 0.412037);
+    if (~A&~B) (C => Y) = (0.631736, 0.631736);
+    (RESET_B => Y) = (0.464567, 0.368798);
+    if (A&B&C) (RESET_B => Y) = (0.464567, 0.464567);
   endspecify
 endmodule
 
