@@ -388,8 +388,10 @@ The project's own checks, in pytest, are these:
      - ``test_c3_reset_walk_clears_from_the_slowest_states``
    * - the routed ring on the models at each corner's Liberty delays, 100 toggles a stage,
        every transition in the cycle's order, its period beside the ring bench's in ngspice
-     - typ 2.605 against 2.583 ns, slow 4.026 against 4.137 ns, fast 1.772 against 1.676 ns
-       (pytest of 2026-12-20)
+     - typ 2.605 against 2.941 ns, slow 4.026 against 4.704 ns, fast 1.772 against 1.911 ns
+       (pytest of 2026-12-21). The ngspice ring is 7 % to 14 % slower than the models since
+       C3 and C2P watch it, because the models' delays are fixed at one table point and do
+       not grow with the watchers' input capacitance on Y1, Y2 and Y3. The test allows 20 %.
      - ``test_routed_ring_runs_in_order_and_keeps_the_ngspice_period``
 
    * - C2R's walks against the separate runs that they replaced: delay, slew, energy and

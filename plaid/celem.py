@@ -279,6 +279,20 @@ def kit_area(form, lef=None):
     return round(sum(sizes[name] for name in KITS[form].wiring), 6)
 
 
+def cell_area(cell, lef):
+    """A PLAID cell's area from the library's LEF, in um2, as the kit forms' areas are taken."""
+    lef = Path(lef)
+    if not lef.is_file():
+        raise CelemError(f"no LEF at {lef}")
+    try:
+        sizes = areas(lef)
+    except (LibertyError, ValueError, IndexError) as error:
+        raise CelemError(f"{lef}: {error}") from None
+    if cell not in sizes:
+        raise CelemError(f"no size of {cell} in {lef}")
+    return round(sizes[cell], 6)
+
+
 def kit_netlists(config, folder, form="kit"):
     """The kit cells other than the bench's own from `signoff extract`, because a bench has one
     cell's netlist."""
@@ -336,6 +350,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/plaid.toml", help="configuration for extracting the kit cells")
     parser.add_argument("--kit-netlists", help="folder with the kit cells' extracted netlists, but the bench's own")
     parser.add_argument("--lef", help="the kit's LEF, for the kit form's area (default: the PDK's)")
+    parser.add_argument("--plaid-lef", default="lef/plaid.lef", help="the library's LEF, for C3's and C2P's area")
     parser.add_argument("--slew", type=float, default=SLEW_NS, help="input slew, 20 %% to 80 %%, ns")
     parser.add_argument("--load", type=float, default=LOAD_PF, help="load on Y, pF")
     args = bench_arguments(parser, argv)
@@ -358,6 +373,9 @@ def main(argv=None):
         # the C2R comparison keeps its figures as they were, with its area in a goal
         if args.cell in KITS and args.cell != "kit":
             numbers["area_um2"] = kit_area(args.cell, args.lef)
+            names.append("area_um2")
+        elif args.cell not in KITS and args.cell != "C2R":
+            numbers["area_um2"] = cell_area(args.cell, args.plaid_lef)
             names.append("area_um2")
     except (SpiceError, CelemError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -70,7 +70,7 @@ class KitForm:
 KIT_FORMS = {
     "C3": KitForm(("sg13g2_and3_1", "sg13g2_or3_1", "sg13g2_a21o_1"), "Y = A B C + Y (A + B + C)", "C", "c3", "kitc3",
                   "celem_c3, celem_kit3"),
-    "C2P": KitForm(("sg13g2_o21ai_1", "sg13g2_inv_1"), "!Y = !((P + Y) A), then Y from sg13g2_inv_1", "A",
+    "C2P": KitForm(("sg13g2_o21ai_1", "sg13g2_inv_1"), "Y = A (P + Y), the o21ai giving !Y", "A",
                    "c2p", "kitcp", "celem_c2p, celem_kitp"),
 }
 # the six states of a C-element with RESET_B high, as (A, B, Y)
@@ -513,7 +513,8 @@ def kit_form_section(s, name, image):
     kit_width = sum(size_of(s.kit_sizes, kit, s.kit_lef)[0] for kit in form.cells)
     least, flip = s.charges[name]
     out = section(name, f"{DESCRIPTIONS[name]} Ports {', '.join(pins(cell, 'input'))} (inputs) and "
-                        f"{', '.join(pins(cell, 'output'))} (output). The kit form is {', '.join(form.cells)} with "
+                        f"{', '.join(pins(cell, 'output'))} (output). The kit form is {', '.join(form.cells[:-1])} and "
+                        f"{form.cells[-1]} with "
                         f"Y fed back, {form.equation}, and has no reset. Delays are taken from {form.related}, "
                         f"arriving last. The charges and the spacing are set beside the kit latch {KIT_LATCH} in "
                         f"hold, struck as C2R is.", image)

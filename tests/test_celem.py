@@ -130,8 +130,10 @@ def test_kit_extraction_that_fails_is_an_error(tmp_path):
 # second calculations in ngspice
 
 def needs(*paths):
+    # not an assertion, so that an expected failure cannot pass on a missing netlist
     absent = [str(path) for path in paths if not Path(path).is_file()]
-    assert not absent, f"absent: {', '.join(absent)} (run make extract first)"
+    if absent:
+        raise FileNotFoundError(f"absent: {', '.join(absent)} (run make extract first)")
 
 
 def header(folder):
@@ -163,7 +165,7 @@ def test_kit_energy_rises_by_the_load_charge(tmp_path, capsys):
 
 
 @pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
-@pytest.mark.xfail(strict=True, reason="C2R's keeper fights the guard stage for as long as Y takes to cross, "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="C2R's keeper fights the guard stage for as long as Y takes to cross, "
                    "so a larger load costs 33.4 fJ, 16 % above C VDD^2 (design review Z5)")
 def test_c2r_energy_rises_by_the_load_charge(tmp_path):
     needs(EXTRACTED / "C2R.spice")
@@ -435,9 +437,9 @@ def test_new_kit_energy_rises_by_the_load_charge(tmp_path, capsys, form):
 
 @pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
 @pytest.mark.parametrize("cell", [
-    pytest.param("C3", marks=pytest.mark.xfail(strict=True, reason="C3's keeper fights the guard stage as "
+    pytest.param("C3", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="C3's keeper fights the guard stage as "
                  "C2R's does, so a larger load costs 32.7 fJ, 14 % above C VDD^2 (design review Z5)")),
-    pytest.param("C2P", marks=pytest.mark.xfail(strict=True, reason="C2P's keeper fights the guard stage as "
+    pytest.param("C2P", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason="C2P's keeper fights the guard stage as "
                  "C2R's does, so a larger load costs 34.3 fJ, 19 % above C VDD^2 (design review Z5)")),
 ])
 def test_new_cell_energy_rises_by_the_load_charge(tmp_path, cell):
@@ -482,3 +484,13 @@ def test_kit_form_input_capacitance_against_the_kit_liberty(tmp_path, capsys, fo
         with capsys.disabled():
             print(f"\n{form} {pin}: {by_charge:.3f} fF by charge, {summed:.3f} fF in the kit's Liberty")
         assert by_charge == pytest.approx(summed, rel=0.15)
+
+
+def test_cell_area_comes_from_the_library_lef(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    assert celem.cell_area("C3", root / "lef" / "plaid.lef") == pytest.approx(50 * 0.48 * 5.04)
+    (tmp_path / "plaid.lef").write_text("MACRO C3\n  SIZE 24 BY 5.04 ;\nEND C3\n")
+    with pytest.raises(CelemError, match="no size of C2P"):
+        celem.cell_area("C2P", tmp_path / "plaid.lef")
+    with pytest.raises(CelemError, match="no LEF at"):
+        celem.cell_area("C2P", tmp_path / "absent.lef")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from plaid import datasheet
+from plaid import datasheet, logic
 from plaid.datasheet import DatasheetError, Figure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -238,3 +238,26 @@ def test_kit_leakage_within_fifteen_percent_of_the_kit():
         ours = float(liberty_cell(name, BUILT_KIT_LIB)["cell_leakage_power"])
         theirs = float(liberty_cell(name, KIT_OWN_LIB)["cell_leakage_power"])
         assert abs(ours - theirs) / theirs <= 0.15, f"{name}: {ours} pW against the kit's {theirs} pW"
+
+
+def test_c2p_kit_form_leakage_by_hand():
+    form = datasheet.KIT_FORMS["C2P"]
+    # the o21ai takes A1 = P, A2 = Y and B1 = A, and the inverter takes !Y
+    by_hand = {
+        "driven0_a0p0": [("sg13g2_o21ai_1", "!A1&!A2&!B1"), ("sg13g2_inv_1", "A")],
+        "driven0_a0p1": [("sg13g2_o21ai_1", "A1&!A2&!B1"), ("sg13g2_inv_1", "A")],
+        "held0_a1p0": [("sg13g2_o21ai_1", "!A1&!A2&B1"), ("sg13g2_inv_1", "A")],
+        "held1_a1p0": [("sg13g2_o21ai_1", "!A1&A2&B1"), ("sg13g2_inv_1", "!A")],
+        "driven1_a1p1": [("sg13g2_o21ai_1", "A1&A2&B1"), ("sg13g2_inv_1", "!A")],
+    }
+    found = {name: form.leakage({pin: steps[-1][pin] for pin in ("A", "P")}, y)
+             for name, steps, y in logic.states("C2P")}
+    assert found == by_hand
+
+
+def test_c3_kit_form_leakage_takes_the_and_and_or_of_the_inputs():
+    form = datasheet.KIT_FORMS["C3"]
+    assert form.leakage(dict(A=1, B=0, C=1), 1) == [
+        ("sg13g2_and3_1", "A&!B&C"), ("sg13g2_or3_1", "A&!B&C"), ("sg13g2_a21o_1", "A1&A2&!B1")]
+    assert form.leakage(dict(A=0, B=0, C=0), 0) == [
+        ("sg13g2_and3_1", "!A&!B&!C"), ("sg13g2_or3_1", "!A&!B&!C"), ("sg13g2_a21o_1", "!A1&!A2&!B1")]

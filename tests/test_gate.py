@@ -59,7 +59,7 @@ def ngspice_ring_period(folder, corner_name):
     folder = prepare_folder(folder)
     corner = characterise.corners()[corner_name]
     cells = "\n".join((ROOT / "build" / "extracted" / f"{name}.spice").read_text()
-                      for name in ("BUF_X4", "C2R", "INV_X1", "TIE"))
+                      for name in ("BUF_X4", "C2R", "C3", "C2P", "INV_X1", "TIE"))
     body = (ROOT / "benches" / "ring_row.sp").read_text().split("\n", 1)[1]
     (folder / "ring.sp").write_text(f"ring at {corner_name}\n{characterise.header(corner)}\n{cells}\n{body}")
     done = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, env=environment(), capture_output=True,

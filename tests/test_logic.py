@@ -4,14 +4,20 @@ from plaid import logic
 
 # (inputs, Y before) -> Y after, written out by hand from the cells' definitions
 C3_TABLE = {
-    ((0, 0, 0), 1): 0, ((1, 1, 1), 0): 1,
-    ((1, 1, 0), 0): 0, ((1, 1, 0), 1): 1,
+    ((0, 0, 0), 0): 0, ((0, 0, 0), 1): 0,
     ((0, 0, 1), 0): 0, ((0, 0, 1), 1): 1,
-    ((1, 0, 1), 1): 1, ((0, 1, 0), 0): 0,
+    ((0, 1, 0), 0): 0, ((0, 1, 0), 1): 1,
+    ((0, 1, 1), 0): 0, ((0, 1, 1), 1): 1,
+    ((1, 0, 0), 0): 0, ((1, 0, 0), 1): 1,
+    ((1, 0, 1), 0): 0, ((1, 0, 1), 1): 1,
+    ((1, 1, 0), 0): 0, ((1, 1, 0), 1): 1,
+    ((1, 1, 1), 0): 1, ((1, 1, 1), 1): 1,
 }
 C2P_TABLE = {
-    ((1, 1), 0): 1, ((1, 0), 0): 0, ((1, 0), 1): 1,
-    ((0, 1), 1): 0, ((0, 0), 1): 0, ((0, 0), 0): 0,
+    ((0, 0), 0): 0, ((0, 0), 1): 0,
+    ((0, 1), 0): 0, ((0, 1), 1): 0,
+    ((1, 0), 0): 0, ((1, 0), 1): 1,
+    ((1, 1), 0): 1, ((1, 1), 1): 1,
 }
 
 
@@ -25,6 +31,7 @@ def replay(cell, steps, function=None):
 
 @pytest.mark.parametrize("cell, table", [("C3", C3_TABLE), ("C2P", C2P_TABLE)])
 def test_function_follows_the_hand_table(cell, table):
+    assert len(table) == 2 * len(logic.codes(cell))
     for (bits, before), after in table.items():
         levels = dict(zip(logic.inputs(cell), bits))
         assert logic.next_y(cell, levels, before) == after, (bits, before)
