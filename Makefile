@@ -7,7 +7,8 @@ CORNERS = typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL = typ_1p20V_25C
 CELLS = $(shell grep -v '^\#' cells/LIBRARY)
 SOURCES = $(wildcard plaid/*.py) tech/template.toml cells/LIBRARY $(wildcard cells/*.cdl) $(wildcard cells/*.toml)
-KIT_CELLS = sg13g2_inv_1 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1
+KIT_CELLS = sg13g2_inv_1 sg13g2_buf_4 sg13g2_tiehi sg13g2_tielo sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21o_1 \
+	sg13g2_and3_1 sg13g2_or3_1 sg13g2_o21ai_1
 KIT_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 LIBERTY = $(foreach corner,$(CORNERS),build/lib/plaid_$(corner).lib)
 
@@ -94,9 +95,11 @@ routing: cells
 		--json build/routing/figures.json > build/routing/routing.rst
 	cp build/routing/routing.rst doc/routing.rst
 
-# hardening study at tf = 50, 150 and 300 ps, the keeper hold at every corner, Metal3 aggressors, and their tables
+# hardening study of C2R, C3, C2P and the kit latch at tf = 50, 150 and 300 ps, C2R's keeper hold at every corner, Metal3 aggressors, and their tables
 hardening: extract
 	$(SIGNOFF) sim $(CONFIG) qcrit_c2r --at fall=50p,150p,300p
+	$(SIGNOFF) sim $(CONFIG) qcrit_c3 --at fall=50p,150p,300p
+	$(SIGNOFF) sim $(CONFIG) qcrit_c2p --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) qcrit_latch --at fall=50p,150p,300p
 	$(SIGNOFF) sim $(CONFIG) hold_c2r
 	$(SIGNOFF) sim $(CONFIG) aggressor_c2r --corner typ_1p20V_25C

@@ -9,7 +9,8 @@ B1 to B8 by the review of the row cells and the routed row, H1 to H4 in the hard
 study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in the C2R
 sizing study and its review, G1 onward in the rework of the generator, and D1 onward while
 release 1 was completed with its datasheet and set-up, E1 onward while the characterisation
-was cut by count, with E2 to E9 by its review. C1 to C6 are the cases of the second
+was cut by count, with E2 to E9 by its review, and F1 onward while the release 2 cells were
+drawn. C1 to C6 are the cases of the second
 review of the plan, and T1 to T5 those of the review of its release 3 part, both made by
 reading only.
 
@@ -1121,6 +1122,78 @@ ngspice at typ and read the Liberty before and after.
        by the packing generator within its 20,000 routing steps (doc/c2r.rst).
      - None yet. The released cell is kept.
      - ``python3 -m plaid.study`` of 2026-12-20. Open.
+
+Release 2 cells
+---------------
+
+Found while C3 and C2P were drawn on C2R's four-node scheme.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and state
+   * - F1
+     - medium
+     - C2P had one M1.b notch on net P. A Via1 pad, 0.21 um wide on a 0.16 um lane,
+       overhung the lane by 0.025 um just 0.125 um above the net's own trunk, and the
+       kit's deck flags the merged shape.
+     - The generator fills the gap between two Metal1 shapes of one net that face each
+       other closer than M1.b over at least M1.a. The released cells' GDS and LEF do not
+       change.
+     - ``test_notch_of_one_net_just_under_m1b_is_filled`` and its neighbours, and
+       ``signoff run --only drc,lvs`` on C2P. Closed on this branch, not yet through CI.
+   * - F2
+     - high
+     - C3 does not route. None of 384 group orders routes within 20,000 steps, with
+       900 nm or 600 nm series PMOS, nor 600 sampled orders with its input and feedback
+       stacks as separate groups, nor its source order within 400,000 steps. The furthest
+       net is B in most of them: three inputs that each gate eight devices across the
+       cell do not fit the channel beside the storage nets.
+     - The source listed each stack's PMOS in another order than its NMOS, so the gates of
+       one input sat a column apart across the channel and every column held a gate of one
+       net facing a diffusion of another. The trunks then had to cross in both senses, which
+       the router could not resolve within its steps, though no column carried more than
+       eight trunks. The series PMOS were also 900 nm against 600 nm for the rest, which broke
+       the diffusion. Each stack now lists its PMOS in its NMOS order and every PMOS of the
+       pull networks is 600 nm, so each input's gates face each other and C3 routes in 217
+       steps, 50 sites wide.
+     - ``python3 -m plaid C3`` and ``signoff run --only drc,lvs,lef,abutment``, both passing
+       on 2026-12-20. Closed on this branch, not yet through CI.
+   * - F3
+     - medium
+     - C2P's output flips at 77.7 fC when it is struck with tf = 50 ps, in driven1_a1p1,
+       against 121.9 fC at 150 ps and C2R's 112.4 fC at 50 ps. The locked c2p_output_flip
+       row is judged at signoff's pulse of 150 ps and passes, so only the table of
+       ``make hardening`` shows the miss.
+     - None yet. C2P has the guard stage and keeper of C2R but less capacitance on Y.
+     - ``make hardening`` (doc/hardening_figures.rst). Open.
+   * - F4
+     - low
+     - C3's and C2P's energy per cycle rises by 32.7 and 34.3 fJ from 5 fF to 25 fF of
+       load, 14 % and 19 % over 20 fF times VDD squared, because the keeper fights the guard
+       stage as in C2R (Z5). Without the keeper feedback both are within 10 %.
+     - None, as for Z5.
+     - ``test_new_cell_energy_rises_by_the_load_charge`` for C3 and C2P, as expected
+       failures. Open.
+   * - F5
+     - medium
+     - C3's Y falls 575 ps after C in the C-element bench, 2.4 times its kit form, because
+       S0 rises through three 600 nm PMOS in series. Its rise takes 330 ps.
+     - None in this release. Wider series PMOS break the diffusion of each stack and C3
+       no longer routes (F2).
+     - The stretch rows c3_c_to_y_fall and kitc3_c_to_y_fall. Open.
+   * - F6
+     - low
+     - The walks of C3 and C2P are not compared with separate runs, as C2R's are (E2), and
+       the model's release inside the removal window (K2) has no expected-failure test for
+       the new cells.
+     - None yet.
+     - None. Open.
 
 Release 3 review
 ----------------
