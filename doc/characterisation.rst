@@ -162,7 +162,10 @@ stepped at 5 ps everywhere at typ_1p20V_25C (single runs of the characteriser's 
 transition by more than 0.8 % and no input charge by more than 1.24 %. The walks then simulate
 about 44 % fewer steps. A 20 ps step at every point moved output transitions at 1 fF and
 23.4 fF by up to 3.9 %, and input charges at the fastest slew by up to 4.2 %, so those points
-keep the fine step. A 10 ps step everywhere failed on one point of C3's input walk with a time
+keep the fine step. At fast_1p32V_m40C the twelve coarse points of the four walks, run at
+20 ps and at 5 ps by the review of this work (2026-12-21), moved output transitions by up to
+1.60 % (C3) and 1.43 % (C2P), C2P's input charge by up to 2.0 %, delay by 0.11 % and energy by
+0.22 % (design review F7). A 10 ps step everywhere failed on one point of C3's input walk with a time
 step too small. C2R keeps 5 ps at every point, so that its released tables do not move.
 
 C2P's P never moves Y down, so it has a rising arc only. Its fall is still needed for the
@@ -194,7 +197,9 @@ Recovery and removal are tabled against every input whose fall, set against the 
 reset from every input high, decides the final state. For C2R these are A (with B high) and B
 (with A high), for C3 each of A, B and C with the other two high, and for C2P only P, with A
 high. A's fall takes C2P's Y to 0 whether it comes before the release or after it, so A decides
-nothing and has no constraint. The search is described for C2R below and runs the same way for
+nothing and has no constraint. A release just before A falls with P high still lets Y rise and
+fall again, and a later cell can take that runt, which no check in the Liberty covers (design
+review F9). The search is described for C2R below and runs the same way for
 the other two.
 
 From reset with A and B high, the final level of Y depends on the order of RESET_B rising

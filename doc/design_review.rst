@@ -10,7 +10,7 @@ study, K1 to K4 in characterisation with K5 to K11 by its review, Z1 to Z7 in th
 sizing study and its review, G1 onward in the rework of the generator, and D1 onward while
 release 1 was completed with its datasheet and set-up, E1 onward while the characterisation
 was cut by count, with E2 to E9 by its review, and F1 onward while the release 2 cells were
-drawn. C1 to C6 are the cases of the second
+drawn, with F7 to F14 by its review. C1 to C6 are the cases of the second
 review of the plan, and T1 to T5 those of the review of its release 3 part, both made by
 reading only.
 
@@ -1170,7 +1170,9 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        against 121.9 fC at 150 ps and C2R's 112.4 fC at 50 ps. The locked c2p_output_flip
        row is judged at signoff's pulse of 150 ps and passes, so only the table of
        ``make hardening`` shows the miss.
-     - None yet. C2P has the guard stage and keeper of C2R but less capacitance on Y.
+     - None yet. C2P has the guard stage and keeper of C2R but less capacitance on Y. The
+       flip is taken in the second C2P, whose A is on Y and writes S0 and S2 through a
+       single PMOS each, where C2R's second cell needs two inputs low in series.
      - ``make hardening`` (doc/hardening_figures.rst). Open.
    * - F4
      - low
@@ -1194,6 +1196,65 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        the new cells.
      - None yet.
      - None. Open.
+   * - F7
+     - medium
+     - The coarse walk step was weighed at typ only. At fast_1p32V_m40C the review ran the
+       twelve coarse points of C3's and C2P's walks at 20 ps and at 5 ps: output slew moved
+       by up to 1.60 % (C3's event 10, a fall at 329 ps slew into 64.8 fF) and 1.43 % (C2P),
+       C2P's input charge by up to 2.0 %, delay by 0.11 % and energy by 0.22 %.
+     - The figures are given in the characterisation document beside those at typ.
+     - None at the fast corner. Open.
+   * - F8
+     - low
+     - C2P's primitive has rows ``0 0 1`` and ``0 1 1`` where ``0 ? 1`` would do, so in
+       Icarus A = 0 with P at x gives Y = x, where the cell gives 0. The statetable rows
+       could likewise read ``L - H``.
+     - None yet. The statetable and the primitive are written one row per input code.
+     - None. Open.
+   * - F9
+     - low
+     - A release of RESET_B just before A falls, with P high, lets C2P's Y rise and fall
+       again, a runt that a later cell can take. No recovery or removal check in the
+       Liberty covers A, because Y ends at 0 in either order.
+     - None yet. The characterisation document names the runt.
+     - None. Open.
+   * - F10
+     - low
+     - The expected failures of C3's and C2P's energy against the load passed when their
+       netlists were missing, because the missing file raised the same AssertionError.
+     - A missing netlist raises FileNotFoundError, and the expected failures accept only
+       AssertionError.
+     - ``test_new_cell_energy_rises_by_the_load_charge``. Closed on this branch.
+   * - F11
+     - low
+     - The hand tables that hold plaid/logic.py covered 8 of the 16 cases of C3 and 6 of
+       the 8 of C2P, while the statetables, benches, hardening states and gate-level
+       reference all derive from that module.
+     - Both tables are complete, and the test checks their size.
+     - ``test_function_follows_the_hand_table``. Closed on this branch.
+   * - F12
+     - low
+     - The hardening state lists leave out the reset state, in which RESET_B holds Y at 0.
+       C2R's list does the same.
+     - None. A block resets every cell from one net, so a glitch on Y during reset is not
+       taken by the next stage. Release 3's first latch stage starts at 1 (T1) and must
+       weigh this again.
+     - None. Open.
+   * - F13
+     - high
+     - At the head that was read, signoff/pending still held the rows of C3, C2P and the
+       fault, and doc/datasheet.rst had no C3 or C2P, so the README test and the datasheet
+       comparison of ``make test`` would fail.
+     - The rows were dropped after ``signoff run`` passed their items, and the datasheet
+       was rebuilt from that run.
+     - ``test_readme_release_table_follows_pending`` and ``make test``. Closed on this
+       branch.
+   * - F14
+     - medium
+     - CI time with C3 and C2P was not measured, and the timing table in the
+       characterisation document predated the coarse walk step.
+     - A clean clone was run under ``taskset -c 0,1``.
+     - The CI times in the characterisation document.
 
 Release 3 review
 ----------------
