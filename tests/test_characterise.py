@@ -309,10 +309,14 @@ def test_every_deck_holds_ngspice_to_one_thread():
     assert controls[0] == "set num_threads=1"
 
 
-def test_clear_path_takes_the_release_delay():
+@pytest.mark.parametrize("cell, released", [("C2R", "A&B"), ("C3", "A&B&C"), ("C2P", "A&P")])
+def test_clear_path_takes_the_release_delay(cell, released):
     models = verilog.verilog(Path(__file__).resolve().parent.parent / "lib" / "plaid_typ_1p20V_25C.lib")
-    clear = re.search(r"^    \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);", models, re.M)
-    release = re.search(r"^    if \(A&B\) \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);", models, re.M)
+    module = re.search(rf"^module {cell} \(.*?^endmodule", models, re.M | re.S)
+    assert module, f"no module {cell}"
+    clear = re.search(r"^    \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);", module.group(0), re.M)
+    release = re.search(rf"^    if \({re.escape(released)}\) \(RESET_B => Y\) = \(([\d.]+), ([\d.]+)\);",
+                        module.group(0), re.M)
     assert clear and release
     assert clear.group(1) == release.group(1) and clear.group(2) != clear.group(1)
 
