@@ -96,15 +96,17 @@ routing: cells
 	cp build/routing/routing.rst doc/routing.rst
 
 # hardening study of C2R, C3, C2P and the kit latch at tf = 50, 150 and 300 ps, C2R's keeper hold at every corner, Metal3 aggressors, and their tables
+# a run that misses a limit at one pulse width still goes into the tables, and the target then fails
 hardening: extract
-	$(SIGNOFF) sim $(CONFIG) qcrit_c2r --at fall=50p,150p,300p
-	$(SIGNOFF) sim $(CONFIG) qcrit_c3 --at fall=50p,150p,300p
-	$(SIGNOFF) sim $(CONFIG) qcrit_c2p --at fall=50p,150p,300p
-	$(SIGNOFF) sim $(CONFIG) qcrit_latch --at fall=50p,150p,300p
-	$(SIGNOFF) sim $(CONFIG) hold_c2r
-	$(SIGNOFF) sim $(CONFIG) aggressor_c2r --corner typ_1p20V_25C
-	$(PYTHON) -m plaid.hardening_tables > build/hardening_figures.rst
-	cp build/hardening_figures.rst doc/hardening_figures.rst
+	missed=0; \
+	for bench in qcrit_c2r qcrit_c3 qcrit_c2p qcrit_latch; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --at fall=50p,150p,300p || missed=1; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) hold_c2r || missed=1; \
+	$(SIGNOFF) sim $(CONFIG) aggressor_c2r --corner typ_1p20V_25C || missed=1; \
+	$(PYTHON) -m plaid.hardening_tables > build/hardening_figures.rst && \
+	cp build/hardening_figures.rst doc/hardening_figures.rst && \
+	exit $$missed
 
 # C2R sizing study: every variant in study/c2r at typ, those weighed for adoption at every corner, and the table
 study: cells

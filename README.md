@@ -87,9 +87,11 @@ differs from the datasheet of its own run.
 Verilog models. `make views` copies the rebuilt LEF, CDL, Liberty and Verilog over the committed
 ones in lef/, cdl/, lib/ and verilog/. `make row`
 places and routes the row of flow/ring.v with OpenROAD and writes its database, DEF and GDS to
-build/block/. `make hardening` runs the hardening study of C2R and the kit latch at three pulse
-widths, the keeper hold bench at every corner and the Metal3 aggressor bench, and rewrites
-doc/hardening_figures.rst. `make routing` routes the row and a 4 by 8 C2R pipeline (flow/pipeline.v) on the LEF of
+build/block/. `make hardening` runs the hardening study of C2R, C3, C2P and the kit latch at three pulse
+widths, C2R's keeper hold bench at every corner and its Metal3 aggressor bench, and rewrites
+doc/hardening_figures.rst. A run that misses a limit at one pulse width still goes into the
+tables, and the target then fails. It fails now, because C2P's output flips at 77.7 fC when
+struck with tf = 50 ps (design review F3). `make routing` routes the row and a 4 by 8 C2R pipeline (flow/pipeline.v) on the LEF of
 commit 86a98fe and on the rebuilt one, and rewrites doc/routing.rst with the detailed router's
 violations per iteration, wirelength, Metal4 length and via count of each run. `make study` runs the C2R sizing study: every variant in study/c2r
 is built, extracted and run through the hardening, hold, half-flip, function, spacing and
