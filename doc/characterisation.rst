@@ -159,8 +159,8 @@ slew and at the two least loads, where the output edges are fastest and pin capa
 taken. At the other table points ngspice may step up to 20 ps. Against the same four walks
 stepped at 5 ps everywhere at typ_1p20V_25C (single runs of the characteriser's decks,
 2026-12-20), no delay moved by more than 0.1 %, no energy by more than 0.2 %, no output
-transition by more than 0.8 % and no input charge by more than 1.24 %. The walks then simulate
-about 44 % fewer steps. A 20 ps step at every point moved output transitions at 1 fF and
+transition by more than 0.8 % and no input charge by more than 1.24 %. The walks then take
+0.56 to 0.63 of their time (table below). A 20 ps step at every point moved output transitions at 1 fF and
 23.4 fF by up to 3.9 %, and input charges at the fastest slew by up to 4.2 %, so those points
 keep the fine step. At fast_1p32V_m40C the twelve coarse points of the four walks, run at
 20 ps and at 5 ps by the review of this work (2026-12-21), moved output transitions by up to
@@ -520,5 +520,34 @@ for C3 and 249 s and 206 s for C2P.
      - 128 s, the input walk
      - 260 s
 
-C3's input walk is the longest process of the library. It simulates 1451 ns over its 25
-points against 830 ns for C2R's, and C3's netlist is slower to simulate for each nanosecond.
+These runs stepped the walks at 5 ps everywhere. C3's input walk is the longest process of the
+library. It simulates 1451 ns over its 25 points against 830 ns for C2R's, and C3's netlist is
+slower to simulate for each nanosecond. With the coarser step at the larger loads, the four
+walks took the times below at typ_1p20V_25C, each a single run of the characteriser's deck on
+one core (2026-12-21). The runs at 5 ps were made seven at once on 8 cores, C3's input walk
+alone, and those with the coarse step four at once on 6 cores while a CI run held the other two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - walk
+     - 5 ps everywhere
+     - coarse step
+     - ratio
+   * - C3 inputs
+     - 273 s
+     - 171 s
+     - 0.63
+   * - C3 reset
+     - 128 s
+     - 72 s
+     - 0.56
+   * - C2P inputs
+     - 115 s
+     - 66 s
+     - 0.57
+   * - C2P reset
+     - 89 s
+     - 53 s
+     - 0.60
