@@ -264,15 +264,21 @@ def kit_lef():
     return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT_LEF
 
 
-def kit_area(form, lef=None):
-    """The kit form's area, the sum of its cells' LEF sizes, in um2."""
-    lef = Path(lef or kit_lef())
+def lef_areas(lef):
+    """Area of every macro of a LEF, in um2."""
+    lef = Path(lef)
     if not lef.is_file():
         raise CelemError(f"no LEF at {lef}")
     try:
-        sizes = areas(lef)
+        return areas(lef)
     except (LibertyError, ValueError, IndexError) as error:
         raise CelemError(f"{lef}: {error}") from None
+
+
+def kit_area(form, lef=None):
+    """The kit form's area, the sum of its cells' LEF sizes, in um2."""
+    lef = Path(lef or kit_lef())
+    sizes = lef_areas(lef)
     missing = [name for name in KITS[form].wiring if name not in sizes]
     if missing:
         raise CelemError(f"no size of {', '.join(missing)} in {lef}")
@@ -281,13 +287,7 @@ def kit_area(form, lef=None):
 
 def cell_area(cell, lef):
     """A PLAID cell's area from the library's LEF, in um2, as the kit forms' areas are taken."""
-    lef = Path(lef)
-    if not lef.is_file():
-        raise CelemError(f"no LEF at {lef}")
-    try:
-        sizes = areas(lef)
-    except (LibertyError, ValueError, IndexError) as error:
-        raise CelemError(f"{lef}: {error}") from None
+    sizes = lef_areas(lef)
     if cell not in sizes:
         raise CelemError(f"no size of {cell} in {lef}")
     return round(sizes[cell], 6)
