@@ -1,7 +1,7 @@
 import itertools, subprocess, sys, os, shutil, tomllib, json
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
-WT = Path("/work/wt18")
+WT = Path(__file__).resolve().parent.parent
 CELL = sys.argv[1]
 src = tomllib.loads((WT / "cells" / f"{CELL}.toml").read_text())
 groups = src["group"]
