@@ -28,14 +28,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     names = args.cells or library_cells()
-    out = Path(args.out)
     try:
         tech = template.load(args.template)
         built = [assemble.build(name, tech, args.cells_dir) for name in names]
     except (TemplateError, assemble.CellError, netlist.NetlistError, placer.PlaceError) as error:
         print(f"plaid: {error}", file=sys.stderr)
         return 1
+    write(built, tech, Path(args.out), args.cells_dir)
+    return 0
 
+
+def write(built, tech, out, cells_dir=ROOT / "cells"):
+    """GDS of every built cell, the library's LEF and CDL, and a line of figures for each cell."""
     for cell in built:
         assemble.write_gds(cell, tech, out / "gds" / f"{cell.name}.gds")
         across, up = assemble.metal2_area(cell)
@@ -51,8 +55,7 @@ def main(argv=None):
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "lef" / "plaid.lef").write_text(lef.library(built, tech))
     (out / "cdl").mkdir(parents=True, exist_ok=True)
-    (out / "cdl" / "plaid.cdl").write_text(cdl_library(names, args.cells_dir))
-    return 0
+    (out / "cdl" / "plaid.cdl").write_text(cdl_library([cell.name for cell in built], cells_dir))
 
 
 if __name__ == "__main__":

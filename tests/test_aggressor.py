@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from plaid import aggressor, assemble, router, template
+from plaid import aggressor, router, template
 from plaid.hardening import SearchError
 from plaid.spice import SpiceError
 
@@ -42,16 +42,6 @@ def test_kit_coupling_by_hand():
     assert aggressor.coupling_per_um(KIT_TECH, lower="metal1") == pytest.approx(0.2 * 25.434 + 2 * 40.688, rel=1e-6)
 
 
-BUILT = {}
-
-
-def built(name, tech):
-    # the router takes half a minute on C3, so each cell is built once for both GDS tests
-    if name not in BUILT:
-        BUILT[name] = assemble.build(name, tech)
-    return BUILT[name]
-
-
 def merged_trunks(cell, tech):
     spans = {}
     for segment in cell.routing.segments:
@@ -72,11 +62,11 @@ def merged_trunks(cell, tech):
 
 
 @pytest.mark.parametrize("cell", aggressor.CELLS)
-def test_trunks_from_the_gds_equal_the_router_spans(tech, cell):
+def test_trunks_from_the_gds_equal_the_router_spans(tech, built, cell):
     gds, reference = ROOT / f"build/gds/{cell}.gds", ROOT / f"build/extracted/{cell}.spice"
     assert gds.is_file() and reference.is_file(), "run make extract first"
     measured = aggressor.trunk_lengths(gds, cell, reference)
-    planned = merged_trunks(built(cell, tech), tech)
+    planned = merged_trunks(built[1][cell], tech)
     for node in aggressor.NODES:
         assert measured[node] == pytest.approx(planned.get(node, 0.0), abs=0.01), node
 
@@ -100,13 +90,13 @@ def test_bench_refuses_a_missing_netlist(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("name", aggressor.CELLS)
-def test_metal1_across_from_the_gds_equals_the_generator_shapes(tech, name):
+def test_metal1_across_from_the_gds_equals_the_generator_shapes(tech, built, name):
     import klayout.db as db
 
     gds, reference = ROOT / f"build/gds/{name}.gds", ROOT / f"build/extracted/{name}.spice"
     assert gds.is_file() and reference.is_file(), "run make extract first"
     measured = aggressor.metal1_across(gds, name, reference)
-    cell = built(name, tech)
+    cell = built[1][name]
     for node in aggressor.NODES:
         region = db.Region()
         for box, net in cell.shapes.nets["Metal1"]:
