@@ -490,6 +490,12 @@ by ``bash .ci/run`` under ``taskset`` on 2026-12-20, before the walks (0248838) 
 
 CI on 2 cores stays over the 20 minutes that release 1 aims at (design review E10).
 
+With C3 and C2P, a clean clone of a9f6d68 run by ``bash .ci/run`` under ``taskset -c 0,1`` on
+2026-12-21 took 3879 s, over the 45 minutes that release 2 may take (design review F14). Its
+parts, from the times of the files that each step wrote, were the cells and their extraction
+55 s, characterisation 1891 s, the kit cells 27 s, the routed row 76 s, pytest 624 s and
+``signoff run`` 1178 s. Other runs held the other six cores for part of that time.
+
 C3 and C2P were run at typ_1p20V_25C each alone on 3 workers
 (``python3 -m plaid.characterise C3 --corner typ_1p20V_25C --workers 3``, and the same for C2P,
 2026-12-20, on a machine shared with other runs). Their figures equal those of the run of both

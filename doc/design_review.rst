@@ -1250,11 +1250,19 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
      - ``test_readme_release_table_follows_pending`` and ``make test``. Closed on this
        branch.
    * - F14
-     - medium
+     - high
      - CI time with C3 and C2P was not measured, and the timing table in the
-       characterisation document predated the coarse walk step.
-     - A clean clone was run under ``taskset -c 0,1``.
-     - The CI times in the characterisation document.
+       characterisation document predated the coarse walk step. Measured on a clean clone
+       under ``taskset -c 0,1`` (a9f6d68, 2026-12-21), CI took 3879 s, against the 45 minutes
+       that release 2 may take: characterisation 1891 s, pytest 624 s and ``signoff run``
+       1178 s, of which its arcs and logic checks took 759 s and 636 s. Other runs held the
+       other six cores for part of that time.
+     - The walks of C3 and C2P step coarsely at the larger loads, and the test session
+       builds the library once. Neither closes the gap. The characterisation of C3 and C2P
+       and signoff's arc and logic checks on them grow with their arcs, and the remaining
+       levers (C2R's walks on the coarse step, shorter settling of quiet events, fewer table
+       points) change released tables or the method, so they are left for a decision.
+     - The CI times in the characterisation document. Open.
 
 Release 3 review
 ----------------
