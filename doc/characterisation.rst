@@ -494,7 +494,9 @@ With C3 and C2P, a clean clone of a9f6d68 run by ``bash .ci/run`` under ``taskse
 2026-12-21 took 3879 s, over the 45 minutes that release 2 may take (design review F14). Its
 parts, from the times of the files that each step wrote, were the cells and their extraction
 55 s, characterisation 1891 s, the kit cells 27 s, the routed row 76 s, pytest 624 s and
-``signoff run`` 1178 s. Other runs held the other six cores for part of that time.
+``signoff run`` 1178 s. Other runs held the other six cores for part of that time. A clean
+clone of b66b591 on all 8 cores, with nothing else running, took 1281 s: characterisation
+378 s, pytest 405 s and ``signoff run`` 362 s.
 
 C3 and C2P were run at typ_1p20V_25C each alone on 3 workers
 (``python3 -m plaid.characterise C3 --corner typ_1p20V_25C --workers 3``, and the same for C2P,
