@@ -1146,7 +1146,7 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        other closer than M1.b over at least M1.a. The released cells' GDS and LEF do not
        change.
      - ``test_notch_of_one_net_just_under_m1b_is_filled`` and its neighbours, and
-       ``signoff run --only drc,lvs`` on C2P. Closed on this branch, not yet through CI.
+       ``signoff run --only drc,lvs`` on C2P. Closed.
    * - F2
      - high
      - C3 does not route. None of 384 group orders routes within 20,000 steps, with
@@ -1163,7 +1163,7 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        pull networks is 600 nm, so each input's gates face each other and C3 routes in 217
        steps, 50 sites wide.
      - ``python3 -m plaid C3`` and ``signoff run --only drc,lvs,lef,abutment``, both passing
-       on 2026-12-20. Closed on this branch, not yet through CI.
+       on 2026-12-20. Closed.
    * - F3
      - medium
      - C2P's output flips at 77.7 fC when it is struck with tf = 50 ps, in driven1_a1p1,
@@ -1224,14 +1224,14 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        netlists were missing, because the missing file raised the same AssertionError.
      - A missing netlist raises FileNotFoundError, and the expected failures accept only
        AssertionError.
-     - ``test_new_cell_energy_rises_by_the_load_charge``. Closed on this branch.
+     - ``test_new_cell_energy_rises_by_the_load_charge``. Closed.
    * - F11
      - low
      - The hand tables that hold plaid/logic.py covered 8 of the 16 cases of C3 and 6 of
        the 8 of C2P, while the statetables, benches, hardening states and gate-level
        reference all derive from that module.
      - Both tables are complete, and the test checks their size.
-     - ``test_function_follows_the_hand_table``. Closed on this branch.
+     - ``test_function_follows_the_hand_table``. Closed.
    * - F12
      - low
      - The hardening state lists leave out the reset state, in which RESET_B holds Y at 0.
