@@ -1247,8 +1247,7 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        comparison of ``make test`` would fail.
      - The rows were dropped after ``signoff run`` passed their items, and the datasheet
        was rebuilt from that run.
-     - ``test_readme_release_table_follows_pending`` and ``make test``. Closed on this
-       branch.
+     - ``test_readme_release_table_follows_pending`` and ``make test``. Closed.
    * - F14
      - high
      - CI time with C3 and C2P was not measured, and the timing table in the
