@@ -496,7 +496,9 @@ parts, from the times of the files that each step wrote, were the cells and thei
 55 s, characterisation 1891 s, the kit cells 27 s, the routed row 76 s, pytest 624 s and
 ``signoff run`` 1178 s. Other runs held the other six cores for part of that time. A clean
 clone of b66b591 on all 8 cores, with nothing else running, took 1281 s: characterisation
-378 s, pytest 405 s and ``signoff run`` 362 s.
+378 s, pytest 405 s and ``signoff run`` 362 s. A last clean clone of 9f2eead on 2 cores, with
+nothing else running, took 3110 s: characterisation 1451 s, pytest 383 s and ``signoff run``
+1089 s, of which its arcs and logic checks took 718 s and 600 s.
 
 C3 and C2P were run at typ_1p20V_25C each alone on 3 workers
 (``python3 -m plaid.characterise C3 --corner typ_1p20V_25C --workers 3``, and the same for C2P,

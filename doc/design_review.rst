@@ -1255,7 +1255,8 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        under ``taskset -c 0,1`` (a9f6d68, 2026-12-21), CI took 3879 s, against the 45 minutes
        that release 2 may take: characterisation 1891 s, pytest 624 s and ``signoff run``
        1178 s, of which its arcs and logic checks took 759 s and 636 s. Other runs held the
-       other six cores for part of that time.
+       other six cores for part of that time. A clean clone of 9f2eead on a quiet machine
+       took 3110 s: characterisation 1451 s, pytest 383 s and ``signoff run`` 1089 s.
      - The walks of C3 and C2P step coarsely at the larger loads, and the test session
        builds the library once. Neither closes the gap. The characterisation of C3 and C2P
        and signoff's arc and logic checks on them grow with their arcs, and the remaining
