@@ -47,6 +47,19 @@ DESCRIPTIONS = {
 }
 
 
+def _c3_form(levels, y):
+    """and3 and or3 take A, B and C, and the a21o takes the or, Y and the and."""
+    pins = ("A", "B", "C")
+    every, some = int(all(levels[p] for p in pins)), int(any(levels[p] for p in pins))
+    code = state(**{p: levels[p] for p in pins})
+    return [("sg13g2_and3_1", code), ("sg13g2_or3_1", code), ("sg13g2_a21o_1", state(A1=some, A2=y, B1=every))]
+
+
+def _c2p_form(levels, y):
+    """The o21ai takes A1 = P, A2 = Y and B1 = A, and the inverter takes !Y."""
+    return [("sg13g2_o21ai_1", state(A1=levels["P"], A2=y, B1=levels["A"])), ("sg13g2_inv_1", state(A=1 - y))]
+
+
 @dataclass(frozen=True)
 class KitForm:
     """The kit C-element that a release 2 cell is set beside, and the names of its figures."""
@@ -56,22 +69,15 @@ class KitForm:
     ours: str  # prefix of the cell's spec rows
     theirs: str  # prefix of the kit form's spec rows
     benches: str
-
-    def leakage(self, levels, y):
-        """Kit cells and their leakage states with the inputs at `levels` and Y at `y`."""
-        if self.cells[0] == "sg13g2_and3_1":
-            pins = ("A", "B", "C")
-            every, some = int(all(levels[p] for p in pins)), int(any(levels[p] for p in pins))
-            code = state(**{p: levels[p] for p in pins})
-            return [(self.cells[0], code), (self.cells[1], code), (self.cells[2], state(A1=some, A2=y, B1=every))]
-        return [(self.cells[0], state(A1=levels["P"], A2=y, B1=levels["A"])), (self.cells[1], state(A=1 - y))]
+    # kit cells and their leakage states with the inputs at given levels and Y at a given level
+    leakage: object
 
 
 KIT_FORMS = {
     "C3": KitForm(("sg13g2_and3_1", "sg13g2_or3_1", "sg13g2_a21o_1"), "Y = A B C + Y (A + B + C)", "C", "c3", "kitc3",
-                  "celem_c3, celem_kit3"),
+                  "celem_c3, celem_kit3", _c3_form),
     "C2P": KitForm(("sg13g2_o21ai_1", "sg13g2_inv_1"), "Y = A (P + Y), the o21ai giving !Y", "A",
-                   "c2p", "kitcp", "celem_c2p, celem_kitp"),
+                   "c2p", "kitcp", "celem_c2p, celem_kitp", _c2p_form),
 }
 # the six states of a C-element with RESET_B high, as (A, B, Y)
 HELD = ((0, 0, 0), (1, 1, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (0, 1, 1))
