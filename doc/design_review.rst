@@ -1263,6 +1263,12 @@ Found while C3 and C2P were drawn on C2R's four-node scheme.
        levers (C2R's walks on the coarse step, shorter settling of quiet events, fewer table
        points) change released tables or the method, so they are left for a decision.
      - The CI times in the characterisation document. Open.
+   * - F15
+     - low
+     - The datasheet and the hardening study named a second C2R on Y for C3 and C2P, whose
+       bench loads each with a second copy of itself.
+     - Both documents name the second copy.
+     - ``test_second_copy_in_the_text_is_the_hardening_bench_wiring``. Closed.
 
 Release 3 review
 ----------------

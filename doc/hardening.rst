@@ -91,9 +91,10 @@ every strike run of the state, with the inputs held at their last levels.
 
 Y carries 5 fF and input A of a second C2R, whose other input is the inverse of Y. The second
 cell therefore stores the value of Y, and a glitch on Y that reaches its threshold writes the
-opposite value into it (second review of the plan, case 3). The kit latch is struck in hold
-(GATE = 0) storing 0 (store0) and 1 (store1), with D at the opposite level and 5 fF on Q. It
-has no second latch, because a latch in hold ignores D.
+opposite value into it (second review of the plan, case 3). C3 and C2P are loaded in the
+same way by a second copy of themselves. The kit latch is struck in hold (GATE = 0) storing 0
+(store0) and 1 (store1), with D at the opposite level and 5 fF on Q. It has no second latch,
+because a latch in hold ignores D.
 
 Failure and search
 ------------------

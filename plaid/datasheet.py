@@ -71,13 +71,15 @@ class KitForm:
     benches: str
     # kit cells and their leakage states with the inputs at given levels and Y at a given level
     leakage: object
+    # wiring of the second copy that Y drives in the hardening bench
+    second: str
 
 
 KIT_FORMS = {
     "C3": KitForm(("sg13g2_and3_1", "sg13g2_or3_1", "sg13g2_a21o_1"), "Y = A B C + Y (A + B + C)", "C", "c3", "kitc3",
-                  "celem_c3, celem_kit3", _c3_form),
+                  "celem_c3, celem_kit3", _c3_form, "A on Y, B and C at its inverse"),
     "C2P": KitForm(("sg13g2_o21ai_1", "sg13g2_inv_1"), "Y = A (P + Y), the o21ai giving !Y", "A",
-                   "c2p", "kitcp", "celem_c2p, celem_kitp", _c2p_form),
+                   "c2p", "kitcp", "celem_c2p, celem_kitp", _c2p_form, "A on Y while Y is 1, P on Y while Y is 0"),
 }
 # the six states of a C-element with RESET_B high, as (A, B, Y)
 HELD = ((0, 0, 0), (1, 1, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (0, 1, 1))
@@ -381,7 +383,8 @@ def page(sources, images):
            "of the load, and the leakage over the edge's window is taken off. The C-element bench takes all the "
            "energy drawn from VDD over a whole cycle of A and B, or of Y for C3 and C2P. A negative energy is charge that the input "
            "pushes into VDD through the PMOS gates. Leakage is the mean over the input states. "
-           "A charge marked > is the top of the search, at which no strike had an effect.", ""]
+           "A charge marked > is the top of the search, at which no strike had an effect. The output-flip charge "
+           "depends on the cell that Y drives, and is taken with a second copy of the struck cell.", ""]
 
     for name in ("INV_X1", "BUF_X4"):
         kit_name = REPLACES[name]
@@ -508,7 +511,8 @@ def kit_form_section(s, name, image):
                         f"{form.cells[-1]} with "
                         f"Y fed back, {form.equation}, and has no reset. Delays are taken from {form.related}, "
                         f"arriving last. The charges and the spacing are set beside the kit latch {KIT_LATCH} in "
-                        f"hold, struck as C2R is.", image)
+                        f"hold, struck as C2R is, but with a second {name} on Y ({form.second}) in place of the "
+                        f"second C2R.", image)
     reset = Figure(attribute(s.plaid, cell.get_group("pin", "RESET_B"), "capacitance", f"{name}/RESET_B") * 1e3)
     rows = [figure_row("width", "sites", sites(size_of(s.sizes, name, s.lef)[0], s.site), sites(kit_width, s.site),
                        BY_LEF),

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from plaid import datasheet, logic
+from plaid import datasheet, hardening, logic
 from plaid.datasheet import DatasheetError, Figure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -267,3 +267,35 @@ def test_c3_kit_form_leakage_takes_the_and_and_or_of_the_inputs():
         ("sg13g2_and3_1", "A&!B&C"), ("sg13g2_or3_1", "A&!B&C"), ("sg13g2_a21o_1", "A1&A2&!B1")]
     assert form.leakage(dict(A=0, B=0, C=0), 0) == [
         ("sg13g2_and3_1", "!A&!B&!C"), ("sg13g2_or3_1", "!A&!B&!C"), ("sg13g2_a21o_1", "!A1&!A2&!B1")]
+
+
+# inputs of the second copy by the level of Y that the struck cell holds
+SECOND_BY_TEXT = {
+    "A on Y, B and C at its inverse": {0: dict(A="y", B="x", C="x"), 1: dict(A="y", B="x", C="x")},
+    "A on Y while Y is 1, P on Y while Y is 0": {0: dict(A="x", P="y"), 1: dict(A="y", P="x")},
+}
+
+
+def second_wired_as(setup, expected):
+    for state in setup.states:
+        wired = dict(hardening.wiring(setup, state))
+        inputs = {pin: net for pin, net in wired.items() if pin not in ("RESET_B", "Y", "VDD", "VSS")}
+        assert inputs == expected[state.output], f"{setup.cell} {state.name}: {inputs}"
+
+
+@pytest.mark.parametrize("name", ["C3", "C2P"])
+def test_second_copy_in_the_text_is_the_hardening_bench_wiring(name):
+    second_wired_as(getattr(hardening, name), SECOND_BY_TEXT[datasheet.KIT_FORMS[name].second])
+
+
+@pytest.mark.parametrize("name, text", [("C2P", "A on Y, B and C at its inverse"),
+                                        ("C3", "A on Y while Y is 1, P on Y while Y is 0")])
+def test_second_copy_text_of_the_other_cell_fails(name, text):
+    with pytest.raises(AssertionError):
+        second_wired_as(getattr(hardening, name), SECOND_BY_TEXT[text])
+
+
+def test_second_copy_of_c2p_with_its_levels_swapped_fails():
+    swapped = {0: dict(A="y", P="x"), 1: dict(A="x", P="y")}
+    with pytest.raises(AssertionError, match="C2P"):
+        second_wired_as(hardening.C2P, swapped)
